@@ -1,0 +1,26 @@
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: check build test signoff demo clean
+
+check: build test signoff
+
+build:
+	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
+
+test:
+	$(PYTHON) -m pytest -q tgc/tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config -j $(JOBS) || exit 1; \
+	done
+
+demo:
+	signoff sim signoff/tgc.toml ramp --corner tt
+	$(PYTHON) doc/plot_ramp.py build/signoff/tgc.sim.ramp/spec/ramp/tt build/demo/ramp_envelope.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,139 @@
+"""Decks of the whole channel for the command testbenches (trim, sweep, ramp).
+
+Each deck includes the corner header and the cell netlist that the sign-off
+tool hands over, then the project's fixture and top level, and runs in its
+own folder under $SIGNOFF_DIR.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tgc import measure, trim  # noqa: E402
+from tgc.errors import DataError  # noqa: E402
+from tgc.spice import read_wrdata, run_ngspice  # noqa: E402
+
+TRIM_TEMP = 27.0
+TRIM_VDD = 3.3
+TRIM_POINTS = (0.3, 1.5)
+WIDEST = (0, 15)
+MID_CODES = (8, 8)
+TONE_HZ = 10e6
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+osdi {kit}/osdi/psp103.osdi
+osdi {kit}/osdi/psp103_nqs.osdi
+osdi {kit}/osdi/r3_cmc.osdi
+osdi {kit}/osdi/mosvar.osdi
+"""
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise DataError(f"{name} is not set; run this testbench through the sign-off tool")
+    return value
+
+
+class Corner:
+    """The corner that the sign-off tool runs, and its header retargeted for trim."""
+
+    def __init__(self):
+        self.folder = Path(environment("SIGNOFF_DIR"))
+        self.netlist = Path(environment("SIGNOFF_NETLIST"))
+        self.vdd = float(environment("SIGNOFF_VDD"))
+        self.temp = float(environment("SIGNOFF_TEMP"))
+        self.header = Path(environment("SIGNOFF_HEADER")).read_text()
+        if not re.search(r"^\.temp\s", self.header, re.M) or not re.search(r"^\.param vdd=", self.header, re.M):
+            raise DataError("the corner header has no .temp or .param vdd line")
+        kit = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+        self.spiceinit = SPICEINIT.format(kit=kit)
+
+    def header_at(self, temp, vdd):
+        text = re.sub(r"^\.temp\s.*$", f".temp {temp:g}", self.header, flags=re.M)
+        return re.sub(r"^\.param vdd=.*$", f".param vdd={vdd:g}", text, flags=re.M)
+
+    def run(self, name, body, temp=None, vdd=None, params=""):
+        """Write deck NAME in its own folder, run it, and return the folder."""
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text(self.spiceinit)
+        header = self.header_at(self.temp if temp is None else temp, self.vdd if vdd is None else vdd)
+        deck = "\n".join([
+            f"{name}: whole channel",
+            header,
+            f".include {self.netlist}",
+            f".param {params} vstart={{vdd}}",
+            f".include {ROOT / 'bench' / 'fixture.spice'}",
+            f".include {ROOT / 'netlist' / 'tgc_core.spice'}",
+            f".include {ROOT / 'netlist' / 'tgc_afe.spice'}",
+            "Xdut vdd 0 in out vc iref triml0 triml1 triml2 triml3 trimh0 trimh1 trimh2 trimh3 tgc_afe",
+            body,
+            ".end",
+            "",
+        ])
+        (folder / "deck.sp").write_text(deck)
+        log = run_ngspice(folder / "deck.sp", folder)
+        (folder / "deck.log").write_text(log)
+        return folder
+
+
+def gain_sweep_body(points, codes_list):
+    """AC at 1 and 10 MHz over VC for each code pair; one wrdata file a point."""
+    lines = [
+        "iin 0 in dc 0 ac 1",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option method=gear reltol=1e-4",
+    ]
+    for set_index, (code_low, code_high) in enumerate(codes_list):
+        lines += [f"alterparam code_low={code_low}", f"alterparam code_high={code_high}", "reset"]
+        for index, point in enumerate(points):
+            lines += [
+                f"alter vcontrol dc = {point:.6g}",
+                "ac lin 2 1e6 1e7",
+                "let z = v(out)",
+                f"wrdata gain_{set_index}_{index} z",
+            ]
+    lines += [".endc"]
+    return "\n".join(lines)
+
+
+def read_gains(folder, set_index, count):
+    """Gains in dB at 1 MHz and 10 MHz for each point of one code set."""
+    low, high = [], []
+    for index in range(count):
+        data = read_wrdata(folder / f"gain_{set_index}_{index}")
+        freq = np.real(data["frequency"])
+        if freq.shape != (2,) or abs(freq[0] - 1e6) > 1 or abs(freq[1] - 1e7) > 1:
+            raise DataError(f"gain_{set_index}_{index}: expected points at 1 and 10 MHz")
+        gain = measure.db(data["z"])
+        low.append(gain[0])
+        high.append(gain[1])
+    return np.array(low), np.array(high)
+
+
+def trim_codes(corner, name="trim27"):
+    """Production trim: two 10 MHz gains on the widest ladder at 27 C and 3.3 V."""
+    params = f"vcv=0.9 code_low={WIDEST[0]} code_high={WIDEST[1]}"
+    folder = corner.run(name, gain_sweep_body(TRIM_POINTS, [WIDEST]), TRIM_TEMP, TRIM_VDD, params)
+    _, gains = read_gains(folder, 0, len(TRIM_POINTS))
+    result = trim.trim(gains[0], gains[1], *TRIM_POINTS, code_low=WIDEST[0], code_high=WIDEST[1])
+    result["measured_low_db"] = float(gains[0])
+    result["measured_high_db"] = float(gains[1])
+    return result
+
+
+def show(name, value):
+    value = float(value)
+    if not np.isfinite(value):
+        raise DataError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")

@@ -1,0 +1,135 @@
+"""Figures of the plain testbenches, from the vectors each deck leaves in $SIGNOFF_DIR."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from tgc import measure  # noqa: E402
+from tgc.errors import DataError  # noqa: E402
+from tgc.spice import read_wrdata  # noqa: E402
+
+RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
+ENDS_IDEAL_DB = 20 * np.log10((11 / 3) ** 2 * (6 / 2) ** 2)
+
+
+def show(name, value):
+    if not np.isfinite(value):
+        raise DataError(f"{name} is not finite")
+    print(f"{name} = {value:.6g}")
+
+
+def vectors(name):
+    return read_wrdata(RUN / name)
+
+
+def tag(point):
+    return f"{point:g}".replace(".", "p")
+
+
+# AC
+
+def ac():
+    gain_1m = {}
+    for point in (0.1, 0.2, 0.3, 0.9, 1.5, 1.6, 1.7):
+        data = vectors(f"ac_{point:g}")
+        freq, z = np.real(data["frequency"]), data["z"]
+        gain_1m[point] = measure.value_at(freq, measure.db(z), 1e6)
+        bandwidth = measure.bandwidth_3db(freq, z, 1e6) / 1e6
+        show(f"z_1m_dbohm_{tag(point)}", gain_1m[point])
+        show(f"bw_mhz_{tag(point)}", bandwidth)
+        if point == 0.1:
+            show("bw_low_mhz", bandwidth)
+        if point == 1.7:
+            show("bw_high_mhz", bandwidth)
+    show("flat_low_db", abs(gain_1m[0.2] - gain_1m[0.1]))
+    show("flat_high_db", abs(gain_1m[1.7] - gain_1m[1.6]))
+    show("span_1m_db", gain_1m[1.7] - gain_1m[0.1])
+    show("span_error_db", gain_1m[1.7] - gain_1m[0.1] - ENDS_IDEAL_DB)
+
+
+# NOISE
+
+def noise():
+    data = vectors("noise_total")
+    freq = np.real(data["frequency"])
+    density = measure.value_at(freq, np.abs(data["in_density"]), 10e6)
+    show("in_pa", density * 1e12)
+
+
+# LOOP
+
+def loop():
+    margins = {}
+    for wire in ("tia", "cm", "ca", "fn", "fp", "rl", "lo", "hi"):
+        for point in (0.1, 0.9, 1.7):
+            voltage_run = vectors(f"loop_v_{wire}_{point:g}")
+            current_run = vectors(f"loop_i_{wire}_{point:g}")
+            freq = np.real(voltage_run["frequency"])
+            gain = measure.tian_loop_gain(
+                (voltage_run["vx"], voltage_run["ix"]), (current_run["vx"], current_run["ix"])
+            )
+            margins[wire, point] = measure.least_margin(freq, gain)
+            show(f"pm_{wire}_{tag(point)}_deg", margins[wire, point])
+    show("pm_low_deg", margins["tia", 0.1])
+    show("pm_mid_deg", margins["tia", 0.9])
+    show("pm_high_deg", margins["tia", 1.7])
+    show("ca_pm_deg", min(margins["ca", p] for p in (0.1, 0.9, 1.7)))
+    show("cm_pm_deg", min(margins["cm", p] for p in (0.1, 0.9, 1.7)))
+    buffers = [margins[w, p] for w in ("fn", "fp", "rl", "lo", "hi") for p in (0.1, 0.9, 1.7)]
+    show("buffer_pm_deg", min(buffers))
+
+
+# POWER
+
+def power():
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(vdd):
+        raise DataError("SIGNOFF_VDD is not set")
+    worst = []
+    for point in (0.1, 0.9, 1.7):
+        data = vectors(f"power_{point:g}")
+        time, current = data["time"], data["isupply"]
+        window = time >= time[-1] - 1e-6
+        if window.sum() < 10:
+            raise DataError(f"power_{point:g}: too few points in the last microsecond")
+        mean = np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+        show(f"p_mw_{tag(point)}", vdd * mean * 1e3)
+        worst.append(vdd * mean * 1e3)
+    show("p_mw", max(worst))
+
+
+# STARTUP
+
+def startup():
+    op = vectors("startup_op")
+    tran = vectors("startup_tran")
+    time = tran["time"]
+    supply = tran["v(vdd)"]
+    final_supply = supply[-1]
+    crossing = np.nonzero(supply >= 0.9 * final_supply)[0]
+    if crossing.size == 0:
+        raise DataError("the supply never passes 90%")
+    t_start = time[crossing[0]]
+    nodes = {"out": "v(out)"}
+    nodes.update({f"b{k}": f"v(xdut.xcore.xtia.b{k})" for k in range(1, 6)})
+    settle = [measure.settle_time(time, tran["v(out)"], 0.010, t_start)]
+    for k in range(1, 6):
+        settle.append(measure.settle_time(time, tran[nodes[f"b{k}"]], 0.020, t_start))
+    current = tran["isupply"]
+    settle.append(measure.settle_time(time, current, 0.02 * abs(current[-1]), t_start))
+    show("settle_us", (max(settle) - t_start) * 1e6)
+    show("op_dev_mv", abs(tran["v(out)"][-1] - op["out_op"][0]) * 1e3)
+    deviation = [abs(tran["v(out)"][-1] - op["out_op"][0])]
+    deviation += [abs(tran[nodes[f"b{k}"]][-1] - op[f"b{k}_op"][0]) for k in range(1, 6)]
+    show("branch_dev_mv", max(deviation) * 1e3)
+
+
+if __name__ == "__main__":
+    steps = {"ac": ac, "noise": noise, "loop": loop, "power": power, "startup": startup}
+    if len(sys.argv) != 2 or sys.argv[1] not in steps:
+        raise SystemExit(f"usage: post.py {{{','.join(steps)}}}")
+    steps[sys.argv[1]]()

@@ -1,0 +1,62 @@
+# tgc measurement and trim code
+
+The benches run ngspice through `tgc.spice`, reduce the vectors with `tgc.measure` and trim the ladder with `tgc.trim`. Every function raises a `ValueError` subclass (see `tgc/errors.py`) on missing, empty, garbled, non-finite or mismatched input, and when the quantity is not in the data. None of them returns 0, NaN or None in place of a result.
+
+## Running ngspice
+
+`run_ngspice(deck_path, cwd)` runs `ngspice -b` in the run folder, with PDK set to ihp-sg13g2 whatever the shell exports. It raises `SimulationError` on a non-zero exit and on any log line that starts with the word "error" (a figure such as `error_db = 0.3` does not count), "Transient op", "simulation(s) aborted" or "Timestep too small". `timeout_count` is kept in the signature but raises if given, because a run is bounded inside its deck (`.options itl1`, `itl4`).
+
+`parse_figures(text)` reads `name = number` lines from echo, print and meas output and drops meas suffixes such as `targ=`, `trig=` and `at=`. Missing names raise `MissingFigureError`, which is both a `ValueError` and a `KeyError`.
+
+## wrdata columns
+
+We checked the layout with ngspice 45 after `set wr_singlescale` and `set wr_vecnames`. The file has one header line and one row a point. The first column is the scale (frequency, time, or the first node of an op plot). A real vector takes one column. A complex vector takes two adjacent columns under the same name, real part first, and the scale is written as its real part only. An AC run that writes `v(b) gain i(v1)`, with `gain` real, gives:
+
+| column | 1 | 2 | 3 | 4 | 5 | 6 |
+| --- | --- | --- | --- | --- | --- | --- |
+| header | frequency | v(b) | v(b) | gain | i(v1) | i(v1) |
+| content | scale | Re v(b) | Im v(b) | gain | Re i(v1) | Im i(v1) |
+
+Without `wr_singlescale` the scale is repeated before every vector, and `read_wrdata` rejects the file as a duplicate name. A real vector written twice in one command looks like a complex one, so a pair of equal non-zero columns is rejected too.
+
+## Loop gain
+
+The loop wire is cut between node x, where the feedback returns, and node y, the amplifier input. The probe is
+
+```
+vprobe x y dc 0 ac 1
+iprobe 0 x dc 0 ac 0
+```
+
+and a second AC run swaps the two AC values (`alter vprobe acmag = 0`, `alter iprobe acmag = 1`). Both runs save `v(x)` and `i(vprobe)`. With A and B the current and voltage of the voltage run, and C and D those of the current run, Tian's result is
+
+T = D_T / (1 - D_T), with D_T = 2 (A D - B C) + B + C.
+
+T is positive real at low frequency for a negative-feedback loop with DC gain, and the closed loop is 1 / (1 + T). `tian_loop_gain` takes the two `read_wrdata` dicts (node and probe names can be passed) or two `(v_x, i_probe)` pairs. `phase_margins` lists every unity crossing in frequency order, upward ones included, and the margin is 180 - |arg T|. `tests/cases/tian_loop.sp` is a two-pole loop of ideal elements that the tests compare with its analytic T.
+
+## Other measures
+
+| function | definition |
+| --- | --- |
+| `bandwidth_3db(freq, h, ref_freq=1e6)` | first frequency above ref_freq where \|h\| is 3.0 dB below \|h(ref_freq)\|, interpolated in log f and dB |
+| `envelope(t, v, f0, periods=1)` | I/Q demodulation on a cubic-spline resample of 64 points a period, averaged over whole periods; each point is placed at its window centre |
+| `line_error_db(x, g_db)` | deviation from the line through the first and last points (at least 3 points) |
+| `settle_time(t, x, tol, t_start, final=None)` | time after t_start at which x last enters the band; raises if x ends outside the band or never leaves it (unless `allow_zero=True`) |
+
+The envelope reacts to a change half a window after it happens. On a decay of rate a it reads high by sinh(x)/x with x = a periods / (2 f0), which is far below 0.01 dB for a 30 dB decay over 40 us.
+
+## Trim
+
+The model follows the gain law. Each stage has Cout/Cin = ((m + n) + (m - n) y) / ((m + n) - (m - n) y), with m = 11 and n = 3 in the TIA and m = 6 and n = 2 in the CA. The interpolation variable is y = -1 + 0.5 (s1 + s2 + s3 + s4). The ladder runs from `scale * (0.1 + code_low * 0.2/15)` to `scale * (1.45 + code_high * 0.4/15)` V and is cut into four intervals in proportion to the dB steps of the law (11.29, 9.54, 9.54 and 11.29 dB). Pair k switches linearly across interval k. A `softness` above 0 rounds the corners with x / (1 + |x|^p)^(1/p), p = 1/softness, which keeps the centre and the slope.
+
+`solve` takes the gains at VC = 0.3 and 1.5 V on the widest ladder (codes 0 and 15). Their difference depends on the scale alone, and the root is searched from 0.7 to 1.4. Below a scale of about 0.81 the ladder top falls under 1.5 V and the difference turns back, so a true scale from 0.81 to 0.84 fits two roots and raises as ambiguous. Over the resistor corners (0.9 to 1.1) the root is unique. `choose_codes` then tries all 256 code pairs against z0 - 17 dB and z0 + 17 dB, and `trim` returns both steps with the predicted end gains, span and line error.
+
+| scale | code_low | code_high | predicted span | predicted line error |
+| --- | --- | --- | --- | --- |
+| 0.9 | 8 | 13 | 34.24 dB | 0.14 dB |
+| 1.0 | 6 | 6 | 34.27 dB | 0.15 dB |
+| 1.1 | 5 | 1 | 33.99 dB | 0.16 dB |
+
+## Tests
+
+`python3 -m pytest tgc/tests` runs in a few seconds. The ngspice cases are skipped, with the reason printed, only when ngspice is not on PATH.
