@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from tgc import measure, trim  # noqa: E402
 from tgc.errors import DataError  # noqa: E402
-from tgc.spice import read_wrdata, run_ngspice  # noqa: E402
+from tgc.spice import read_raw_ascii, read_wrdata, run_ngspice  # noqa: E402
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
@@ -60,8 +60,13 @@ class Corner:
         text = re.sub(r"^\.temp\s.*$", f".temp {temp:g}", self.header, flags=re.M)
         return re.sub(r"^\.param vdd=.*$", f".param vdd={vdd:g}", text, flags=re.M)
 
-    def run(self, name, body, temp=None, vdd=None, params=""):
-        """Write deck NAME in its own folder, run it, and return the folder."""
+    def run(self, name, body, temp=None, vdd=None, params="", nodeset=None):
+        """Write deck NAME in its own folder, run it, and return the folder.
+
+        nodeset, a list of '.nodeset' lines from a nearby operating point,
+        only seeds the operating-point solver; without it the solver needs
+        gmin stepping, which takes ten times longer on this netlist.
+        """
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text(self.spiceinit)
@@ -75,6 +80,7 @@ class Corner:
             f".include {ROOT / 'netlist' / 'tgc_core.spice'}",
             f".include {ROOT / 'netlist' / 'tgc_afe.spice'}",
             "Xdut vdd 0 in out vc iref triml0 triml1 triml2 triml3 trimh0 trimh1 trimh2 trimh3 tgc_afe",
+            "\n".join(nodeset or []),
             body,
             ".end",
             "",
@@ -85,47 +91,67 @@ class Corner:
         return folder
 
 
-def gain_sweep_body(points, codes_list):
-    """AC at 1 and 10 MHz over VC for each code pair; one wrdata file a point."""
-    lines = [
-        "iin 0 in dc 0 ac 1",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option method=gear reltol=1e-4",
-    ]
-    for set_index, (code_low, code_high) in enumerate(codes_list):
-        lines += [f"alterparam code_low={code_low}", f"alterparam code_high={code_high}", "reset"]
-        for index, point in enumerate(points):
-            lines += [
-                f"alter vcontrol dc = {point:.6g}",
-                "ac lin 2 1e6 1e7",
-                "let z = v(out)",
-                f"wrdata gain_{set_index}_{index} z",
-            ]
-    lines += [".endc"]
-    return "\n".join(lines)
+def nodeset_from(folder):
+    """'.nodeset' lines from the operating point that a deck wrote to op.raw."""
+    voltages = read_raw_ascii(folder / "op.raw")
+    lines = []
+    for name, value in voltages.items():
+        if name.startswith("i(") or "#" in name or name.startswith("@"):
+            continue
+        node = name if name.startswith("v(") else f"v({name})"
+        lines.append(f".nodeset {node}={float(np.real(value[0])):.9g}")
+    if not lines:
+        raise DataError(f"{folder / 'op.raw'} holds no node voltage")
+    return lines
 
 
-def read_gains(folder, set_index, count):
-    """Gains in dB at 1 MHz and 10 MHz for each point of one code set."""
+GAIN_BODY = """iin 0 in dc 0 ac 1
+.control
+set wr_singlescale
+set wr_vecnames
+option method=gear reltol=1e-4
+op
+set filetype=ascii
+write op.raw
+ac dec 1 1e6 1e7
+let z = v(out)
+wrdata gain z
+.endc"""
+
+
+def gain_sweep(corner, tag, points, codes, temp=None, vdd=None, nodeset=None):
+    """Gains in dB at 1 MHz and 10 MHz over VC for one code pair.
+
+    Each point is its own run, seeded with the operating point of the point
+    before, so only the first one pays for gmin stepping. Returns the two
+    gain arrays and the folder of the last point.
+    """
     low, high = [], []
-    for index in range(count):
-        data = read_wrdata(folder / f"gain_{set_index}_{index}")
+    for index, point in enumerate(points):
+        params = f"vcv={point:.6g} code_low={codes[0]} code_high={codes[1]}"
+        folder = corner.run(f"{tag}_{index:02d}", GAIN_BODY, temp, vdd, params, nodeset)
+        data = read_wrdata(folder / "gain")
         freq = np.real(data["frequency"])
         if freq.shape != (2,) or abs(freq[0] - 1e6) > 1 or abs(freq[1] - 1e7) > 1:
-            raise DataError(f"gain_{set_index}_{index}: expected points at 1 and 10 MHz")
+            raise DataError(f"{folder}: expected points at 1 and 10 MHz")
         gain = measure.db(data["z"])
         low.append(gain[0])
         high.append(gain[1])
-    return np.array(low), np.array(high)
+        nodeset = nodeset_from(folder)
+    return np.array(low), np.array(high), folder
 
 
-def trim_codes(corner, name="trim27"):
-    """Production trim: two 10 MHz gains on the widest ladder at 27 C and 3.3 V."""
-    params = f"vcv=0.9 code_low={WIDEST[0]} code_high={WIDEST[1]}"
-    folder = corner.run(name, gain_sweep_body(TRIM_POINTS, [WIDEST]), TRIM_TEMP, TRIM_VDD, params)
-    _, gains = read_gains(folder, 0, len(TRIM_POINTS))
+def trim_codes(corner):
+    """Production trim: two 10 MHz gains on the widest ladder at 27 C and 3.3 V.
+
+    The first point is measured again in a separate run, seeded from the
+    first, to show that one seed gives one mismatch draw across runs.
+    """
+    _, gains, _ = gain_sweep(corner, "trim27", TRIM_POINTS, WIDEST, TRIM_TEMP, TRIM_VDD)
+    seed = nodeset_from(corner.folder / "trim27_00")
+    _, again, _ = gain_sweep(corner, "trim27_again", TRIM_POINTS[:1], WIDEST, TRIM_TEMP, TRIM_VDD, seed)
+    if abs(again[0] - gains[0]) > 1e-6:
+        raise DataError(f"one sample gave {gains[0]} and {again[0]} dB in two runs")
     result = trim.trim(gains[0], gains[1], *TRIM_POINTS, code_low=WIDEST[0], code_high=WIDEST[1])
     result["measured_low_db"] = float(gains[0])
     result["measured_high_db"] = float(gains[1])

@@ -8,11 +8,13 @@ Xdut vdd 0 in out vc iref triml0 triml1 triml2 triml3 trimh0 trimh1 trimh2 trimh
 .control
 set num_threads=1
 set wr_singlescale
+set wr_vecnames
 option method=gear reltol=1e-4
 noise v(out) iin lin 3 9.9e6 10.1e6 1
 setplot noise1
 let in_density = inoise_spectrum
 wrdata noise_total in_density onoise_spectrum
-print all > noise_contributions.txt
+set filetype=ascii
+write noise_devices.raw
 .endc
 .end

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tgc import measure  # noqa: E402
 from tgc.errors import DataError  # noqa: E402
-from tgc.spice import read_wrdata  # noqa: E402
+from tgc.spice import read_raw_ascii, read_wrdata  # noqa: E402
 
 RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
 ENDS_IDEAL_DB = 20 * np.log10((11 / 3) ** 2 * (6 / 2) ** 2)
@@ -51,13 +51,62 @@ def ac():
     show("span_error_db", gain_1m[1.7] - gain_1m[0.1] - ENDS_IDEAL_DB)
 
 
+# STEERING FRACTIONS
+
+def csbn():
+    data = vectors("csbn_sweep")
+    control = data["vcontrol_v"]
+    tia = np.array([data[f"tia{k}"] for k in range(1, 6)])
+    share = tia / tia.sum(axis=0)
+    tia_fraction = 1 - np.cumsum(share, axis=0)[:4]
+    ca_a = np.array([data[f"caa{k}"] for k in range(1, 5)])
+    ca_b = np.array([data[f"cab{k}"] for k in range(1, 5)])
+    ca_fraction = ca_b / (ca_a + ca_b)
+    difference = np.abs(tia_fraction - ca_fraction)
+    worst = np.unravel_index(np.argmax(difference), difference.shape)
+    show("frac_diff_max", difference.max())
+    show("frac_diff_pair", worst[0] + 1)
+    show("frac_diff_vc", control[worst[1]])
+    for k in range(4):
+        centre = np.interp(0.5, tia_fraction[k], control)
+        show(f"tia_centre_{k + 1}_v", centre)
+        show(f"ca_centre_{k + 1}_v", np.interp(0.5, ca_fraction[k], control))
+        slope = np.gradient(tia_fraction[k], control).max()
+        show(f"tia_width_{k + 1}_v", 1 / slope)
+
+
 # NOISE
+
+NOISE_GROUPS = (
+    ("inverter", (".xtia.xm1.", ".xtia.xm2.")),
+    ("tia_resistors", (".xtia.xrin.", ".xtia.xrg1.", ".xtia.xrg2.", ".xtia.xrs")),
+    ("steering_cm", (".xtia.", ".xcsbn_tia.")),
+    ("second_stage", (".xca.", ".xcsbn_ca.", ".xoutbuf.")),
+    ("bias_refs", (".xdynbias.", ".xbias.", ".xladder.")),
+)
+
 
 def noise():
     data = vectors("noise_total")
     freq = np.real(data["frequency"])
     density = measure.value_at(freq, np.abs(data["in_density"]), 10e6)
     show("in_pa", density * 1e12)
+
+    # contributions by group, referred to the input through the transimpedance
+    devices = read_raw_ascii(RUN / "noise_devices.raw")
+    gain = np.abs(devices["onoise_spectrum"]) / np.abs(devices["inoise_spectrum"])
+    raw_freq = np.real(devices["frequency"])
+    power = {name: 0.0 for name, _ in NOISE_GROUPS}
+    power["other"] = 0.0
+    for name, values in devices.items():
+        if not name.startswith("onoise_") or name in ("onoise_spectrum", "onoise_total"):
+            continue
+        share = measure.value_at(raw_freq, np.abs(values) / gain, 10e6) ** 2
+        group = next((g for g, keys in NOISE_GROUPS if any(k in name for k in keys)), "other")
+        power[group] += share
+    for group, value in power.items():
+        show(f"in_{group}_pa", np.sqrt(value) * 1e12)
+    show("in_groups_pa", np.sqrt(sum(power.values())) * 1e12)
 
 
 # LOOP
@@ -129,7 +178,7 @@ def startup():
 
 
 if __name__ == "__main__":
-    steps = {"ac": ac, "noise": noise, "loop": loop, "power": power, "startup": startup}
+    steps = {"csbn": csbn, "ac": ac, "noise": noise, "loop": loop, "power": power, "startup": startup}
     if len(sys.argv) != 2 or sys.argv[1] not in steps:
         raise SystemExit(f"usage: post.py {{{','.join(steps)}}}")
     steps[sys.argv[1]]()

@@ -7,9 +7,10 @@ Xdut vdd 0 in out vc iref triml0 triml1 triml2 triml3 trimh0 trimh1 trimh2 trimh
 .control
 set num_threads=1
 set wr_singlescale
+set wr_vecnames
 option method=gear reltol=1e-4
 foreach point 0.1 0.9 1.7
-  alter vcontrol dc = $point
+  alter @vcontrol[pwl] = [ 0 $point 1 $point ]
   tran 2n 3u
   let isupply = -i(vsupply)
   wrdata power_$point isupply

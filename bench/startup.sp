@@ -7,6 +7,7 @@ Xdut vdd 0 in out vc iref triml0 triml1 triml2 triml3 trimh0 trimh1 trimh2 trimh
 .control
 set num_threads=1
 set wr_singlescale
+set wr_vecnames
 option method=gear reltol=1e-4
 op
 let out_op = v(out)

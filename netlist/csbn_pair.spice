@@ -1,7 +1,7 @@
 .subckt csbn_pair vdd vss vc vref vbp vbn vcasn up dn rlen=57u
 * TAILS
-XMta sa vbp vdd vdd sg13_hv_pmos w=5u l=4u     ; half of I_t, long for matching to the ispan diode
-XMtb sb vbp vdd vdd sg13_hv_pmos w=5u l=4u
+XMta sa vbp vdd vdd sg13_hv_pmos w=10u l=8u    ; half of I_t, long for matching and output resistance
+XMtb sb vbp vdd vdd sg13_hv_pmos w=10u l=8u
 
 * DEGENERATED PAIR
 * The width of the transition is I_t times rdeg plus about 4 n UT, so the

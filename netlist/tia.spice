@@ -20,24 +20,24 @@ XM1r g1r g1r vss vss sg13_hv_nmos w=9.6u l=0.5u   ; M1 over 10
 XM2r i0p i0p vdd vdd sg13_hv_pmos w=24u l=0.5u    ; M2 over 10, dynbias sinks I0/10
 
 * INVERTER
-XM1 dn g1 vss vss sg13_hv_nmos w=96u l=0.5u ng=12  ; gm/Id 17 to 12 over 38 to 140 uA
+XM1 dn g1 vss vss sg13_hv_nmos w=96u l=0.5u ng=12  ; gm/Id 17 to 12 over 44 to 161 uA
 XM2 dp g2 vdd vdd sg13_hv_pmos w=240u l=0.5u ng=24 ; gm/Id about 14, equal current to M1
 Cwire_dn dn vss 10f
 Cwire_dp dp vss 10f
 
 * STEERING ARRAYS
-* Each device runs at the density of its CSBN diode at I0 = 80 uA, so an on
+* Each device runs at the density of its CSBN diode at I0 = 100 uA, so an on
 * device leaves M1 and M2 near their foot levels.
-XMn1 b1 vcn1 dn vss sg13_hv_nmos w=40u l=0.5u ng=4
-XMn2 b2 vcn2 dn vss sg13_hv_nmos w=40u l=0.5u ng=4
-XMn3 b3 vcn3 dn vss sg13_hv_nmos w=40u l=0.5u ng=4
-XMn4 b4 vcn4 dn vss sg13_hv_nmos w=40u l=0.5u ng=4
-XMn5 b5 vcn5 dn vss sg13_hv_nmos w=40u l=0.5u ng=4
-XMp1 b1 vcp1 dp vdd sg13_hv_pmos w=60u l=0.5u ng=6
-XMp2 b2 vcp2 dp vdd sg13_hv_pmos w=60u l=0.5u ng=6
-XMp3 b3 vcp3 dp vdd sg13_hv_pmos w=60u l=0.5u ng=6
-XMp4 b4 vcp4 dp vdd sg13_hv_pmos w=60u l=0.5u ng=6
-XMp5 b5 vcp5 dp vdd sg13_hv_pmos w=60u l=0.5u ng=6
+XMn1 b1 vcn1 dn vss sg13_hv_nmos w=40u l=1u ng=4
+XMn2 b2 vcn2 dn vss sg13_hv_nmos w=40u l=1u ng=4
+XMn3 b3 vcn3 dn vss sg13_hv_nmos w=40u l=1u ng=4
+XMn4 b4 vcn4 dn vss sg13_hv_nmos w=40u l=1u ng=4
+XMn5 b5 vcn5 dn vss sg13_hv_nmos w=40u l=1u ng=4
+XMp1 b1 vcp1 dp vdd sg13_hv_pmos w=80u l=1u ng=8
+XMp2 b2 vcp2 dp vdd sg13_hv_pmos w=80u l=1u ng=8
+XMp3 b3 vcp3 dp vdd sg13_hv_pmos w=80u l=1u ng=8
+XMp4 b4 vcp4 dp vdd sg13_hv_pmos w=80u l=1u ng=8
+XMp5 b5 vcp5 dp vdd sg13_hv_pmos w=80u l=1u ng=8
 Cwire_b1 b1 vss 15f
 Cwire_b2 b2 vss 15f
 Cwire_b3 b3 vss 15f

@@ -252,3 +252,61 @@ def parse_figures(text):
     if not figures:
         raise DataError("no 'name = number' figure found in the text")
     return figures
+
+
+# ASCII RAW FILES
+
+
+def read_raw_ascii(path):
+    """Read the first plot of an ngspice rawfile written with filetype=ascii.
+
+    Returns a dict from vector name to a numpy array (complex where the
+    plot is complex). Raises on a missing file, a missing section, a
+    short or garbled value list, or a duplicate name.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MissingFileError(f"rawfile not found: {path}")
+    lines = path.read_text().splitlines()
+    header = {}
+    index = 0
+    while index < len(lines) and not lines[index].startswith("Variables:"):
+        key, _, value = lines[index].partition(":")
+        header[key.strip().lower()] = value.strip()
+        index += 1
+    try:
+        count = int(header["no. variables"])
+        points = int(header["no. points"])
+    except (KeyError, ValueError):
+        raise DataError(f"{path}: no variable or point count in the header") from None
+    is_complex = "complex" in header.get("flags", "").lower()
+    names = []
+    for line in lines[index + 1:index + 1 + count]:
+        fields = line.split()
+        if len(fields) < 2:
+            raise DataError(f"{path}: garbled variable line {line!r}")
+        names.append(fields[1])
+    if len(names) != count or len(set(names)) != count:
+        raise DataError(f"{path}: {len(names)} variables read, {count} declared, or a name repeats")
+    try:
+        start = lines.index("Values:", index)
+    except ValueError:
+        raise DataError(f"{path}: no Values section") from None
+    tokens = " ".join(lines[start + 1:]).split()
+    width = count + 1
+    if len(tokens) < points * width:
+        raise DataError(f"{path}: {len(tokens)} values, {points * width} expected")
+    columns = [[] for _ in range(count)]
+    for point in range(points):
+        row = tokens[point * width:(point + 1) * width]
+        for column, token in enumerate(row[1:]):
+            if is_complex:
+                real, _, imaginary = token.partition(",")
+                value = complex(_parse_number(real, str(path)), _parse_number(imaginary or "0", str(path)))
+            else:
+                value = _parse_number(token, str(path))
+            columns[column].append(value)
+    vectors = Vectors()
+    for name, values in zip(names, columns):
+        vectors[name] = np.array(values)
+    return vectors

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from tgc import DataError, MissingFigureError, SimulationError
-from tgc.spice import check_log, parse_figures, read_wrdata, run_ngspice
+from tgc.spice import check_log, parse_figures, read_raw_ascii, read_wrdata, run_ngspice
 
 from .helpers import needs_ngspice
 
@@ -205,3 +205,39 @@ def test_run_ngspice_missing_deck_raises(tmp_path):
 def test_run_ngspice_rejects_wall_timeout(tmp_path):
     with pytest.raises(SimulationError, match="timeout_count"):
         run_ngspice("absent.sp", tmp_path, timeout_count=10)
+
+
+# RAW FILES
+
+
+@needs_ngspice
+def test_noise_rawfile_matches_resistor_noise(case_folder):
+    folder = case_folder("noise_raw.sp")
+    run_ngspice("noise_raw.sp", folder)
+    noise = read_raw_ascii(folder / "noise_raw.raw")
+    four_kt = 4 * 1.380649e-23 * 300.15
+    total = np.abs(noise["onoise_spectrum"])
+    assert total == pytest.approx(np.sqrt(four_kt * 2e3), rel=0.01)
+    for name in ("onoise_r1", "onoise_r2"):
+        assert np.abs(noise[name]) == pytest.approx(np.sqrt(four_kt * 1e3), rel=0.01)
+
+
+@pytest.mark.parametrize(
+    "text, message",
+    [
+        ("Title: x\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tfrequency\tfrequency\n\t1\ta\tV\nValues:\n 0\t1e6\n", "values"),
+        ("Title: x\nNo. Points: 1\nVariables:\n\t0\tfrequency\tfrequency\nValues:\n 0\t1e6\n", "count"),
+        ("Title: x\nNo. Variables: 1\nNo. Points: 1\nVariables:\n\t0\tfrequency\tfrequency\n", "Values"),
+        ("Title: x\nNo. Variables: 1\nNo. Points: 1\nVariables:\n\t0\tfrequency\tfrequency\nValues:\n 0\tabc\n", "cannot parse"),
+    ],
+)
+def test_read_raw_ascii_garbled_raises(tmp_path, text, message):
+    path = tmp_path / "bad.raw"
+    path.write_text(text)
+    with pytest.raises(DataError, match=message):
+        read_raw_ascii(path)
+
+
+def test_read_raw_ascii_missing_file_raises(tmp_path):
+    with pytest.raises(DataError):
+        read_raw_ascii(tmp_path / "absent.raw")

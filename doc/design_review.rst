@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan of the channel was reviewed by reading, before any circuit existed, and later cases were worked through the built channel. Each finding below names the failing case, its severity, the fix or the reason for none, and the testbench or run that covers it. Rows marked pending are not yet covered by a passing run and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - tt, VC = 0.1 V: CSBN diodes on vss put M1's drain near 60 mV, so M1 and the CA units lose their Vds and both bandwidth rows fail.
+     - serious
+     - Every CSBN gate-line diode stands on a buffered foot level (vfoot_n, vfoot_p from bias), sized at the density of the steering devices at I0 = 100 uA.
+     - ``op`` bench (Vds - Vdsat of M1, M2 and the on steering devices at VC = 0.1, 0.9, 1.7 V); rows bandwidth_low_gain, bandwidth_high_gain.
+   * - R2
+     - tt, VC = 1.7 V: M1 and M2 come from separate mirrors, so the one active branch node runs to a rail.
+     - serious
+     - A common-mode loop senses the branch nodes through 1 Mohm rhigh resistors and injects a correction current into the M2 replica diode, so it trims the M2 gate bias through Rg2.
+     - row cm_phase_margin; ``op`` bench prints every branch node.
+   * - R3
+     - Gate-bias high-pass gives a second TIA unity crossing at low frequency that a margin read near 20 MHz misses.
+     - serious
+     - Margins are taken over every crossing from 1 kHz. The input resistor is 1 Mohm, which moves the input-node corner to 40 kHz, below the common-mode loop's crossing.
+     - rows phase_margin_low_gain, phase_margin_mid_gain, phase_margin_high_gain, startup_settle.
+   * - R4
+     - ff_hot: at mid-scale codes the ladder top is below 1.5 V, so a one-point trim reads the flat top.
+     - serious
+     - The trim measures on the widest ladder (codes 0 and 15), solves the ladder scale and offset with the gain law, then picks both codes.
+     - ``tgc/tests/test_trim.py`` (mid codes at scale 0.9); ``trim`` bench prints end gains against 70 and 104 dBohm; rows gain_span, gain_error.
+   * - R5
+     - ss_cold: with mid codes VC = 1.7 V lies inside interval 4, so the high-gain bandwidth reads high.
+     - serious
+     - The plain testbenches use the narrowest ladder (triml = 15, trimh = 0) and print the 1 MHz gain change from 0.1 to 0.2 V and 1.6 to 1.7 V.
+     - rows ladder_end_flat_low, ladder_end_flat_high.
+   * - R6
+     - ss_cold, out at 1.2 V: ca_out near 2.5 V clips the CA's PMOS output path.
+     - serious
+     - out sits near 1.0 V with ca_out near 2.0 V (RL returned to vrl = 0.6 vdd).
+     - ``op`` bench: margins of the CA output path and the follower; rows function, function_typical.
+   * - R7
+     - Tails scaled with I0 in one network and fixed in the other, so the stages stop steering together.
+     - serious
+     - Every steering pair is one cell (csbn_pair) with its tail from the trimmed ladder span current; both networks use the same degeneration.
+     - row csbn_fraction_match (``csbn`` bench).
+   * - R8
+     - ss_cold, most gain: the product of the poles leaves 14.9 MHz, and a 3 times I0 step bows the 10 MHz roll-off.
+     - serious
+     - dynbias sets I0/10 at 4.4, 5.4, 6.9, 9.7 and 16.1 uA on the plateaus (1 : 1.22 : 1.57 : 2.2 : 3.67).
+     - ``ac`` bench (bandwidth at 0.3, 0.9, 1.5 V); ``trim`` bench (roll-off bow).
+   * - R9
+     - ss_cold, VC = 0.1 V: PMOS pairs cannot drive raised diodes, so they cut off below 0.4 V.
+     - serious
+     - The pair outputs are folded (NMOS sinks and cascodes at about 0.3 V) before they reach the raised diodes.
+     - ``op`` bench (margins of every pair device, tail and fold).
+   * - R10
+     - tt, 10 MHz, most gain: the resistors alone take more than their share of the noise budget.
+     - minor
+     - Gate resistors of 500 kohm on 2 pF and a 1 Mohm input resistor; the noise bench prints contributions by group.
+     - row noise; ``noise`` bench groups.
+   * - R11
+     - The CI time estimate counted half the trim points and a short start-up.
+     - minor
+     - Operating points of the trim sweep are seeded from the point before, and the first cut times one run of each long testbench.
+     - timing table in the README.
