@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tgc import measure, trim  # noqa: E402
-from tgc.errors import DataError  # noqa: E402
+from tgc.errors import DataError, SimulationError  # noqa: E402
 from tgc.spice import read_raw_ascii, read_wrdata, run_ngspice  # noqa: E402
 
 TRIM_TEMP = 27.0
@@ -75,7 +75,7 @@ class Corner:
             f"{name}: whole channel",
             header,
             f".include {self.netlist}",
-            f".param {params} vstart={{vdd}}",
+            f".param {params}" + ("" if "vstart=" in params else " vstart={vdd}"),
             f".include {ROOT / 'bench' / 'fixture.spice'}",
             f".include {ROOT / 'netlist' / 'tgc_core.spice'}",
             f".include {ROOT / 'netlist' / 'tgc_afe.spice'}",
@@ -86,23 +86,54 @@ class Corner:
             "",
         ])
         (folder / "deck.sp").write_text(deck)
-        log = run_ngspice(folder / "deck.sp", folder)
+        try:
+            log = run_ngspice(folder / "deck.sp", folder)
+        except SimulationError as error:
+            (folder / "deck.log").write_text(str(error))
+            raise
         (folder / "deck.log").write_text(log)
         return folder
 
+    def run_seeded(self, name, body, temp=None, vdd=None, params="", nodeset=None):
+        """As run, but when the operating point fails, retry it seeded from a power-up transient."""
+        try:
+            return self.run(name, body, temp, vdd, params, nodeset)
+        except SimulationError:
+            seed = self.settled_nodeset(name, params, temp, vdd)
+            return self.run(name, body, temp, vdd, params, seed)
 
-def nodeset_from(folder):
-    """'.nodeset' lines from the operating point that a deck wrote to op.raw."""
-    voltages = read_raw_ascii(folder / "op.raw")
+    def settled_nodeset(self, tag, params, temp=None, vdd=None):
+        """'.nodeset' lines from the end of a power-up transient.
+
+        A cold operating point of the whole channel can fail even with gmin
+        and source stepping. The channel always powers up from zero in a
+        transient, so its state after 40 us seeds the solver instead.
+        """
+        body = SETTLE_BODY
+        folder = self.run(f"{tag}_settle", body, temp, vdd, params.replace("vstart={vdd}", "") + " vstart=0")
+        return nodeset_from(folder, "settle.raw", -1)
+
+
+def nodeset_from(folder, name="op.raw", index=0):
+    """'.nodeset' lines from the node voltages that a deck wrote to an ascii rawfile."""
+    voltages = read_raw_ascii(folder / name)
     lines = []
     for name, value in voltages.items():
         if name.startswith("i(") or "#" in name or name.startswith("@"):
             continue
         node = name if name.startswith("v(") else f"v({name})"
-        lines.append(f".nodeset {node}={float(np.real(value[0])):.9g}")
+        lines.append(f".nodeset {node}={float(np.real(value[index])):.9g}")
     if not lines:
-        raise DataError(f"{folder / 'op.raw'} holds no node voltage")
+        raise DataError(f"{folder / name} holds no node voltage")
     return lines
+
+
+SETTLE_BODY = """.control
+option method=gear reltol=1e-4
+tran 20n 40u 39.9u uic
+set filetype=ascii
+write settle.raw
+.endc"""
 
 
 GAIN_BODY = """iin 0 in dc 0 ac 1
@@ -129,7 +160,7 @@ def gain_sweep(corner, tag, points, codes, temp=None, vdd=None, nodeset=None):
     low, high = [], []
     for index, point in enumerate(points):
         params = f"vcv={point:.6g} code_low={codes[0]} code_high={codes[1]}"
-        folder = corner.run(f"{tag}_{index:02d}", GAIN_BODY, temp, vdd, params, nodeset)
+        folder = corner.run_seeded(f"{tag}_{index:02d}", GAIN_BODY, temp, vdd, params, nodeset)
         data = read_wrdata(folder / "gain")
         freq = np.real(data["frequency"])
         if freq.shape != (2,) or abs(freq[0] - 1e6) > 1 or abs(freq[1] - 1e7) > 1:

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tgc import measure  # noqa: E402
 from tgc.errors import DataError  # noqa: E402
-from tgc.spice import read_raw_ascii, read_wrdata  # noqa: E402
+from tgc.spice import read_raw_ascii_items, read_wrdata  # noqa: E402
 
 RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
 ENDS_IDEAL_DB = 20 * np.log10((11 / 3) ** 2 * (6 / 2) ** 2)
@@ -93,13 +93,18 @@ def noise():
     show("in_pa", density * 1e12)
 
     # contributions by group, referred to the input through the transimpedance
-    devices = read_raw_ascii(RUN / "noise_devices.raw")
+    items = read_raw_ascii_items(RUN / "noise_devices.raw")
+    devices = dict(items)
     gain = np.abs(devices["onoise_spectrum"]) / np.abs(devices["inoise_spectrum"])
     raw_freq = np.real(devices["frequency"])
     power = {name: 0.0 for name, _ in NOISE_GROUPS}
     power["other"] = 0.0
-    for name, values in devices.items():
+    # each device lists its total and then its terms (name_flicker, name_body ...)
+    names = {name for name, _ in items}
+    for name, values in items:
         if not name.startswith("onoise_") or name in ("onoise_spectrum", "onoise_total"):
+            continue
+        if name.rsplit("_", 1)[0] in names:
             continue
         share = measure.value_at(raw_freq, np.abs(values) / gain, 10e6) ** 2
         group = next((g for g, keys in NOISE_GROUPS if any(k in name for k in keys)), "other")

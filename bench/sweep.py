@@ -27,7 +27,7 @@ def tone_run(corner, name, codes, ramp, vc_low, vc_high, tone, settle=SETTLE, ho
         ".endc",
     ])
     params = f"vcv={vc_low:.6g} code_low={codes[0]} code_high={codes[1]}"
-    folder = corner.run(name, body, params=params)
+    folder = corner.run_seeded(name, body, params=params)
     data = read_wrdata(folder / "tone")
     return data["time"], data["v(out)"], settle, settle + ramp
 

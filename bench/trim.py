@@ -30,7 +30,7 @@ def main():
     rolloff = gain_10m - gain_1m
 
     params = f"vcv=1.5 code_low={codes[0]} code_high={codes[1]}"
-    folder = corner.run("noise_trimmed", NOISE_BODY, params=params, nodeset=nodeset_from(last))
+    folder = corner.run_seeded("noise_trimmed", NOISE_BODY, params=params, nodeset=nodeset_from(last))
     data = read_wrdata(folder / "noise_trimmed")
     density = measure.value_at(np.real(data["frequency"]), np.abs(data["in_density"]), 10e6)
 

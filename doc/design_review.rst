@@ -67,3 +67,23 @@ The plan of the channel was reviewed by reading, before any circuit existed, and
      - minor
      - Operating points of the trim sweep are seeded from the point before, and the first cut times one run of each long testbench.
      - timing table in the README.
+   * - C1
+     - ff_hot: trim moves the ladder ends back, but a pair whose tail is a fixed IREF copy keeps a width 10% short of its interval, so flat gain opens between transitions.
+     - serious
+     - Every pair tail (csbn_tia, csbn_ca, dynbias) is a copy of the trimmed interpolation-string current from the ladder, across matched rppd, so each width follows its trimmed interval.
+     - ``csbn`` bench and row csbn_fraction_match at every corner; rows gain_error and gain_span.
+   * - C2
+     - The noise row is taken at VC = 1.7 V with one branch conducting, while the highest gain in use is VC = 1.5 V after trim, where gate-line noise moves current between two dividers.
+     - serious
+     - Own row noise_trimmed: the trim bench runs .noise at VC = 1.5 V with the trimmed codes, 3.0 pA/rtHz at most.
+     - row noise_trimmed (pending, 3.15 pA/rtHz at tt).
+   * - C3
+     - Both start-up rows pass with a TIA branch node stuck at a rail, because only the output level is compared with the operating point.
+     - serious
+     - Own row startup_branch_state compares out and every branch node at the end of the start-up run with the operating point; the settling row includes the branch nodes.
+     - rows startup_branch_state, startup_settle.
+   * - C4
+     - The feedback buffers of the bias block and the ladder have no stability check, and one with 15 degrees at ss_cold would pass every other row.
+     - serious
+     - Each buffer brings out its loop wire (vfoot_n, vfoot_p, vrl, vlo, vhi and their sense ports), and the loop bench breaks each one.
+     - own row buffer_phase_margin (45 degrees, every corner, VC = 0.1, 0.9, 1.7 V).

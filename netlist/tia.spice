@@ -139,10 +139,14 @@ Cwire_cm cm_avg vss 10f
 * COMMON-MODE AMPLIFIER
 * Its output current goes into the M2 replica diode, so it trims the M2 gate
 * bias through Rg2. A high branch level pushes current into i0p and turns M2 down.
+* The pair is degenerated so that it can deliver 8 uA, enough for the M1 to M2
+* imbalance at ss_cold and at power-up, while its transconductance stays near 20 uS.
 XMib ibias ibias vdd vdd sg13_hv_pmos w=10u l=2u   ; bias sinks 10 uA here
-XMot ot ibias vdd vdd sg13_hv_pmos w=4u l=2u       ; 4 uA tail
-XMoa oa cm_sense ot vdd sg13_hv_pmos w=5u l=1u     ; gm about 20 uS
-XMob i0p vcm ot vdd sg13_hv_pmos w=5u l=1u
-XMna oa oa vss vss sg13_hv_nmos w=2u l=2u
-XMnb i0p oa vss vss sg13_hv_nmos w=2u l=2u
+XMota osa ibias vdd vdd sg13_hv_pmos w=8u l=2u     ; 8 uA each side
+XMotb osb ibias vdd vdd sg13_hv_pmos w=8u l=2u
+XRod osa osb vss rppd w=0.5u l=48u                 ; 25 kohm degeneration
+XMoa oa cm_sense osa vdd sg13_hv_pmos w=10u l=1u
+XMob i0p vcm osb vdd sg13_hv_pmos w=10u l=1u
+XMna oa oa vss vss sg13_hv_nmos w=4u l=2u
+XMnb i0p oa vss vss sg13_hv_nmos w=4u l=2u
 .ends tia

@@ -264,6 +264,23 @@ def read_raw_ascii(path):
     plot is complex). Raises on a missing file, a missing section, a
     short or garbled value list, or a duplicate name.
     """
+    items = read_raw_ascii_items(path)
+    names = [name for name, _ in items]
+    if len(set(names)) != len(names):
+        raise DataError(f"{path}: a vector name repeats; read it with read_raw_ascii_items")
+    vectors = Vectors()
+    for name, values in items:
+        vectors[name] = values
+    return vectors
+
+
+def read_raw_ascii_items(path):
+    """As read_raw_ascii, but a list of (name, array) pairs that keeps repeated names.
+
+    ngspice gives one noise source per OSDI noise term, and a device with
+    two terms of one kind writes the same name twice, so a noise plot can
+    hold repeated names that are still separate sources.
+    """
     path = Path(path)
     if not path.is_file():
         raise MissingFileError(f"rawfile not found: {path}")
@@ -286,8 +303,8 @@ def read_raw_ascii(path):
         if len(fields) < 2:
             raise DataError(f"{path}: garbled variable line {line!r}")
         names.append(fields[1])
-    if len(names) != count or len(set(names)) != count:
-        raise DataError(f"{path}: {len(names)} variables read, {count} declared, or a name repeats")
+    if len(names) != count:
+        raise DataError(f"{path}: {len(names)} variables read, {count} declared")
     try:
         start = lines.index("Values:", index)
     except ValueError:
@@ -306,7 +323,4 @@ def read_raw_ascii(path):
             else:
                 value = _parse_number(token, str(path))
             columns[column].append(value)
-    vectors = Vectors()
-    for name, values in zip(names, columns):
-        vectors[name] = np.array(values)
-    return vectors
+    return [(name, np.array(values)) for name, values in zip(names, columns)]

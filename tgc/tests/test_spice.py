@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from tgc import DataError, MissingFigureError, SimulationError
-from tgc.spice import check_log, parse_figures, read_raw_ascii, read_wrdata, run_ngspice
+from tgc.spice import check_log, parse_figures, read_raw_ascii, read_raw_ascii_items, read_wrdata, run_ngspice
 
 from .helpers import needs_ngspice
 
@@ -241,3 +241,17 @@ def test_read_raw_ascii_garbled_raises(tmp_path, text, message):
 def test_read_raw_ascii_missing_file_raises(tmp_path):
     with pytest.raises(DataError):
         read_raw_ascii(tmp_path / "absent.raw")
+
+
+def test_raw_items_keep_repeated_names(tmp_path):
+    path = tmp_path / "repeat.raw"
+    path.write_text(
+        "Title: x\nNo. Variables: 3\nNo. Points: 1\nVariables:\n"
+        "\t0\tfrequency\tfrequency\n\t1\tonoise_m1_flicker\tV\n\t2\tonoise_m1_flicker\tV\n"
+        "Values:\n 0\t1e6\n\t2e-9\n\t3e-9\n"
+    )
+    items = read_raw_ascii_items(path)
+    assert [name for name, _ in items] == ["frequency", "onoise_m1_flicker", "onoise_m1_flicker"]
+    assert items[1][1][0] == pytest.approx(2e-9) and items[2][1][0] == pytest.approx(3e-9)
+    with pytest.raises(DataError, match="repeats"):
+        read_raw_ascii(path)

@@ -6,3 +6,24 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - Seen: first-stage loop (Tian probe in the in to in_amp wire, csbn_tia, dynbias and tia with ideal references, tt) had its low-frequency crossing at 70 to 90 kHz with 9.4, 35.3 and 47.9 degrees at VC = 0.1, 0.9 and 1.7 V.
 - Cause: with a 100 kohm input resistor the input node turns resistive below 400 kHz, so two high-pass corners (input node and gate bias at 145 kHz) act together with the common-mode loop near the crossing.
 - Fix: the input resistor was raised to 1 Mohm (the electrode still returns to vss, now with a 4 us time constant). The margins became 59.8, 76.7 and 73.1 degrees, and the common-mode loop 59 to 77 degrees, in the same run.
+
+## Dead zone and idle-line leak in the TIA gate lines
+- Seen: `csbn` bench at tt on the first network, which formed lines 2 to 4 as up(k-1) + dn(k) less a pushed replica current. Without a cascoded replica the transitions opened with a dead zone; with it, idle lines carried 2.6% to 8% of I0 each, varying with VC, and the TIA and CA fractions differed by up to 0.24.
+- Cause: the subtraction compares a fold sink at 0.3 V and a tail whose Vds follows the input with a replica at other voltages, and a few percent of error is either a dead zone or a leak.
+- Fix: the TIA network became a cascade. The up current of pair k is the tail of pair k+1 and the dn current of pair k is line k, so no line is formed by subtraction. The fractions of the two stages then differed by at most 0.078 (`csbn` bench, tt), set by the product form where neighbouring transitions overlap.
+
+## Every operating point needs gmin stepping
+- Seen: each `op` of the whole channel took 2,400 to 2,800 Newton iterations (10 to 15 s) and fell back to dynamic gmin stepping, from any start and even in a DC sweep.
+- Cause: not found in the time given. No single block is at fault; the solve converges in 14 to 40 iterations only when most of the channel starts near its solution.
+- Fix (workaround): the command testbenches run each VC point as its own deck seeded with `.nodeset` lines from the point before, which brings a point to about 3.5 s. The plain decks still pay for gmin stepping.
+
+## Gain error 1.7 dB after trim (attempt 1 of 3)
+- Seen: `trim` bench at tt, 1.71 dB at 10 MHz (3.5 dB at 1 MHz), with the gain rising steeply just after each interval boundary and slowly inside the interval.
+- Cause: the signal current divides between two conducting steering devices by their gm, not by their DC currents. In moderate inversion gm follows roughly the square root of the current, so the small-signal share of a branch that is just turning on is far larger than its DC share. A test on the first stage alone with ideal references showed the measured current gain up to 1.5 dB off the gain computed from the DC fractions.
+- Tried: longer steering devices (L from 0.5 to 1 um, and 4 um in a test copy) halved the 1 MHz error but did not move the 10 MHz error; wider transitions (degeneration 1.4 times longer) left the error at 1.70 dB and cut the span, so they were reverted.
+- Next: steer in weak inversion, or drive the gate lines so that the overdrive, not the current, follows the switching fraction.
+
+## Start-up settles in 69 us (attempt 1 of 3)
+- Seen: `startup` bench at tt, 68.8 us from the supply passing 90% against the 50 us limit. The branch nodes sit near vdd until about 40 us.
+- Cause: while vdd ramps, the gate-bias levels rise and push about 1.2 V into the input node through C1 and C2. The 1 Mohm input resistor returns it with a time constant near 10 us, and until then M1 carries up to 70 uA less than M2, which is more than the common-mode loop can absorb (its amplifier moves the M2 replica by at most 2 uA).
+- Next: a wider, degenerated common-mode amplifier so the loop holds the branch nodes during the kick, and a faster return of the input node that keeps the low-frequency TIA margin.
