@@ -16,7 +16,53 @@ The technique is the complementary current-steering network (CCSN) of Guo et al.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (transistor level with estimated wire loads), run `signoff run signoff/tgc.toml` on this commit's netlists. No layout is drawn yet, and no row is judged on an extracted netlist. "n/v" means that the testbench gave no value at that corner (see `signoff/pending`).
+
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| gain_span (trim) | at least 30 dB | 32.3 | n/v | 32.3 | pending (ss_cold) |
+| gain_error (trim) | at most 1.0 dB | 1.64 | n/v | 1.72 | pending |
+| gain_error_mismatch (trim, 20 samples) | at most 1.0 dB | 1.28 to 1.90 (18 samples) | | | pending |
+| bandwidth_low_gain (ac) | at least 15 MHz | 114 | n/v | 102 | pending (ss_cold) |
+| bandwidth_high_gain (ac) | at least 15 MHz | 29.1 | n/v | 32.6 | pending (ss_cold) |
+| noise (noise) | at most 3.0 pA/rtHz | 1.89 | | | met |
+| phase_margin_low_gain (loop) | at least 50 deg | 60.3 | n/v | 60.5 | pending (ss_cold) |
+| phase_margin_mid_gain (loop) | at least 50 deg | 81.0 | n/v | 83.1 | pending (ss_cold) |
+| phase_margin_high_gain (loop) | at least 50 deg | 82.3 | n/v | 83.8 | pending (ss_cold) |
+| ca_phase_margin (loop) | at least 45 deg | 75.9 | n/v | 77.3 | pending (ss_cold) |
+| cm_phase_margin (loop) | at least 45 deg | 59.9 | n/v | 59.8 | pending (ss_cold) |
+| power (power) | at most 2.4 mW | 2.37 | | | met |
+| startup_settle (startup) | at most 50 us | 28.9 | 46.9 | 13.5 | met |
+| startup_state (startup) | at most 20 mV | 0.002 | 0.002 | 0.038 | pending (unit check) |
+| function_typical (ramp) | at least 30 dB | 32.2 | | | met |
+| function (sweep) | at least 30 dB | 32.1 | n/v | 32.2 | pending (ss_cold) |
+| envelope (ramp, stretch) | at most 1.0 dB | 1.62 | n/v | 0.96 | stretch, printed only |
+| model_gain (model) | at most 0.5 dB | | | | pending (no model yet) |
+| buffer_phase_margin (loop, own) | at least 45 deg | 57.1 | n/v | 60.4 | pending (ss_cold) |
+| ladder_end_flat_low (ac, own) | at most 0.1 dB | 0.003 | n/v | 0.28 | pending |
+| ladder_end_flat_high (ac, own) | at most 0.1 dB | 0.001 | n/v | 0.002 | pending (ss_cold) |
+| csbn_fraction_match (csbn, own) | at most 0.03 | 0.049 | n/v | 0.056 | pending |
+| startup_branch_state (startup, own) | at most 20 mV | 0.009 | 5.4 | 1.0 | met |
+| noise_trimmed (trim, own) | at most 3.0 pA/rtHz | 3.12 | | | pending |
+
+The trimmed codes at tt are triml = 6 and trimh = 7, which put the 10 MHz transimpedance at 70.0 dBohm at VC = 0.3 V and 102.2 dBohm at 1.5 V.
+
+![Trimmed gain and its deviation from the end-point line](doc/gain_tt.png)
+
+![Output envelope under the receive ramp](doc/ramp_tt.png)
+
+### Run times
+
+Measured on this machine (8 cores, shared with other runs, so these are upper figures), CPU time of one run of a testbench at tt:
+
+| testbench | CPU time | note |
+|---|---|---|
+| trim | about 4 min alone, 13 min with eight runs in parallel | 2 trim points, 25 judged points, 13 untrimmed points, one noise point; each VC point is its own deck seeded from the point before |
+| ramp | 10.5 min | trim, then two 43 us transients |
+| startup | 1.9 min | operating point, then a 100 us power-up transient |
+| loop | 7.5 min | 48 AC runs, each with its own operating point |
+| whole `signoff run` | 56 min wall, 362 min CPU | all corners and 20 mismatch samples with `-j 8`; two ss_cold testbenches run into the 30 min limit (see `signoff/pending`) |
+
 
 ## Commands
 

@@ -27,3 +27,9 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - Seen: `startup` bench at tt, 68.8 us from the supply passing 90% against the 50 us limit. The branch nodes sit near vdd until about 40 us.
 - Cause: while vdd ramps, the gate-bias levels rise and push about 1.2 V into the input node through C1 and C2. The 1 Mohm input resistor returns it with a time constant near 10 us, and until then M1 carries up to 70 uA less than M2, which is more than the common-mode loop can absorb (its amplifier moves the M2 replica by at most 2 uA).
 - Next: a wider, degenerated common-mode amplifier so the loop holds the branch nodes during the kick, and a faster return of the input node that keeps the low-frequency TIA margin.
+
+## No operating point at ss_cold; branch nodes at the rail
+- Seen: every plain testbench at ss_cold failed gmin and source stepping and fell back to a transient operating point. A 60 us power-up transient at ss_cold (3.0 V, -10 C) ended with every TIA branch node near 2.6 V and cm_avg 1.1 V above vcm.
+- Cause: M1 and M2 are mirrored from replicas that run at twice their Vds, and at ss_cold the resulting imbalance was larger than the common-mode amplifier could correct (a 4 uA tail, so at most 2 uA into the M2 replica). At tt the amplifier was already near its limit (a 70 mV offset at cm_avg).
+- Fix: the amplifier got two 8 uA tails with 25 kohm of degeneration between them, which keeps its transconductance near 20 uS and gives it four times the range. The same transient then settled with the branch nodes between 1.24 and 1.89 V and cm_avg 64 mV above vcm.
+- Still open: the operating point at ss_cold converges at VC = 0.9 V (the start-up testbench settles there in 46.9 us) but not at VC = 0.1 V, nor at the trim point VC = 0.3 V, even when seeded from a power-up transient; ngspice ends with NaN node voltages. Every ss_cold row except start-up stays pending on it.
