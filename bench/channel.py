@@ -109,8 +109,7 @@ class Corner:
         and source stepping. The channel always powers up from zero in a
         transient, so its state after 40 us seeds the solver instead.
         """
-        body = SETTLE_BODY
-        folder = self.run(f"{tag}_settle", body, temp, vdd, params.replace("vstart={vdd}", "") + " vstart=0")
+        folder = self.run(f"{tag}_settle", SETTLE_BODY, temp, vdd, params + " vstart=0")
         return nodeset_from(folder, "settle.raw", -1)
 
 
@@ -118,10 +117,10 @@ def nodeset_from(folder, name="op.raw", index=0):
     """'.nodeset' lines from the node voltages that a deck wrote to an ascii rawfile."""
     voltages = read_raw_ascii(folder / name)
     lines = []
-    for name, value in voltages.items():
-        if name.startswith("i(") or "#" in name or name.startswith("@"):
+    for vector, value in voltages.items():
+        if vector.startswith("i(") or "#" in vector or vector.startswith("@"):
             continue
-        node = name if name.startswith("v(") else f"v({name})"
+        node = vector if vector.startswith("v(") else f"v({vector})"
         lines.append(f".nodeset {node}={float(np.real(value[index])):.9g}")
     if not lines:
         raise DataError(f"{folder / name} holds no node voltage")
