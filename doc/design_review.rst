@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the channel was reviewed by reading, before any circuit existed, and later cases were worked through the built channel. Each finding below names the failing case, its severity, the fix or the reason for none, and the testbench or run that covers it. Rows marked pending are not yet covered by a passing run and stand in ``signoff/pending``.
+Findings R1 to R11 came from reading the plan against the requirements before any circuit existed, and cases C1 to C4 from a second reading of the plan. Each row names the failing case, its severity, the fix or the reason for none, and the testbench or run that covers it. A row whose testbench does not pass yet stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
