@@ -62,6 +62,7 @@ Measured on this machine (8 cores, shared with other runs, so these are upper fi
 | startup | 1.9 min | operating point, then a 100 us power-up transient |
 | loop | 7.5 min | 48 AC runs, each with its own operating point |
 | whole `signoff run` | 56 min wall, 362 min CPU | all corners and 20 mismatch samples with `-j 8`; two ss_cold testbenches run into the 30 min limit (see `signoff/pending`) |
+| `.ci/run` on a clean clone | 55.6 min wall, 357 min CPU | empty HOME, same run; the verdict was SIGNOFF OPEN |
 
 
 ## Commands
