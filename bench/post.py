@@ -8,18 +8,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from channel import show  # noqa: E402
 from tgc import measure  # noqa: E402
 from tgc.errors import DataError  # noqa: E402
 from tgc.spice import read_raw_ascii_items, read_wrdata  # noqa: E402
 
 RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
 ENDS_IDEAL_DB = 20 * np.log10((11 / 3) ** 2 * (6 / 2) ** 2)
-
-
-def show(name, value):
-    if not np.isfinite(value):
-        raise DataError(f"{name} is not finite")
-    print(f"{name} = {value:.6g}")
 
 
 def vectors(name):
