@@ -9,13 +9,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-save @n.xdut.xcore.xtia.xmn1.nsg13_hv_nmos[ids] @n.xdut.xcore.xtia.xmn2.nsg13_hv_nmos[ids] @n.xdut.xcore.xtia.xmn3.nsg13_hv_nmos[ids] @n.xdut.xcore.xtia.xmn4.nsg13_hv_nmos[ids] @n.xdut.xcore.xtia.xmn5.nsg13_hv_nmos[ids] @n.xdut.xcore.xca.xmna1.nsg13_hv_nmos[ids] @n.xdut.xcore.xca.xmna2.nsg13_hv_nmos[ids] @n.xdut.xcore.xca.xmna3.nsg13_hv_nmos[ids] @n.xdut.xcore.xca.xmna4.nsg13_hv_nmos[ids] @n.xdut.xcore.xca.xmnb1.nsg13_hv_nmos[ids] @n.xdut.xcore.xca.xmnb2.nsg13_hv_nmos[ids] @n.xdut.xcore.xca.xmnb3.nsg13_hv_nmos[ids] @n.xdut.xcore.xca.xmnb4.nsg13_hv_nmos[ids] v(vc)
+save @n.xdut.xcore.xtia_core.xmn1.nsg13_hv_nmos[ids] @n.xdut.xcore.xtia_core.xmn2.nsg13_hv_nmos[ids] @n.xdut.xcore.xtia_core.xmn3.nsg13_hv_nmos[ids] @n.xdut.xcore.xtia_core.xmn4.nsg13_hv_nmos[ids] @n.xdut.xcore.xtia_core.xmn5.nsg13_hv_nmos[ids] @n.xdut.xcore.xca.xmna1.nsg13_hv_nmos[ids] @n.xdut.xcore.xca.xmna2.nsg13_hv_nmos[ids] @n.xdut.xcore.xca.xmna3.nsg13_hv_nmos[ids] @n.xdut.xcore.xca.xmna4.nsg13_hv_nmos[ids] @n.xdut.xcore.xca.xmnb1.nsg13_hv_nmos[ids] @n.xdut.xcore.xca.xmnb2.nsg13_hv_nmos[ids] @n.xdut.xcore.xca.xmnb3.nsg13_hv_nmos[ids] @n.xdut.xcore.xca.xmnb4.nsg13_hv_nmos[ids] v(vc)
 dc vcontrol 0.1 1.7 0.02
-let tia1 = @n.xdut.xcore.xtia.xmn1.nsg13_hv_nmos[ids]
-let tia2 = @n.xdut.xcore.xtia.xmn2.nsg13_hv_nmos[ids]
-let tia3 = @n.xdut.xcore.xtia.xmn3.nsg13_hv_nmos[ids]
-let tia4 = @n.xdut.xcore.xtia.xmn4.nsg13_hv_nmos[ids]
-let tia5 = @n.xdut.xcore.xtia.xmn5.nsg13_hv_nmos[ids]
+let tia1 = @n.xdut.xcore.xtia_core.xmn1.nsg13_hv_nmos[ids]
+let tia2 = @n.xdut.xcore.xtia_core.xmn2.nsg13_hv_nmos[ids]
+let tia3 = @n.xdut.xcore.xtia_core.xmn3.nsg13_hv_nmos[ids]
+let tia4 = @n.xdut.xcore.xtia_core.xmn4.nsg13_hv_nmos[ids]
+let tia5 = @n.xdut.xcore.xtia_core.xmn5.nsg13_hv_nmos[ids]
 let caa1 = @n.xdut.xcore.xca.xmna1.nsg13_hv_nmos[ids]
 let cab1 = @n.xdut.xcore.xca.xmnb1.nsg13_hv_nmos[ids]
 let caa2 = @n.xdut.xcore.xca.xmna2.nsg13_hv_nmos[ids]

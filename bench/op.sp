@@ -1,4 +1,4 @@
-op: operating point at three control voltages, narrowest ladder
+op: operating point over the control range and the extreme trim codes
 .param vcv=0.9 code_low=15 code_high=0 vstart={vdd}
 .include $ROOT/bench/fixture.spice
 .include $ROOT/netlist/tgc_core.spice
@@ -7,19 +7,54 @@ Xdut vdd 0 in out vc iref triml0 triml1 triml2 triml3 trimh0 trimh1 trimh2 trimh
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-foreach point 0.1 0.9 1.7
+let vhigh = @vsupply[dc]
+
+* WIDEST AND MID-SCALE LADDERS
+foreach codes 0_15 8_8
+  if $codes eq 0_15
+    alter vtl0 dc = 0
+    alter vtl1 dc = 0
+    alter vtl2 dc = 0
+    alter vtl3 dc = 0
+    alter vth0 dc = vhigh
+    alter vth1 dc = vhigh
+    alter vth2 dc = vhigh
+    alter vth3 dc = vhigh
+  else
+    alter vtl3 dc = vhigh
+    alter vth0 dc = 0
+    alter vth1 dc = 0
+    alter vth2 dc = 0
+  end
+  foreach point 0 0.1 0.3 0.9 1.5 1.7 2.0
+    alter vcontrol dc = $point
+    echo "op point $codes $point"
+    op
+    rusage totiter
+  end
+end
+
+* NARROWEST LADDER, WITH HEADROOM MARGINS
+alter vtl0 dc = vhigh
+alter vtl1 dc = vhigh
+alter vtl2 dc = vhigh
+alter vtl3 dc = vhigh
+alter vth3 dc = 0
+foreach point 0 0.1 0.3 0.9 1.5 1.7 2.0
   alter vcontrol dc = $point
+  echo "op point 15_0 $point"
   op
+  rusage totiter
   let tag = 10 * $point
   set tag = "$&tag"
-  let b1 = v(xdut.xcore.xtia.b1)
-  let b2 = v(xdut.xcore.xtia.b2)
-  let b3 = v(xdut.xcore.xtia.b3)
-  let b4 = v(xdut.xcore.xtia.b4)
-  let b5 = v(xdut.xcore.xtia.b5)
+  let b1 = v(xdut.xcore.b1)
+  let b2 = v(xdut.xcore.b2)
+  let b3 = v(xdut.xcore.b3)
+  let b4 = v(xdut.xcore.b4)
+  let b5 = v(xdut.xcore.b5)
   let outv = v(out)
   let caout = v(xdut.xcore.ca_out)
-  let i0 = 1e6 * @n.xdut.xcore.xtia.xm1.nsg13_hv_nmos[ids]
+  let i0 = 1e6 * @n.xdut.xcore.xtia_core.xm1.nsg13_hv_nmos[ids]
   echo "branch1_$tag = $&b1"
   echo "branch2_$tag = $&b2"
   echo "branch3_$tag = $&b3"
@@ -28,29 +63,29 @@ foreach point 0.1 0.9 1.7
   echo "out_$tag = $&outv"
   echo "ca_out_$tag = $&caout"
   echo "i0_ua_$tag = $&i0"
-  let m = abs(@n.xdut.xcore.xtia.xm1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xtia.xm1.nsg13_hv_nmos[vdss])
+  let m = abs(@n.xdut.xcore.xtia_core.xm1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xtia_core.xm1.nsg13_hv_nmos[vdss])
   echo "margin_m1_$tag = $&m"
-  let m = abs(@n.xdut.xcore.xtia.xm2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xtia.xm2.nsg13_hv_pmos[vdss])
+  let m = abs(@n.xdut.xcore.xtia_core.xm2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xtia_core.xm2.nsg13_hv_pmos[vdss])
   echo "margin_m2_$tag = $&m"
-  let m = abs(@n.xdut.xcore.xtia.xmn1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xtia.xmn1.nsg13_hv_nmos[vdss])
+  let m = abs(@n.xdut.xcore.xtia_core.xmn1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xtia_core.xmn1.nsg13_hv_nmos[vdss])
   echo "margin_mn1_$tag = $&m"
-  let m = abs(@n.xdut.xcore.xtia.xmp1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xtia.xmp1.nsg13_hv_pmos[vdss])
+  let m = abs(@n.xdut.xcore.xtia_core.xmp1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xtia_core.xmp1.nsg13_hv_pmos[vdss])
   echo "margin_mp1_$tag = $&m"
-  let m = abs(@n.xdut.xcore.xtia.xmn2.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xtia.xmn2.nsg13_hv_nmos[vdss])
+  let m = abs(@n.xdut.xcore.xtia_core.xmn2.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xtia_core.xmn2.nsg13_hv_nmos[vdss])
   echo "margin_mn2_$tag = $&m"
-  let m = abs(@n.xdut.xcore.xtia.xmp2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xtia.xmp2.nsg13_hv_pmos[vdss])
+  let m = abs(@n.xdut.xcore.xtia_core.xmp2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xtia_core.xmp2.nsg13_hv_pmos[vdss])
   echo "margin_mp2_$tag = $&m"
-  let m = abs(@n.xdut.xcore.xtia.xmn3.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xtia.xmn3.nsg13_hv_nmos[vdss])
+  let m = abs(@n.xdut.xcore.xtia_core.xmn3.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xtia_core.xmn3.nsg13_hv_nmos[vdss])
   echo "margin_mn3_$tag = $&m"
-  let m = abs(@n.xdut.xcore.xtia.xmp3.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xtia.xmp3.nsg13_hv_pmos[vdss])
+  let m = abs(@n.xdut.xcore.xtia_core.xmp3.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xtia_core.xmp3.nsg13_hv_pmos[vdss])
   echo "margin_mp3_$tag = $&m"
-  let m = abs(@n.xdut.xcore.xtia.xmn4.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xtia.xmn4.nsg13_hv_nmos[vdss])
+  let m = abs(@n.xdut.xcore.xtia_core.xmn4.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xtia_core.xmn4.nsg13_hv_nmos[vdss])
   echo "margin_mn4_$tag = $&m"
-  let m = abs(@n.xdut.xcore.xtia.xmp4.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xtia.xmp4.nsg13_hv_pmos[vdss])
+  let m = abs(@n.xdut.xcore.xtia_core.xmp4.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xtia_core.xmp4.nsg13_hv_pmos[vdss])
   echo "margin_mp4_$tag = $&m"
-  let m = abs(@n.xdut.xcore.xtia.xmn5.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xtia.xmn5.nsg13_hv_nmos[vdss])
+  let m = abs(@n.xdut.xcore.xtia_core.xmn5.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xtia_core.xmn5.nsg13_hv_nmos[vdss])
   echo "margin_mn5_$tag = $&m"
-  let m = abs(@n.xdut.xcore.xtia.xmp5.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xtia.xmp5.nsg13_hv_pmos[vdss])
+  let m = abs(@n.xdut.xcore.xtia_core.xmp5.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xtia_core.xmp5.nsg13_hv_pmos[vdss])
   echo "margin_mp5_$tag = $&m"
   let m = abs(@n.xdut.xcore.xcsbn_tia.xp1.xma.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xcsbn_tia.xp1.xma.nsg13_hv_pmos[vdss])
   echo "margin_pair1_a_$tag = $&m"

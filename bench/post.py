@@ -1,6 +1,7 @@
 """Figures of the plain testbenches, from the vectors each deck leaves in $SIGNOFF_DIR."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -15,6 +16,7 @@ from tgc.spice import read_raw_ascii_items, read_wrdata  # noqa: E402
 
 RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
 ENDS_IDEAL_DB = 20 * np.log10((11 / 3) ** 2 * (6 / 2) ** 2)
+MID_IDEAL_DB = 20 * np.log10((7 / 7) / (3 / 11) * (4 / 4) / (2 / 6))
 
 
 def vectors(name):
@@ -28,22 +30,28 @@ def tag(point):
 # AC
 
 def ac():
-    gain_1m = {}
+    gain_1m, gain_10m, bandwidth = {}, {}, {}
     for point in (0.1, 0.2, 0.3, 0.9, 1.5, 1.6, 1.7):
         data = vectors(f"ac_{point:g}")
         freq, z = np.real(data["frequency"]), data["z"]
         gain_1m[point] = measure.value_at(freq, measure.db(z), 1e6)
-        bandwidth = measure.bandwidth_3db(freq, z, 1e6) / 1e6
+        gain_10m[point] = measure.value_at(freq, measure.db(z), 10e6)
+        bandwidth[point] = measure.bandwidth_3db(freq, z, 1e6) / 1e6
         show(f"z_1m_dbohm_{tag(point)}", gain_1m[point])
-        show(f"bw_mhz_{tag(point)}", bandwidth)
-        if point == 0.1:
-            show("bw_low_mhz", bandwidth)
-        if point == 1.7:
-            show("bw_high_mhz", bandwidth)
+        show(f"bw_mhz_{tag(point)}", bandwidth[point])
+    show("bw_low_mhz", bandwidth[0.1])
+    show("bw_high_mhz", bandwidth[1.7])
+    show("bw_min_mhz", min(bandwidth[0.1], bandwidth[1.7]))
     show("flat_low_db", abs(gain_1m[0.2] - gain_1m[0.1]))
     show("flat_high_db", abs(gain_1m[1.7] - gain_1m[1.6]))
     show("span_1m_db", gain_1m[1.7] - gain_1m[0.1])
     show("span_error_db", gain_1m[1.7] - gain_1m[0.1] - ENDS_IDEAL_DB)
+
+    # raw span and mid step at 10 MHz against the capacitor and branch ratios
+    show("span_10m_db", gain_10m[1.7] - gain_10m[0.1])
+    show("span_10m_error_db", gain_10m[1.7] - gain_10m[0.1] - ENDS_IDEAL_DB)
+    show("mid_10m_db", gain_10m[0.9] - gain_10m[0.1])
+    show("mid_10m_error_db", gain_10m[0.9] - gain_10m[0.1] - MID_IDEAL_DB)
 
 
 # STEERING FRACTIONS
@@ -73,9 +81,9 @@ def csbn():
 # NOISE
 
 NOISE_GROUPS = (
-    ("inverter", (".xtia.xm1.", ".xtia.xm2.")),
-    ("tia_resistors", (".xtia.xrin.", ".xtia.xrg1.", ".xtia.xrg2.", ".xtia.xrs")),
-    ("steering_cm", (".xtia.", ".xcsbn_tia.")),
+    ("inverter", (".xtia_core.xm1.", ".xtia_core.xm2.")),
+    ("tia_resistors", (".xtia_bias.xrin.", ".xtia_bias.xrg1.", ".xtia_bias.xrg2.", ".xtia_bias.xrs")),
+    ("steering_cm", (".xtia_core.", ".xtia_bias.", ".xcsbn_tia.")),
     ("second_stage", (".xca.", ".xcsbn_ca.", ".xoutbuf.")),
     ("bias_refs", (".xdynbias.", ".xbias.", ".xladder.")),
 )
@@ -164,7 +172,7 @@ def startup():
         raise DataError("the supply never passes 90%")
     t_start = time[crossing[0]]
     nodes = {"out": "v(out)"}
-    nodes.update({f"b{k}": f"v(xdut.xcore.xtia.b{k})" for k in range(1, 6)})
+    nodes.update({f"b{k}": f"v(xdut.xcore.b{k})" for k in range(1, 6)})
     settle = [measure.settle_time(time, tran["v(out)"], 0.010, t_start)]
     for k in range(1, 6):
         settle.append(measure.settle_time(time, tran[nodes[f"b{k}"]], 0.020, t_start))
@@ -177,8 +185,36 @@ def startup():
     show("branch_dev_mv", max(deviation) * 1e3)
 
 
+# OPERATING POINT
+
+def op():
+    """Newton iterations of each operating point, and the points that fell back on a stepping method."""
+    log = (RUN / "run.log").read_text()
+    points = re.split(r"^op point ", log, flags=re.M)[1:]
+    if len(points) != 21:
+        raise DataError(f"run.log holds {len(points)} operating points, expected 21")
+    total = 0
+    iterations, gmin, source, transient = [], 0, 0, 0
+    for text in points:
+        codes, control = text.split()[:2]
+        found = re.search(r"^Total iterations = (\d+)", text, re.M)
+        if not found:
+            raise DataError(f"no iteration count for the point {codes} at {control} V")
+        count = int(found.group(1)) - total
+        total = int(found.group(1))
+        iterations.append(count)
+        show(f"iterations_{codes}_{tag(float(control))}", count)
+        gmin += "gmin stepping" in text
+        source += "source stepping" in text
+        transient += "Transient op" in text
+    show("iterations_max", max(iterations))
+    show("gmin_points", gmin)
+    show("source_points", source)
+    show("transient_points", transient)
+
+
 if __name__ == "__main__":
-    steps = {"csbn": csbn, "ac": ac, "noise": noise, "loop": loop, "power": power, "startup": startup}
+    steps = {"op": op, "csbn": csbn, "ac": ac, "noise": noise, "loop": loop, "power": power, "startup": startup}
     if len(sys.argv) != 2 or sys.argv[1] not in steps:
         raise SystemExit(f"usage: post.py {{{','.join(steps)}}}")
     steps[sys.argv[1]]()

@@ -11,14 +11,14 @@ set wr_vecnames
 option method=gear reltol=1e-4
 op
 let out_op = v(out)
-let b1_op = v(xdut.xcore.xtia.b1)
-let b2_op = v(xdut.xcore.xtia.b2)
-let b3_op = v(xdut.xcore.xtia.b3)
-let b4_op = v(xdut.xcore.xtia.b4)
-let b5_op = v(xdut.xcore.xtia.b5)
+let b1_op = v(xdut.xcore.b1)
+let b2_op = v(xdut.xcore.b2)
+let b3_op = v(xdut.xcore.b3)
+let b4_op = v(xdut.xcore.b4)
+let b5_op = v(xdut.xcore.b5)
 wrdata startup_op out_op b1_op b2_op b3_op b4_op b5_op
 tran 10n 100u uic
 let isupply = -i(vsupply)
-wrdata startup_tran v(vdd) v(out) v(xdut.xcore.xtia.b1) v(xdut.xcore.xtia.b2) v(xdut.xcore.xtia.b3) v(xdut.xcore.xtia.b4) v(xdut.xcore.xtia.b5) isupply
+wrdata startup_tran v(vdd) v(out) v(xdut.xcore.b1) v(xdut.xcore.b2) v(xdut.xcore.b3) v(xdut.xcore.b4) v(xdut.xcore.b5) isupply
 .endc
 .end

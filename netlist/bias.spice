@@ -1,4 +1,4 @@
-.subckt bias vdd vss iref ib_ladder ib_csbn_tia ib_dynbias ib_tia ib_csbn_ca ib_ca ib_outbuf vfoot_n vfoot_n_sense vfoot_p vfoot_p_sense vcm vrl vrl_sense
+.subckt bias vdd vss iref ib_ladder ib_dynbias ib_tia ib_csbn_ca ib_ca ib_outbuf vfoot_n vfoot_n_sense vfoot_p vfoot_p_sense vcm vrl vrl_sense
 
 * REFERENCE INPUT
 * iref is the drain of a cascoded diode, so every NMOS copy below sees the same bottom Vds.
@@ -8,15 +8,10 @@ XMN_REFC   iref vcasn ref_mid vss sg13_hv_nmos w=10u l=0.5u    ; cascode, 0.5 uA
 * CASCODE BIAS
 XMP_CAS    vcasn pbias vdd vdd sg13_hv_pmos w=0.35u l=0.5u     ; about 0.75 uA feed
 XMN_CAS    vcasn vcasn vss vss sg13_hv_nmos w=0.5u l=8u        ; strong inversion puts vcasn one cascode Vgs plus about 0.35 V up
-* vcasn and pbias feed each other. If both sit at zero, IREF has no path and drives iref up,
-* which turns this device on and lifts vcasn. In operation iref sits 0.3 V below vcasn, so it is off.
-XMN_SU     vdd iref vcasn vss sg13_hv_nmos w=0.5u l=2u         ; start-up, weak so it never loads vcasn
 
 * CURRENT OUTPUTS
 XMN_LAD    lad_mid iref vss vss sg13_hv_nmos w=10u l=2u        ; 1:1 copy of the input device
 XMN_LADC   ib_ladder vcasn lad_mid vss sg13_hv_nmos w=10u l=0.5u ; cascode as at the input
-XMN_CST    cst_mid iref vss vss sg13_hv_nmos w=10u l=2u        ; 1:1 copy
-XMN_CSTC   ib_csbn_tia vcasn cst_mid vss sg13_hv_nmos w=10u l=0.5u ; cascode
 XMN_DYN    dyn_mid iref vss vss sg13_hv_nmos w=10u l=2u        ; 1:1 copy
 XMN_DYNC   ib_dynbias vcasn dyn_mid vss sg13_hv_nmos w=10u l=0.5u ; cascode
 XMN_TIA    tia_mid iref vss vss sg13_hv_nmos w=10u l=2u        ; 1:1 copy
@@ -28,7 +23,6 @@ XMN_CAC    ib_ca vcasn ca_mid vss sg13_hv_nmos w=10u l=0.5u    ; cascode
 XMN_OUT    out_mid iref vss vss sg13_hv_nmos w=10u l=2u        ; 1:1 copy
 XMN_OUTC   ib_outbuf vcasn out_mid vss sg13_hv_nmos w=10u l=0.5u ; cascode
 Cwire_ib_ladder ib_ladder vss 30f                              ; estimated routing to the ladder
-Cwire_ib_csbn_tia ib_csbn_tia vss 30f                          ; estimated routing
 Cwire_ib_dynbias ib_dynbias vss 30f                            ; estimated routing
 Cwire_ib_tia ib_tia vss 30f                                    ; estimated routing
 Cwire_ib_csbn_ca ib_csbn_ca vss 30f                            ; estimated routing
@@ -36,8 +30,9 @@ Cwire_ib_ca ib_ca vss 30f                                      ; estimated routi
 Cwire_ib_outbuf ib_outbuf vss 30f                              ; estimated routing
 
 * PMOS BIAS
-XMN_PB     pb_mid iref vss vss sg13_hv_nmos w=1.5u l=2u        ; 1.5 uA
-XMN_PBC    pbias vcasn pb_mid vss sg13_hv_nmos w=1.5u l=0.5u   ; cascode
+* Not cascoded, so pbias follows iref alone and the cascode bias above is not
+* a self-biased loop with a second, zero-current state.
+XMN_PB     pbias iref vss vss sg13_hv_nmos w=1.5u l=2u         ; 1.5 uA
 XMP_PB     pbias pbias vdd vdd sg13_hv_pmos w=1u l=0.5u        ; diode at 3 uA/sq, the density of every PMOS copy
 
 * REFERENCE STRING
@@ -91,7 +86,7 @@ Cwire_vfoot_p_sense vfoot_p_sense vss 20f                      ; estimated routi
 * standing shunt at every load.
 XMP_RLT0   rlt_bias pbias vdd vdd sg13_hv_pmos w=1u l=0.5u     ; 1.5 uA
 XMN_RLT0   rlt_bias rlt_bias vfoot_n vss sg13_hv_nmos w=2u l=2u ; tail reference on vfoot_n, wide enough to avoid narrow-width shifts
-XMN_RLT    rl_tail rlt_bias vfoot_n vss sg13_hv_nmos w=12u l=2u ; 9 uA tail, six times the reference
+XMN_RLT    rl_tail rlt_bias vfoot_n vss sg13_hv_nmos w=12u l=2u ng=2 ; 9 uA tail, six times the reference
 XMN_RL1    rl_diode vrl_sense rl_tail vss sg13_hv_nmos w=10u l=0.5u ; 0.23 uA/sq, gm/Id near 20
 XMN_RL2    rl_gate ref_rl rl_tail vss sg13_hv_nmos w=10u l=0.5u ; pair
 XMP_RL3    rl_diode rl_diode vdd vdd sg13_hv_pmos w=4u l=1u    ; mirror load

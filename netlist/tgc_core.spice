@@ -1,7 +1,7 @@
 .subckt tgc_core vdd vss in in_amp out vc iref triml0 triml1 triml2 triml3 trimh0 trimh1 trimh2 trimh3
 + cm_avg cm_sense ca_in ca_sense vfoot_n vfoot_n_sense vfoot_p vfoot_p_sense vrl vrl_sense vlo vlo_sense vhi vhi_sense
 * SHARED BIAS AND REFERENCES
-Xbias vdd vss iref ib_ladder ib_csbn_tia ib_dynbias ib_tia ib_csbn_ca ib_ca ib_outbuf
+Xbias vdd vss iref ib_ladder ib_dynbias ib_tia ib_csbn_ca ib_ca ib_outbuf
 + vfoot_n vfoot_n_sense vfoot_p vfoot_p_sense vcm vrl vrl_sense bias
 Xladder vdd vss ib_ladder triml0 triml1 triml2 triml3 trimh0 trimh1 trimh2 trimh3
 + vref1 vref2 vref3 vref4 vlo vhi vlo_sense vhi_sense ispan_tia ispan_ca ispan_dyn ladder
@@ -10,8 +10,9 @@ Xladder vdd vss ib_ladder triml0 triml1 triml2 triml3 trimh0 trimh1 trimh2 trimh
 Xcsbn_tia vdd vss vc vref1 vref2 vref3 vref4 ispan_tia vfoot_n vfoot_p
 + vcn1 vcn2 vcn3 vcn4 vcn5 vcp1 vcp2 vcp3 vcp4 vcp5 csbn_tia
 Xdynbias vdd vss vc vref1 vref2 vref3 vref4 ispan_dyn ib_dynbias vfoot_p i0n i0p dynbias
-Xtia vdd vss in in_amp ca_in vcn1 vcn2 vcn3 vcn4 vcn5 vcp1 vcp2 vcp3 vcp4 vcp5
-+ i0n i0p ib_tia vcm cm_avg cm_sense tia
+Xtia_core vdd vss in in_amp ca_in g1 g2 b1 b2 b3 b4 b5
++ vcn1 vcn2 vcn3 vcn4 vcn5 vcp1 vcp2 vcp3 vcp4 vcp5 tia_core
+Xtia_bias vdd vss in g1 g2 b1 b2 b3 b4 b5 i0n i0p ib_tia vcm cm_avg cm_sense tia_bias
 
 * SECOND STAGE
 Xcsbn_ca vdd vss vc vref1 vref2 vref3 vref4 ispan_ca ib_csbn_ca vfoot_n vfoot_p

@@ -1,23 +1,7 @@
-.subckt tia vdd vss in in_amp ca_in vcn1 vcn2 vcn3 vcn4 vcn5 vcp1 vcp2 vcp3 vcp4 vcp5 i0n i0p ibias vcm cm_avg cm_sense
-* INPUT
-XRin in vss vss rhigh w=0.5u l=368u               ; 1 Mohm DC return for the electrode
-Cwire_in in vss 50f                               ; estimated pad and electrode wire
-
-* LEVEL SHIFT AND GATE BIAS
-* R times C is 1 us: short enough for the gate bias to follow dynbias during a
-* ramp, long enough that the two gate resistors stay near 0.5 pA/rtHz.
+.subckt tia_core vdd vss in in_amp ca_in g1 g2 b1 b2 b3 b4 b5 vcn1 vcn2 vcn3 vcn4 vcn5 vcp1 vcp2 vcp3 vcp4 vcp5
+* LEVEL SHIFT
 XC1 in_amp g1 cap_cmim w=36.5u l=36.5u            ; 2 pF, ten times Cgs of M1
 XC2 in_amp g2 cap_cmim w=36.5u l=36.5u            ; 2 pF, three times Cgs of M2
-XRg1 g1r g1 vss rhigh w=0.5u l=184u               ; 500 kohm
-XRg2 i0p g2 vss rhigh w=0.5u l=184u               ; 500 kohm
-
-* M1 REPLICA
-XMi0n i0n i0n vdd vdd sg13_hv_pmos w=10u l=2u     ; dynbias sinks I0/10 here
-XMi0m g1r i0n vdd vdd sg13_hv_pmos w=10u l=2u     ; copy into the replica
-XM1r g1r g1r vss vss sg13_hv_nmos w=9.6u l=0.5u   ; M1 over 10
-
-* M2 REPLICA
-XM2r i0p i0p vdd vdd sg13_hv_pmos w=24u l=0.5u    ; M2 over 10, dynbias sinks I0/10
 
 * INVERTER
 XM1 dn g1 vss vss sg13_hv_nmos w=96u l=0.5u ng=12  ; gm/Id 17 to 12 over 44 to 161 uA
@@ -127,26 +111,4 @@ XCout5_8 b5 ca_in cap_cmim w=5.23u l=5.23u
 XCout5_9 b5 ca_in cap_cmim w=5.23u l=5.23u
 XCout5_10 b5 ca_in cap_cmim w=5.23u l=5.23u
 XCout5_11 b5 ca_in cap_cmim w=5.23u l=5.23u
-
-* COMMON-MODE SENSE
-XRs1 b1 cm_avg vss rhigh w=0.5u l=368u            ; 1 Mohm, light load on each branch
-XRs2 b2 cm_avg vss rhigh w=0.5u l=368u
-XRs3 b3 cm_avg vss rhigh w=0.5u l=368u
-XRs4 b4 cm_avg vss rhigh w=0.5u l=368u
-XRs5 b5 cm_avg vss rhigh w=0.5u l=368u
-Cwire_cm cm_avg vss 10f
-
-* COMMON-MODE AMPLIFIER
-* Its output current goes into the M2 replica diode, so it trims the M2 gate
-* bias through Rg2. A high branch level pushes current into i0p and turns M2 down.
-* The pair is degenerated so that it can deliver 8 uA, enough for the M1 to M2
-* imbalance at ss_cold and at power-up, while its transconductance stays near 20 uS.
-XMib ibias ibias vdd vdd sg13_hv_pmos w=10u l=2u   ; bias sinks 10 uA here
-XMota osa ibias vdd vdd sg13_hv_pmos w=8u l=2u     ; 8 uA each side
-XMotb osb ibias vdd vdd sg13_hv_pmos w=8u l=2u
-XRod osa osb vss rppd w=0.5u l=48u                 ; 25 kohm degeneration
-XMoa oa cm_sense osa vdd sg13_hv_pmos w=10u l=1u
-XMob i0p vcm osb vdd sg13_hv_pmos w=10u l=1u
-XMna oa oa vss vss sg13_hv_nmos w=4u l=2u
-XMnb i0p oa vss vss sg13_hv_nmos w=4u l=2u
-.ends tia
+.ends tia_core
