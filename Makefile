@@ -2,7 +2,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check build test signoff demo clean
+.PHONY: check build test signoff demo crossings clean
 
 check: build test signoff
 
@@ -21,6 +21,9 @@ signoff:
 demo:
 	signoff sim signoff/tgc.toml ramp --corner tt
 	$(PYTHON) doc/plot_ramp.py build/signoff/tgc.sim.ramp/spec/ramp/tt build/demo/ramp_envelope.png
+
+crossings:
+	$(PYTHON) bench/crossings.py
 
 clean:
 	rm -rf build

@@ -25,6 +25,7 @@ TRIM_POINTS = (0.3, 1.5)
 WIDEST = (0, 15)
 MID_CODES = (8, 8)
 TONE_HZ = 10e6
+GAIN_MHZ = (1, 5, 10, 15)
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -60,8 +61,11 @@ class Corner:
         text = re.sub(r"^\.temp\s.*$", f".temp {temp:g}", self.header, flags=re.M)
         return re.sub(r"^\.param vdd=.*$", f".param vdd={vdd:g}", text, flags=re.M)
 
-    def run(self, name, body, temp=None, vdd=None, params="", nodeset=None):
+    def run(self, name, body, temp=None, vdd=None, params="", nodeset=None, top=None):
         """Write deck NAME in its own folder, run it, and return the folder.
+
+        top replaces the closed channel (tgc_afe) by other instance lines,
+        such as the open loop wires of the loop testbench.
 
         nodeset, a list of '.nodeset' lines from a nearby operating point,
         only seeds the operating-point solver; without it the solver needs
@@ -78,8 +82,7 @@ class Corner:
             f".param {params}" + ("" if "vstart=" in params else " vstart={vdd}"),
             f".include {ROOT / 'bench' / 'fixture.spice'}",
             f".include {ROOT / 'netlist' / 'tgc_core.spice'}",
-            f".include {ROOT / 'netlist' / 'tgc_afe.spice'}",
-            "Xdut vdd 0 in out vc iref triml0 triml1 triml2 triml3 trimh0 trimh1 trimh2 trimh3 tgc_afe",
+            top or AFE_TOP,
             "\n".join(nodeset or []),
             body,
             ".end",
@@ -127,6 +130,10 @@ def nodeset_from(folder, name="op.raw", index=0):
     return lines
 
 
+AFE_TOP = f""".include {ROOT / 'netlist' / 'tgc_afe.spice'}
+Xdut vdd 0 in out vc iref triml0 triml1 triml2 triml3 trimh0 trimh1 trimh2 trimh3 tgc_afe"""
+
+
 SETTLE_BODY = """.control
 option method=gear reltol=1e-4
 tran 20n 40u 39.9u uic
@@ -142,33 +149,34 @@ set wr_vecnames
 option method=gear reltol=1e-4
 op
 set filetype=ascii
-write op.raw
-ac dec 1 1e6 1e7
+write op.raw all
+ac lin 15 1e6 15e6
 let z = v(out)
 wrdata gain z
 .endc"""
 
 
 def gain_sweep(corner, tag, points, codes, temp=None, vdd=None, nodeset=None):
-    """Gains in dB at 1 MHz and 10 MHz over VC for one code pair.
+    """Gains in dB at 1, 5, 10 and 15 MHz over VC for one code pair.
 
     Each point is its own run, seeded with the operating point of the point
-    before, so only the first one pays for gmin stepping. Returns the two
-    gain arrays and the folder of the last point.
+    before, so only the first one pays for gmin stepping. Returns a dict of
+    gain arrays keyed by frequency in MHz, and the folder of the last point.
     """
-    low, high = [], []
+    gains = {mhz: [] for mhz in GAIN_MHZ}
     for index, point in enumerate(points):
         params = f"vcv={point:.6g} code_low={codes[0]} code_high={codes[1]}"
         folder = corner.run_seeded(f"{tag}_{index:02d}", GAIN_BODY, temp, vdd, params, nodeset)
         data = read_wrdata(folder / "gain")
         freq = np.real(data["frequency"])
-        if freq.shape != (2,) or abs(freq[0] - 1e6) > 1 or abs(freq[1] - 1e7) > 1:
-            raise DataError(f"{folder}: expected points at 1 and 10 MHz")
         gain = measure.db(data["z"])
-        low.append(gain[0])
-        high.append(gain[1])
+        for mhz in GAIN_MHZ:
+            at = np.nonzero(np.abs(freq - mhz * 1e6) < 1)[0]
+            if at.size != 1:
+                raise DataError(f"{folder}: expected one point at {mhz} MHz")
+            gains[mhz].append(gain[at[0]])
         nodeset = nodeset_from(folder)
-    return np.array(low), np.array(high), folder
+    return {mhz: np.array(values) for mhz, values in gains.items()}, folder
 
 
 def trim_codes(corner):
@@ -177,9 +185,9 @@ def trim_codes(corner):
     The first point is measured again in a separate run, seeded from the
     first, to show that one seed gives one mismatch draw across runs.
     """
-    _, gains, _ = gain_sweep(corner, "trim27", TRIM_POINTS, WIDEST, TRIM_TEMP, TRIM_VDD)
+    gains = gain_sweep(corner, "trim27", TRIM_POINTS, WIDEST, TRIM_TEMP, TRIM_VDD)[0][10]
     seed = nodeset_from(corner.folder / "trim27_00")
-    _, again, _ = gain_sweep(corner, "trim27_again", TRIM_POINTS[:1], WIDEST, TRIM_TEMP, TRIM_VDD, seed)
+    again = gain_sweep(corner, "trim27_again", TRIM_POINTS[:1], WIDEST, TRIM_TEMP, TRIM_VDD, seed)[0][10]
     if abs(again[0] - gains[0]) > 1e-6:
         raise DataError(f"one sample gave {gains[0]} and {again[0]} dB in two runs")
     result = trim.trim(gains[0], gains[1], *TRIM_POINTS, code_low=WIDEST[0], code_high=WIDEST[1])

@@ -117,29 +117,6 @@ def noise():
     show("in_groups_pa", np.sqrt(sum(power.values())) * 1e12)
 
 
-# LOOP
-
-def loop():
-    margins = {}
-    for wire in ("tia", "cm", "ca", "fn", "fp", "rl", "lo", "hi"):
-        for point in (0.1, 0.9, 1.7):
-            voltage_run = vectors(f"loop_v_{wire}_{point:g}")
-            current_run = vectors(f"loop_i_{wire}_{point:g}")
-            freq = np.real(voltage_run["frequency"])
-            gain = measure.tian_loop_gain(
-                (voltage_run["vx"], voltage_run["ix"]), (current_run["vx"], current_run["ix"])
-            )
-            margins[wire, point] = measure.least_margin(freq, gain)
-            show(f"pm_{wire}_{tag(point)}_deg", margins[wire, point])
-    show("pm_low_deg", margins["tia", 0.1])
-    show("pm_mid_deg", margins["tia", 0.9])
-    show("pm_high_deg", margins["tia", 1.7])
-    show("ca_pm_deg", min(margins["ca", p] for p in (0.1, 0.9, 1.7)))
-    show("cm_pm_deg", min(margins["cm", p] for p in (0.1, 0.9, 1.7)))
-    buffers = [margins[w, p] for w in ("fn", "fp", "rl", "lo", "hi") for p in (0.1, 0.9, 1.7)]
-    show("buffer_pm_deg", min(buffers))
-
-
 # POWER
 
 def power():
@@ -214,7 +191,7 @@ def op():
 
 
 if __name__ == "__main__":
-    steps = {"op": op, "csbn": csbn, "ac": ac, "noise": noise, "loop": loop, "power": power, "startup": startup}
+    steps = {"op": op, "csbn": csbn, "ac": ac, "noise": noise, "power": power, "startup": startup}
     if len(sys.argv) != 2 or sys.argv[1] not in steps:
         raise SystemExit(f"usage: post.py {{{','.join(steps)}}}")
     steps[sys.argv[1]]()

@@ -25,8 +25,9 @@ def main():
     result = trim_codes(corner)
     codes = (result["code_low"], result["code_high"])
 
-    gain_1m, gain_10m, last = gain_sweep(corner, "judge", JUDGE_POINTS, codes)
-    _, untrimmed, _ = gain_sweep(corner, "untrimmed", UNTRIMMED_POINTS, MID_CODES)
+    judged, last = gain_sweep(corner, "judge", JUDGE_POINTS, codes)
+    gain_1m, gain_10m = judged[1], judged[10]
+    untrimmed = gain_sweep(corner, "untrimmed", UNTRIMMED_POINTS, MID_CODES)[0][10]
     rolloff = gain_10m - gain_1m
 
     params = f"vcv=1.5 code_low={codes[0]} code_high={codes[1]}"
@@ -40,6 +41,8 @@ def main():
     show("z0_dbohm", result["z0_db"])
     show("span_db", gain_10m[-1] - gain_10m[0])
     show("error_db", measure.max_abs(measure.line_error_db(JUDGE_POINTS, gain_10m)))
+    show("error_5m_db", measure.max_abs(measure.line_error_db(JUDGE_POINTS, judged[5])))
+    show("error_15m_db", measure.max_abs(measure.line_error_db(JUDGE_POINTS, judged[15])))
     show("error_untrimmed_db", measure.max_abs(measure.line_error_db(UNTRIMMED_POINTS, untrimmed)))
     show("span_untrimmed_db", untrimmed[-1] - untrimmed[0])
     show("z_low_dbohm", gain_10m[0])

@@ -22,7 +22,7 @@ def main(run_folder, target):
     gains = []
     for index in range(len(POINTS)):
         data = read_wrdata(run_folder / f"judge_{index:02d}" / "gain")
-        gains.append(measure.db(data["z"])[1])
+        gains.append(measure.value_at(np.real(data["frequency"]), measure.db(data["z"]), 10e6))
     gains = np.array(gains)
     error = measure.line_error_db(POINTS, gains)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), dpi=100, sharex=True)
