@@ -15,8 +15,6 @@ from tgc.errors import DataError  # noqa: E402
 from tgc.spice import read_raw_ascii_items, read_wrdata  # noqa: E402
 
 RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
-ENDS_IDEAL_DB = 20 * np.log10((11 / 3) ** 2 * (6 / 2) ** 2)
-MID_IDEAL_DB = 20 * np.log10((7 / 7) / (3 / 11) * (4 / 4) / (2 / 6))
 
 
 def vectors(name):
@@ -25,33 +23,6 @@ def vectors(name):
 
 def tag(point):
     return f"{point:g}".replace(".", "p")
-
-
-# AC
-
-def ac():
-    gain_1m, gain_10m, bandwidth = {}, {}, {}
-    for point in (0.1, 0.2, 0.3, 0.9, 1.5, 1.6, 1.7):
-        data = vectors(f"ac_{point:g}")
-        freq, z = np.real(data["frequency"]), data["z"]
-        gain_1m[point] = measure.value_at(freq, measure.db(z), 1e6)
-        gain_10m[point] = measure.value_at(freq, measure.db(z), 10e6)
-        bandwidth[point] = measure.bandwidth_3db(freq, z, 1e6) / 1e6
-        show(f"z_1m_dbohm_{tag(point)}", gain_1m[point])
-        show(f"bw_mhz_{tag(point)}", bandwidth[point])
-    show("bw_low_mhz", bandwidth[0.1])
-    show("bw_high_mhz", bandwidth[1.7])
-    show("bw_min_mhz", min(bandwidth[0.1], bandwidth[1.7]))
-    show("flat_low_db", abs(gain_1m[0.2] - gain_1m[0.1]))
-    show("flat_high_db", abs(gain_1m[1.7] - gain_1m[1.6]))
-    show("span_1m_db", gain_1m[1.7] - gain_1m[0.1])
-    show("span_error_db", gain_1m[1.7] - gain_1m[0.1] - ENDS_IDEAL_DB)
-
-    # raw span and mid step at 10 MHz against the capacitor and branch ratios
-    show("span_10m_db", gain_10m[1.7] - gain_10m[0.1])
-    show("span_10m_error_db", gain_10m[1.7] - gain_10m[0.1] - ENDS_IDEAL_DB)
-    show("mid_10m_db", gain_10m[0.9] - gain_10m[0.1])
-    show("mid_10m_error_db", gain_10m[0.9] - gain_10m[0.1] - MID_IDEAL_DB)
 
 
 # STEERING FRACTIONS
@@ -170,15 +141,14 @@ def op():
     points = re.split(r"^op point ", log, flags=re.M)[1:]
     if len(points) != 21:
         raise DataError(f"run.log holds {len(points)} operating points, expected 21")
-    total = 0
     iterations, gmin, source, transient = [], 0, 0, 0
     for text in points:
         codes, control = text.split()[:2]
         found = re.search(r"^Total iterations = (\d+)", text, re.M)
         if not found:
             raise DataError(f"no iteration count for the point {codes} at {control} V")
-        count = int(found.group(1)) - total
-        total = int(found.group(1))
+        # the circuit is reset before every point, which restarts the count
+        count = int(found.group(1))
         iterations.append(count)
         show(f"iterations_{codes}_{tag(float(control))}", count)
         gmin += "gmin stepping" in text
@@ -191,7 +161,7 @@ def op():
 
 
 if __name__ == "__main__":
-    steps = {"op": op, "csbn": csbn, "ac": ac, "noise": noise, "power": power, "startup": startup}
+    steps = {"op": op, "csbn": csbn, "noise": noise, "power": power, "startup": startup}
     if len(sys.argv) != 2 or sys.argv[1] not in steps:
         raise SystemExit(f"usage: post.py {{{','.join(steps)}}}")
     steps[sys.argv[1]]()

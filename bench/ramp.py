@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from channel import TONE_HZ, Corner, show, trim_codes
+from channel import TONE_HZ, Corner, nodeset_from, show, trim_codes
 from sweep import level_db, tone_run
 from tgc import measure
 
@@ -18,7 +18,9 @@ def main():
     codes = (result["code_low"], result["code_high"])
 
     # constant tone across the whole control range
-    time, out, start, stop = tone_run(corner, "ramp", codes, WINDOW, 0.3, 1.5, f"sin(0 {TONE_PEAK:g} {TONE_HZ:g})")
+    seed = nodeset_from(corner.folder / "trim27_00")
+    time, out, start, stop = tone_run(corner, "ramp", codes, WINDOW, 0.3, 1.5, f"sin(0 {TONE_PEAK:g} {TONE_HZ:g})",
+                                      nodeset=seed)
     env_t, env = measure.envelope(time, out, TONE_HZ)
     before = level_db(env_t, env, start - 1.5e-6, start - 0.3e-6)
     after = level_db(env_t, env, stop + 1.5e-6, stop + 2.7e-6)
@@ -31,7 +33,7 @@ def main():
     vc_high = 0.3 + 1.2 * DECAY_DB / span
     damping = DECAY_DB / 20 * np.log(10) / WINDOW
     tone = f"sin(0 {DECAY_START_PEAK:g} {TONE_HZ:g} {start:.6g} {damping:.6g})"
-    time, out, start, stop = tone_run(corner, "envelope", codes, WINDOW, 0.3, vc_high, tone)
+    time, out, start, stop = tone_run(corner, "envelope", codes, WINDOW, 0.3, vc_high, tone, nodeset=seed)
     env_t, env = measure.envelope(time, out, TONE_HZ)
     inside = (env_t >= start + 0.5e-6) & (env_t <= stop - 0.5e-6)
     level = 20 * np.log10(env[inside])

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from channel import TONE_HZ, Corner, show, trim_codes
+from channel import TONE_HZ, Corner, nodeset_from, show, trim_codes
 from tgc import measure
 from tgc.spice import read_wrdata
 
@@ -12,7 +12,7 @@ HOLD = 3e-6
 TONE_PEAK = 1e-6
 
 
-def tone_run(corner, name, codes, ramp, vc_low, vc_high, tone, settle=SETTLE, hold=HOLD):
+def tone_run(corner, name, codes, ramp, vc_low, vc_high, tone, settle=SETTLE, hold=HOLD, nodeset=None):
     """Transient with VC held, ramped and held again; returns time, out and the window edges."""
     stop = settle + ramp + hold
     body = "\n".join([
@@ -27,7 +27,7 @@ def tone_run(corner, name, codes, ramp, vc_low, vc_high, tone, settle=SETTLE, ho
         ".endc",
     ])
     params = f"vcv={vc_low:.6g} code_low={codes[0]} code_high={codes[1]}"
-    folder = corner.run_seeded(name, body, params=params)
+    folder = corner.run_seeded(name, body, params=params, nodeset=nodeset)
     data = read_wrdata(folder / "tone")
     return data["time"], data["v(out)"], settle, settle + ramp
 
@@ -44,7 +44,8 @@ def main():
     result = trim_codes(corner)
     codes = (result["code_low"], result["code_high"])
     tone = f"sin(0 {TONE_PEAK:g} {TONE_HZ:g})"
-    time, out, ramp_start, ramp_stop = tone_run(corner, "sweep", codes, RAMP, 0.3, 1.5, tone)
+    seed = nodeset_from(corner.folder / "trim27_00")
+    time, out, ramp_start, ramp_stop = tone_run(corner, "sweep", codes, RAMP, 0.3, 1.5, tone, nodeset=seed)
     env_t, env = measure.envelope(time, out, TONE_HZ)
     before = level_db(env_t, env, ramp_start - 1.5e-6, ramp_start - 0.3e-6)
     after = level_db(env_t, env, ramp_stop + 1.5e-6, ramp_stop + HOLD - 0.3e-6)

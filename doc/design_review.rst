@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R11 came from reading the plan against the requirements before any circuit existed, and cases C1 to C4 from a second reading of the plan. Each row names the failing case, its severity, the fix or the reason for none, and the testbench or run that covers it. A row whose testbench does not pass yet stands in ``signoff/pending``.
+Findings R1 to R11 came from reading the plan against the requirements before any circuit existed, cases C1 to C4 from a second reading of the plan, and B1 to B5 from a reading of the second step against the first-cut netlists. Each row names the failing case, its severity, the fix or the reason for none, and the testbench or run that covers it. A row whose testbench does not pass yet stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,28 @@ Findings R1 to R11 came from reading the plan against the requirements before an
      - serious
      - Each buffer brings out its loop wire (vfoot_n, vfoot_p, vrl, vlo, vhi and their sense ports), and the loop bench breaks each one.
      - own row buffer_phase_margin (45 degrees, every corner, VC = 0.1, 0.9, 1.7 V).
+   * - B1
+     - Every corner: the CA steering devices sit at an inversion coefficient of about 1 to 3, so their small-signal split leads the DC fraction by 0.04 to 0.07 of an interval near s = 0.17.
+     - serious
+     - The split testbench holds one CA interval (csbn_ca, a unit device with both steering devices) at 3 and 9 uA beside the TIA interval, against the same 0.03.
+     - ``split`` testbench, own row split_linearity (pending).
+   * - B2
+     - Every corner: csbn_tia's fold reference diodes were 3% wider than its fold sinks, which clipped 0.03 off both ends of every TIA transition while csbn_ca and dynbias followed s.
+     - serious
+     - csbn_pair is no longer folded. Each pair device drains into its own NMOS diode and matched mirrors give up and dn, so no output is a difference of two currents and none can clip. csbn_tia, csbn_ca and dynbias use this one cell.
+     - ``split`` testbench; own row csbn_fraction_match.
+   * - B3
+     - tt, 20 samples each trimmed: the 10 um by 2 um fold sinks matched to about 2%, which moved the worst sample 0.26 dB.
+     - serious
+     - The pair outputs come from 40 um by 8 um mirrors (320 um2 each, about 0.5% at 1 sigma).
+     - row gain_error_mismatch.
+   * - B4
+     - Every corner: a missing divider unit or swapped inner gate lines change no figure at VC = 0.1 or 1.7 V, where one branch conducts, and a missing end unit raises the bandwidth.
+     - serious
+     - The ac testbench prints the 10 MHz raw span G(1.7 V) / G(0.1 V) and the gain at 0.9 V against the ideal ratio products, and own rows hold each in a window around its designed value.
+     - own rows span_window and mid_window; the circuit fault (not built yet, listed in ``signoff/pending``).
+   * - B5
+     - Every tgc.toml row: with the drawn core inside tia and tia listed, the listed parent hides the core's layout, so no row would run on the extracted core.
+     - serious
+     - The TIA is two leaves, tia_core (M1, M2, both steering arrays, the dividers, C1 and C2) and tia_bias (replicas, resistors, common-mode amplifier), both listed in tgc.toml, and tia is gone.
+     - ``signoff/tgc.toml`` library; the extracted runs once the core is drawn (listed in ``signoff/pending``).

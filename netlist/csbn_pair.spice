@@ -10,9 +10,12 @@ XMa fa vc sa vdd sg13_hv_pmos w=80u l=0.5u ng=8   ; weak inversion at 2.5 uA
 XMb fb vref sb vdd sg13_hv_pmos w=80u l=0.5u ng=8
 XRdeg sa sb vss rppd w=0.5u l={rlen}              ; sets the interval width with the tail
 
-* FOLD
-XMfa fa vbn vss vss sg13_hv_nmos w=10u l=2u      ; sinks I_t, matched to the tails
-XMfb fb vbn vss vss sg13_hv_nmos w=10u l=2u
-XMca up vcasn fa vss sg13_hv_nmos w=10u l=1u     ; up carries I_t s, rises with vc
-XMcb dn vcasn fb vss sg13_hv_nmos w=10u l=1u     ; dn carries I_t (1 - s)
+* OUTPUT MIRRORS
+* Unfolded, so no output is a difference of two currents and none can clip.
+XMda fa fa vss vss sg13_hv_nmos w=40u l=8u ng=4   ; 320 um2 for about 0.5% mirror matching, low Vgs for the pair's headroom
+XMdb fb fb vss vss sg13_hv_nmos w=40u l=8u ng=4
+XMoa na fa vss vss sg13_hv_nmos w=40u l=8u ng=4
+XMob nb fb vss vss sg13_hv_nmos w=40u l=8u ng=4
+XMca dn vcasn na vss sg13_hv_nmos w=10u l=1u      ; dn carries I_t (1 - s), falls with vc
+XMcb up vcasn nb vss sg13_hv_nmos w=10u l=1u      ; up carries I_t s, rises with vc
 .ends csbn_pair

@@ -1,31 +1,29 @@
 .subckt csbn_tia vdd vss vc vref1 vref2 vref3 vref4 ispan vfoot_n vfoot_p vcn1 vcn2 vcn3 vcn4 vcn5 vcp1 vcp2 vcp3 vcp4 vcp5
 * PAIR BIAS
-XMsp ispan ispan vdd vdd sg13_hv_pmos w=20u l=8u    ; ladder sinks I_span here
-XMsn nbias1 ispan vdd vdd sg13_hv_pmos w=20u l=8u
-XMnb1 nbias1 nbias1 vss vss sg13_hv_nmos w=10.3u l=2u ; fold sinks at 0.97 of the tail
+XMsp ispan ispan vdd vdd sg13_hv_pmos w=20u l=8u    ; ladder sinks I_span here, pair 1 tail is I_span
+XMsn nbias ispan vdd vdd sg13_hv_pmos w=20u l=8u
+XMnb nbias nbias vss vss sg13_hv_nmos w=10u l=2u    ; reference for the tail floors
 XMsc ncas ispan vdd vdd sg13_hv_pmos w=20u l=8u
 XMnc ncas ncas vss vss sg13_hv_nmos w=1u l=2u       ; cascode gate near 1.0 V
 
 * STEERING CASCADE
-* The pairs are chained: the up current of pair k is the tail of pair k+1, and
-* the dn current of pair k is gate line k. Line k so carries I_t s(k-1) (1 - s(k))
-* with no subtraction, and an idle line carries only the tails of the pairs.
-* The fold sinks run at 0.97 of their tail, so an idle output clips to zero and
-* the live one gives 0.94 of the tail. The tail diodes are scaled by 0.94 to
-* give every pair the same tail, hence the same transition width.
-Xp1 vdd vss vc vref1 ispan nbias1 ncas tail2 vcp1 csbn_pair rlen=77u
-XMt2 tail2 tail2 vdd vdd sg13_hv_pmos w=18.8u l=8u
-XMf2 nbias2 tail2 vdd vdd sg13_hv_pmos w=20u l=8u
-XMnb2 nbias2 nbias2 vss vss sg13_hv_nmos w=10.3u l=2u
-Xp2 vdd vss vc vref2 tail2 nbias2 ncas tail3 vcp2 csbn_pair rlen=55u
-XMt3 tail3 tail3 vdd vdd sg13_hv_pmos w=18.8u l=8u
-XMf3 nbias3 tail3 vdd vdd sg13_hv_pmos w=20u l=8u
-XMnb3 nbias3 nbias3 vss vss sg13_hv_nmos w=10.3u l=2u
-Xp3 vdd vss vc vref3 tail3 nbias3 ncas tail4 vcp3 csbn_pair rlen=55u
-XMt4 tail4 tail4 vdd vdd sg13_hv_pmos w=18.8u l=8u
-XMf4 nbias4 tail4 vdd vdd sg13_hv_pmos w=20u l=8u
-XMnb4 nbias4 nbias4 vss vss sg13_hv_nmos w=10.3u l=2u
-Xp4 vdd vss vc vref4 tail4 nbias4 ncas vcp5 vcp4 csbn_pair rlen=77u
+* The up current of pair k is the tail of pair k+1 and its dn current is gate
+* line k, so line k carries I_t s(k-1) (1 - s(k)) with no subtraction. Each
+* tail diode also carries a floor of about 0.5% of I_span, so no pair is ever
+* left without a tail at the gain ends.
+Xp1 vdd vss vc vref1 ispan nbias ncas tail2 vcp1 csbn_pair rlen=77u
+XMt2 tail2 tail2 vdd vdd sg13_hv_pmos w=20u l=8u    ; same as the two tails of the next pair
+XMf2a tail2 nbias f2 vss sg13_hv_nmos w=0.5u l=10u  ; floor, two in series for 0.5%
+XMf2b f2 nbias vss vss sg13_hv_nmos w=0.5u l=10u
+Xp2 vdd vss vc vref2 tail2 nbias ncas tail3 vcp2 csbn_pair rlen=55u
+XMt3 tail3 tail3 vdd vdd sg13_hv_pmos w=20u l=8u
+XMf3a tail3 nbias f3 vss sg13_hv_nmos w=0.5u l=10u
+XMf3b f3 nbias vss vss sg13_hv_nmos w=0.5u l=10u
+Xp3 vdd vss vc vref3 tail3 nbias ncas tail4 vcp3 csbn_pair rlen=55u
+XMt4 tail4 tail4 vdd vdd sg13_hv_pmos w=20u l=8u
+XMf4a tail4 nbias f4 vss sg13_hv_nmos w=0.5u l=10u
+XMf4b f4 nbias vss vss sg13_hv_nmos w=0.5u l=10u
+Xp4 vdd vss vc vref4 tail4 nbias ncas vcp5 vcp4 csbn_pair rlen=77u
 
 * PMOS GATE LINES
 * Diodes at the density of the PMOS steering devices at I0 = 100 uA, standing on vfoot_p.

@@ -1,0 +1,64 @@
+"""ac: transimpedance and bandwidth of the whole channel, narrowest ladder."""
+
+import numpy as np
+
+from channel import Corner, nodeset_from, show
+from tgc import measure
+from tgc.spice import read_wrdata
+
+POINTS = (0.1, 0.2, 0.3, 0.9, 1.5, 1.6, 1.7)
+CODES = "code_low=15 code_high=0"
+ENDS_IDEAL_DB = 20 * np.log10((11 / 3) ** 2 * (6 / 2) ** 2)
+MID_IDEAL_DB = 20 * np.log10((7 / 7) / (3 / 11) * (4 / 4) / (2 / 6))
+
+AC_BODY = """iin 0 in dc 0 ac 1
+.control
+set wr_singlescale
+set wr_vecnames
+option method=gear reltol=1e-4
+op
+set filetype=ascii
+write op.raw all
+ac dec 40 1e5 3e8
+let z = v(out)
+wrdata ac z
+.endc"""
+
+
+def tag(point):
+    return f"{point:g}".replace(".", "p")
+
+
+def main():
+    corner = Corner()
+    gain_1m, gain_10m, bandwidth = {}, {}, {}
+    seed = None
+    for point in POINTS:
+        # each point is seeded with the operating point of the one before
+        folder = corner.run(f"ac_{tag(point)}", AC_BODY, params=f"vcv={point:g} {CODES}", nodeset=seed)
+        seed = nodeset_from(folder)
+        data = read_wrdata(folder / "ac")
+        freq, z = np.real(data["frequency"]), data["z"]
+        gain_1m[point] = measure.value_at(freq, measure.db(z), 1e6)
+        gain_10m[point] = measure.value_at(freq, measure.db(z), 10e6)
+        bandwidth[point] = measure.bandwidth_3db(freq, z, 1e6) / 1e6
+        show(f"z_1m_dbohm_{tag(point)}", gain_1m[point])
+        show(f"bw_mhz_{tag(point)}", bandwidth[point])
+
+    show("bw_low_mhz", bandwidth[0.1])
+    show("bw_high_mhz", bandwidth[1.7])
+    show("bw_min_mhz", min(bandwidth[0.1], bandwidth[1.7]))
+    show("flat_low_db", abs(gain_1m[0.2] - gain_1m[0.1]))
+    show("flat_high_db", abs(gain_1m[1.7] - gain_1m[1.6]))
+    show("span_1m_db", gain_1m[1.7] - gain_1m[0.1])
+    show("span_error_db", gain_1m[1.7] - gain_1m[0.1] - ENDS_IDEAL_DB)
+
+    # raw span and mid step at 10 MHz against the capacitor and branch ratios
+    show("span_10m_db", gain_10m[1.7] - gain_10m[0.1])
+    show("span_10m_error_db", gain_10m[1.7] - gain_10m[0.1] - ENDS_IDEAL_DB)
+    show("mid_10m_db", gain_10m[0.9] - gain_10m[0.1])
+    show("mid_10m_error_db", gain_10m[0.9] - gain_10m[0.1] - MID_IDEAL_DB)
+
+
+if __name__ == "__main__":
+    main()

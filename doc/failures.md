@@ -13,9 +13,13 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - Fix: the TIA network became a cascade. The up current of pair k is the tail of pair k+1 and the dn current of pair k is line k, so no line is formed by subtraction. The fractions of the two stages then differed by at most 0.078 (`csbn` bench, tt), set by the product form where neighbouring transitions overlap.
 
 ## Every operating point needs gmin stepping
-- Seen: each `op` of the whole channel took 2,400 to 2,800 Newton iterations (10 to 15 s) and fell back to dynamic gmin stepping, from any start and even in a DC sweep.
-- Cause: not found in the time given. No single block is at fault; the solve converges in 14 to 40 iterations only when most of the channel starts near its solution.
-- Fix (workaround): the command testbenches run each VC point as its own deck seeded with `.nodeset` lines from the point before, which brings a point to about 3.5 s. The plain decks still pay for gmin stepping.
+- Seen: each `op` of the whole channel took 1,900 to 3,200 Newton iterations (10 to 20 s) and fell back to dynamic gmin stepping at every corner, VC and code (`op` testbench, tt, 21 points). Raising the direct iteration limit to 2,000 did not let the plain Newton solve finish, so something cycled rather than converged slowly.
+- Method: a converged operating point at tt, VC = 0.1 V was given back to the solver as `.nodeset` for every node except a chosen set, so each block started from its real neighbours. A set whose release made the solve fail was reduced node by node to a smallest failing set.
+- Cause 1, bias: `{pbias, vcasn}`. The cascode bias was self-biased (vcasn fed pbias through the cascode of the PMOS bias branch and pbias fed vcasn), a loop with a second, zero-current state that needed a start-up device. Fix: the PMOS bias branch is no longer cascoded, so pbias follows iref alone and the start-up device is gone.
+- Cause 2, steering networks: `{vcpa2, xcsbn_ca.xpair2.fb}` was the only set that still failed with 1,000 direct iterations. The fold sinks of csbn_ca carry exactly the tail current, so the idle output of a steered pair sits at zero current on the edge of clipping. In csbn_tia the later pairs of the cascade are starved (zero tail) at the gain ends, so their source, fold and tail-diode nodes have no defined state (`{ncas, tail3, xp2.fa, xp2.sa, xp2.sb, xp3.sa, xp3.sb}`).
+- Cause 3, the kit's MOS model: the other smallest sets were ordinary cascode and diode nodes fed by a saturated current source (`{spc_in, spi_mid}` in the ladder, `{pi, pu1, vgp}` in the CA, `{b1, dp}` in the TIA). The PSP103 model is compiled Verilog-A, which has no Newton voltage limiting, so from the zero starting point such a node jumps to I/gmin. A single 10 uA source into a 10 um by 2 um sg13_hv_nmos diode needs 168 direct iterations, above ngspice's default of 100, and falls back to gmin stepping. This is not a circuit fault and is left as it is.
+- Result: see the next entry for ss_cold. At tt every one of the 21 points of the `op` testbench converges through gmin stepping without a transient operating point.
+- Run time: the loop testbench became a command testbench. It solves one operating point for each VC and seeds its 16 injections from it, which took it from 7.5 min to 2.0 min at tt.
 
 ## Gain error 1.7 dB after trim (attempt 1 of 3)
 - Seen: `trim` bench at tt, 1.71 dB at 10 MHz (3.5 dB at 1 MHz), with the gain rising steeply just after each interval boundary and slowly inside the interval.
@@ -32,4 +36,5 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - Seen: every plain testbench at ss_cold failed gmin and source stepping and fell back to a transient operating point. A 60 us power-up transient at ss_cold (3.0 V, -10 C) ended with every TIA branch node near 2.6 V and cm_avg 1.1 V above vcm.
 - Cause: M1 and M2 are mirrored from replicas that run at twice their Vds, and at ss_cold the resulting imbalance was larger than the common-mode amplifier could correct (a 4 uA tail, so at most 2 uA into the M2 replica). At tt the amplifier was already near its limit (a 70 mV offset at cm_avg).
 - Fix: the amplifier got two 8 uA tails with 25 kohm of degeneration between them, which keeps its transconductance near 20 uS and gives it four times the range. The same transient then settled with the branch nodes between 1.24 and 1.89 V and cm_avg 64 mV above vcm.
-- Still open: the operating point at ss_cold converges at VC = 0.9 V (the start-up testbench settles there in 46.9 us) but not at VC = 0.1 V, nor at the trim point VC = 0.3 V, even when seeded from a power-up transient; ngspice ends with NaN node voltages. Every ss_cold row except start-up stays pending on it.
+- Cause of the remaining failure: at the gain ends the later pairs of the csbn_tia cascade get exactly zero tail current, so their source, fold and tail-diode nodes have no defined state. With a 0.2 uA current held in each cascade tail as a test, the ss_cold operating point at VC = 0.1 V converged (gmin stepping, 1,665 iterations) where it had failed with every method.
+- Fix: csbn_pair is no longer folded (each pair device drains into its own NMOS diode, and matched mirrors give up and dn, so nothing clips), and each cascade tail of csbn_tia carries a floor of about 0.5% of the span current. The ss_cold operating points at VC = 0.1 V and at the trim point 0.3 V then converged through gmin stepping, with no transient operating point.
