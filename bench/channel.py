@@ -64,11 +64,12 @@ class Corner:
         text = re.sub(r"^\.temp\s.*$", f".temp {temp:g}", self.header, flags=re.M)
         return re.sub(r"^\.param vdd=.*$", f".param vdd={vdd:g}", text, flags=re.M)
 
-    def run(self, name, body, temp=None, vdd=None, params="", nodeset=None, top=None):
+    def run(self, name, body, temp=None, vdd=None, params="", nodeset=None, top=None, bare=False):
         """Write deck NAME in its own folder, run it, and return the folder.
 
         top replaces the closed channel (tgc_afe) by other instance lines,
-        such as the open loop wires of the loop testbench.
+        such as the open loop wires of the loop testbench. A bare deck holds
+        only top, without the channel's fixture and tgc_core.
 
         nodeset, a list of '.nodeset' lines from a nearby operating point,
         only seeds the operating-point solver; without it the solver needs
@@ -83,8 +84,7 @@ class Corner:
             header,
             f".include {self.netlist}",
             f".param {params}" + ("" if "vstart=" in params else " vstart={vdd}"),
-            f".include {ROOT / 'bench' / 'fixture.spice'}",
-            f".include {ROOT / 'netlist' / 'tgc_core.spice'}",
+            *([] if bare else [f".include {ROOT / 'bench' / 'fixture.spice'}", f".include {ROOT / 'netlist' / 'tgc_core.spice'}"]),
             top or AFE_TOP,
             "\n".join(nodeset or []),
             body,

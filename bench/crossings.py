@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "bench/crossings.toml"
 CORNERS = ("ff_hot_low", "ss_cold_high", "ss_passive_bcs", "ff_passive_wcs")
-BENCHES = ("op", "split", "ac", "startup", "loop")
+BENCHES = ("op_widest", "op_mid", "op_narrowest", "split", "ac", "startup", "loop")
 RECORD = ROOT / "runs" / "crossings"
 
 

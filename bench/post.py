@@ -139,18 +139,18 @@ def op():
     """Newton iterations of each operating point, and the points that fell back on a stepping method."""
     log = (RUN / "run.log").read_text()
     points = re.split(r"^op point ", log, flags=re.M)[1:]
-    if len(points) != 21:
-        raise DataError(f"run.log holds {len(points)} operating points, expected 21")
+    if len(points) != 7:
+        raise DataError(f"run.log holds {len(points)} operating points, expected 7")
     iterations, gmin, source, transient = [], 0, 0, 0
     for text in points:
-        codes, control = text.split()[:2]
+        control = text.split()[0]
         found = re.search(r"^Total iterations = (\d+)", text, re.M)
         if not found:
-            raise DataError(f"no iteration count for the point {codes} at {control} V")
+            raise DataError(f"no iteration count for the point at {control} V")
         # the circuit is reset before every point, which restarts the count
         count = int(found.group(1))
         iterations.append(count)
-        show(f"iterations_{codes}_{tag(float(control))}", count)
+        show(f"iterations_{tag(float(control))}", count)
         gmin += "gmin stepping" in text
         source += "source stepping" in text
         transient += "Transient op" in text
@@ -158,7 +158,6 @@ def op():
     show("gmin_points", gmin)
     show("source_points", source)
     show("transient_points", transient)
-
 
 if __name__ == "__main__":
     steps = {"op": op, "csbn": csbn, "noise": noise, "power": power, "startup": startup}

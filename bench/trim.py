@@ -1,6 +1,7 @@
 """trim: production trim at 27 C and 3.3 V, then the gain law at the corner's supply and temperature.
 
-The mid-scale codes are judged on the same 25 points as the trimmed ones, so the two errors compare."""
+The mid-scale codes are judged on every other point of the trimmed sweep, and the benefit of trim
+compares both on those 13 points."""
 
 import numpy as np
 
@@ -9,6 +10,7 @@ from tgc import measure
 from tgc.spice import read_wrdata
 
 JUDGE_POINTS = np.linspace(0.3, 1.5, 25)
+UNTRIMMED_POINTS = JUDGE_POINTS[::2]
 
 NOISE_BODY = """iin 0 in dc 0 ac 1
 .control
@@ -29,7 +31,7 @@ def main():
     # the trim point at 0.3 V seeds the first judged point, which seeds the untrimmed sweep
     judged, last = gain_sweep(corner, "judge", JUDGE_POINTS, codes, nodeset=nodeset_from(corner.folder / "trim27_00"))
     gain_1m, gain_10m = judged[1], judged[10]
-    untrimmed = gain_sweep(corner, "untrimmed", JUDGE_POINTS, MID_CODES,
+    untrimmed = gain_sweep(corner, "untrimmed", UNTRIMMED_POINTS, MID_CODES,
                            nodeset=nodeset_from(corner.folder / "judge_00"))[0][10]
     rolloff = gain_10m - gain_1m
 
@@ -46,10 +48,10 @@ def main():
     show("error_db", measure.max_abs(measure.line_error_db(JUDGE_POINTS, gain_10m)))
     show("error_5m_db", measure.max_abs(measure.line_error_db(JUDGE_POINTS, judged[5])))
     show("error_15m_db", measure.max_abs(measure.line_error_db(JUDGE_POINTS, judged[15])))
-    show("error_untrimmed_db", measure.max_abs(measure.line_error_db(JUDGE_POINTS, untrimmed)))
+    show("error_untrimmed_db", measure.max_abs(measure.line_error_db(UNTRIMMED_POINTS, untrimmed)))
     show("span_untrimmed_db", untrimmed[-1] - untrimmed[0])
-    show("trim_benefit_db", measure.max_abs(measure.line_error_db(JUDGE_POINTS, untrimmed))
-         - measure.max_abs(measure.line_error_db(JUDGE_POINTS, gain_10m)))
+    show("trim_benefit_db", measure.max_abs(measure.line_error_db(UNTRIMMED_POINTS, untrimmed))
+         - measure.max_abs(measure.line_error_db(UNTRIMMED_POINTS, gain_10m[::2])))
     show("z_low_dbohm", gain_10m[0])
     show("z_high_dbohm", gain_10m[-1])
     show("z_low_from_target_db", gain_10m[0] - result["gain_low_db"])

@@ -1,9 +1,9 @@
 .subckt csbn_tia vdd vss vc vref1 vref2 vref3 vref4 ispan vfoot_n vfoot_p vcn1 vcn2 vcn3 vcn4 vcn5 vcp1 vcp2 vcp3 vcp4 vcp5
 * PAIR BIAS
-XMsp ispan ispan vdd vdd sg13_hv_pmos w=20u l=8u    ; ladder sinks I_span here, pair 1 tail is I_span
-XMsn nbias ispan vdd vdd sg13_hv_pmos w=20u l=8u
+XMsp ispan ispan vdd vdd sg13_hv_pmos w=20u l=8u ng=2    ; ladder sinks I_span here, pair 1 tail is I_span
+XMsn nbias ispan vdd vdd sg13_hv_pmos w=20u l=8u ng=2
 XMnb nbias nbias vss vss sg13_hv_nmos w=10u l=2u    ; reference for the tail floors
-XMsc ncas ispan vdd vdd sg13_hv_pmos w=20u l=8u
+XMsc ncas ispan vdd vdd sg13_hv_pmos w=20u l=8u ng=2
 XMnc ncas ncas vss vss sg13_hv_nmos w=1u l=2u       ; cascode gate near 1.0 V
 
 * STEERING CASCADE
@@ -12,15 +12,15 @@ XMnc ncas ncas vss vss sg13_hv_nmos w=1u l=2u       ; cascode gate near 1.0 V
 * tail diode also carries a floor of about 0.5% of I_span, so no pair is ever
 * left without a tail at the gain ends.
 Xp1 vdd vss vc vref1 ispan nbias ncas tail2 vcp1 csbn_pair rlen=77u
-XMt2 tail2 tail2 vdd vdd sg13_hv_pmos w=20u l=8u    ; same as the two tails of the next pair
+XMt2 tail2 tail2 vdd vdd sg13_hv_pmos w=20u l=8u ng=2    ; same as the two tails of the next pair
 XMf2a tail2 nbias f2 vss sg13_hv_nmos w=0.5u l=10u  ; floor, two in series for 0.5%
 XMf2b f2 nbias vss vss sg13_hv_nmos w=0.5u l=10u
 Xp2 vdd vss vc vref2 tail2 nbias ncas tail3 vcp2 csbn_pair rlen=55u
-XMt3 tail3 tail3 vdd vdd sg13_hv_pmos w=20u l=8u
+XMt3 tail3 tail3 vdd vdd sg13_hv_pmos w=20u l=8u ng=2
 XMf3a tail3 nbias f3 vss sg13_hv_nmos w=0.5u l=10u
 XMf3b f3 nbias vss vss sg13_hv_nmos w=0.5u l=10u
 Xp3 vdd vss vc vref3 tail3 nbias ncas tail4 vcp3 csbn_pair rlen=55u
-XMt4 tail4 tail4 vdd vdd sg13_hv_pmos w=20u l=8u
+XMt4 tail4 tail4 vdd vdd sg13_hv_pmos w=20u l=8u ng=2
 XMf4a tail4 nbias f4 vss sg13_hv_nmos w=0.5u l=10u
 XMf4b f4 nbias vss vss sg13_hv_nmos w=0.5u l=10u
 Xp4 vdd vss vc vref4 tail4 nbias ncas vcp5 vcp4 csbn_pair rlen=77u

@@ -1,138 +1,0 @@
-op: operating point over the control range and the extreme trim codes
-.param vcv=0.9 code_low=15 code_high=0 vstart={vdd}
-.include $ROOT/bench/fixture.spice
-.include $ROOT/netlist/tgc_core.spice
-.include $ROOT/netlist/tgc_afe.spice
-Xdut vdd 0 in out vc iref triml0 triml1 triml2 triml3 trimh0 trimh1 trimh2 trimh3 tgc_afe
-.control
-set num_threads=1
-option method=gear reltol=1e-4
-
-* Every point starts from a fresh circuit, so no point is seeded by the one before.
-foreach codes 0_15 8_8 15_0
-  if $codes eq 0_15
-    alterparam code_low=0
-    alterparam code_high=15
-  end
-  if $codes eq 8_8
-    alterparam code_low=8
-    alterparam code_high=8
-  end
-  if $codes eq 15_0
-    alterparam code_low=15
-    alterparam code_high=0
-  end
-  foreach point 0 0.1 0.3 0.9 1.5 1.7 2.0
-    alterparam vcv=$point
-    reset
-    echo "op point $codes $point"
-    op
-    rusage totiter
-    if $codes eq 15_0
-      let tag = 10 * $point
-      set tag = "$&tag"
-      let b1 = v(xdut.xcore.b1)
-      let b2 = v(xdut.xcore.b2)
-      let b3 = v(xdut.xcore.b3)
-      let b4 = v(xdut.xcore.b4)
-      let b5 = v(xdut.xcore.b5)
-      let outv = v(out)
-      let caout = v(xdut.xcore.ca_out)
-      let i0 = 1e6 * @n.xdut.xcore.xtia_core.xm1.nsg13_hv_nmos[ids]
-      echo "branch1_$tag = $&b1"
-      echo "branch2_$tag = $&b2"
-      echo "branch3_$tag = $&b3"
-      echo "branch4_$tag = $&b4"
-      echo "branch5_$tag = $&b5"
-      echo "out_$tag = $&outv"
-      echo "ca_out_$tag = $&caout"
-      echo "i0_ua_$tag = $&i0"
-      let m = abs(@n.xdut.xcore.xtia_core.xm1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xtia_core.xm1.nsg13_hv_nmos[vdss])
-      echo "margin_m1_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xtia_core.xm2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xtia_core.xm2.nsg13_hv_pmos[vdss])
-      echo "margin_m2_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xtia_core.xmn1.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xtia_core.xmn1.nsg13_hv_nmos[vdss])
-      echo "margin_mn1_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xtia_core.xmp1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xtia_core.xmp1.nsg13_hv_pmos[vdss])
-      echo "margin_mp1_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xtia_core.xmn2.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xtia_core.xmn2.nsg13_hv_nmos[vdss])
-      echo "margin_mn2_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xtia_core.xmp2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xtia_core.xmp2.nsg13_hv_pmos[vdss])
-      echo "margin_mp2_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xtia_core.xmn3.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xtia_core.xmn3.nsg13_hv_nmos[vdss])
-      echo "margin_mn3_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xtia_core.xmp3.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xtia_core.xmp3.nsg13_hv_pmos[vdss])
-      echo "margin_mp3_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xtia_core.xmn4.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xtia_core.xmn4.nsg13_hv_nmos[vdss])
-      echo "margin_mn4_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xtia_core.xmp4.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xtia_core.xmp4.nsg13_hv_pmos[vdss])
-      echo "margin_mp4_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xtia_core.xmn5.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xtia_core.xmn5.nsg13_hv_nmos[vdss])
-      echo "margin_mn5_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xtia_core.xmp5.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xtia_core.xmp5.nsg13_hv_pmos[vdss])
-      echo "margin_mp5_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xcsbn_tia.xp1.xma.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xcsbn_tia.xp1.xma.nsg13_hv_pmos[vdss])
-      echo "margin_pair1_a_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xcsbn_tia.xp1.xmb.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xcsbn_tia.xp1.xmb.nsg13_hv_pmos[vdss])
-      echo "margin_pair1_b_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xcsbn_tia.xp1.xmta.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xcsbn_tia.xp1.xmta.nsg13_hv_pmos[vdss])
-      echo "margin_pair1_tail_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xcsbn_tia.xp1.xmda.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xcsbn_tia.xp1.xmda.nsg13_hv_nmos[vdss])
-      echo "margin_pair1_diode_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xcsbn_tia.xp2.xma.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xcsbn_tia.xp2.xma.nsg13_hv_pmos[vdss])
-      echo "margin_pair2_a_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xcsbn_tia.xp2.xmb.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xcsbn_tia.xp2.xmb.nsg13_hv_pmos[vdss])
-      echo "margin_pair2_b_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xcsbn_tia.xp2.xmta.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xcsbn_tia.xp2.xmta.nsg13_hv_pmos[vdss])
-      echo "margin_pair2_tail_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xcsbn_tia.xp2.xmda.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xcsbn_tia.xp2.xmda.nsg13_hv_nmos[vdss])
-      echo "margin_pair2_diode_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xcsbn_tia.xp3.xma.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xcsbn_tia.xp3.xma.nsg13_hv_pmos[vdss])
-      echo "margin_pair3_a_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xcsbn_tia.xp3.xmb.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xcsbn_tia.xp3.xmb.nsg13_hv_pmos[vdss])
-      echo "margin_pair3_b_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xcsbn_tia.xp3.xmta.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xcsbn_tia.xp3.xmta.nsg13_hv_pmos[vdss])
-      echo "margin_pair3_tail_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xcsbn_tia.xp3.xmda.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xcsbn_tia.xp3.xmda.nsg13_hv_nmos[vdss])
-      echo "margin_pair3_diode_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xcsbn_tia.xp4.xma.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xcsbn_tia.xp4.xma.nsg13_hv_pmos[vdss])
-      echo "margin_pair4_a_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xcsbn_tia.xp4.xmb.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xcsbn_tia.xp4.xmb.nsg13_hv_pmos[vdss])
-      echo "margin_pair4_b_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xcsbn_tia.xp4.xmta.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xcsbn_tia.xp4.xmta.nsg13_hv_pmos[vdss])
-      echo "margin_pair4_tail_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xcsbn_tia.xp4.xmda.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xcsbn_tia.xp4.xmda.nsg13_hv_nmos[vdss])
-      echo "margin_pair4_diode_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xca.xmpb1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xca.xmpb1.nsg13_hv_pmos[vdss])
-      echo "margin_ca_pb1_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xca.xmpu1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xca.xmpu1.nsg13_hv_pmos[vdss])
-      echo "margin_ca_pu1_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xca.xmpb2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xca.xmpb2.nsg13_hv_pmos[vdss])
-      echo "margin_ca_pb2_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xca.xmpu2.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xca.xmpu2.nsg13_hv_pmos[vdss])
-      echo "margin_ca_pu2_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xca.xmpb3.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xca.xmpb3.nsg13_hv_pmos[vdss])
-      echo "margin_ca_pb3_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xca.xmpu3.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xca.xmpu3.nsg13_hv_pmos[vdss])
-      echo "margin_ca_pu3_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xca.xmpb4.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xca.xmpb4.nsg13_hv_pmos[vdss])
-      echo "margin_ca_pb4_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xca.xmpu4.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xca.xmpu4.nsg13_hv_pmos[vdss])
-      echo "margin_ca_pu4_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xca.xmpoa.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xca.xmpoa.nsg13_hv_pmos[vdss])
-      echo "margin_ca_poa_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xca.xmpob.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xca.xmpob.nsg13_hv_pmos[vdss])
-      echo "margin_ca_pob_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xca.xmpo1.nsg13_hv_pmos[vds]) - abs(@n.xdut.xcore.xca.xmpo1.nsg13_hv_pmos[vdss])
-      echo "margin_ca_po1_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xca.xmco.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xca.xmco.nsg13_hv_nmos[vdss])
-      echo "margin_ca_cascode_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xoutbuf.xmf.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xoutbuf.xmf.nsg13_hv_nmos[vdss])
-      echo "margin_follower_$tag = $&m"
-      let m = abs(@n.xdut.xcore.xoutbuf.xms.nsg13_hv_nmos[vds]) - abs(@n.xdut.xcore.xoutbuf.xms.nsg13_hv_nmos[vdss])
-      echo "margin_follower_sink_$tag = $&m"
-    end
-  end
-end
-.endc
-.end

@@ -1,0 +1,113 @@
+"""split: 10 MHz steering share of TIA intervals 1 and 4 and CA units 1 and 4 against the designed ramp."""
+
+import numpy as np
+
+from channel import ROOT, Corner, nodeset_from, show
+from tgc.spice import read_wrdata
+
+POINTS = np.round(np.arange(0.2, 1.6 + 1e-9, 0.02), 3)
+WEIGHTS = np.array([11.3, 9.5, 9.5, 11.3])
+MARGIN = 0.04
+
+TIA_BRANCHES = [f"vb{k}" for k in range(1, 6)]
+CA_SIDES = ["vsa1lo", "vbn1lo", "vsa4lo", "vbn4lo", "vsa1hi", "vbn1hi", "vsa4hi", "vbn4hi"]
+
+POINT_BODY = """.control
+set wr_singlescale
+set wr_vecnames
+option method=gear reltol=1e-4
+op
+set filetype=ascii
+write op.raw all
+let lo = v(ladder_low)
+let hi = v(ladder_high)
+{dc_lets}
+wrdata dc lo hi {dc_names}
+ac lin 1 10meg 10meg
+{ss_lets}
+wrdata ss {ss_names}
+.endc"""
+
+
+def point_body():
+    sources = TIA_BRANCHES + CA_SIDES
+    dc = [f"dc_{name}" for name in sources]
+    ss = [f"ss_{name}" for name in sources]
+    return POINT_BODY.format(
+        dc_lets="\n".join(f"let dc_{name} = -i({name})" for name in sources),
+        dc_names=" ".join(dc),
+        ss_lets="\n".join(f"let ss_{name} = abs(i({name}))" for name in sources),
+        ss_names=" ".join(ss),
+    )
+
+
+def ramp_deviation(control, ladder, current_a, current_b, interval):
+    """Largest distance of the share from its designed ramp, over the interval and a margin."""
+    low, high = ladder
+    widths = (high - low) * WEIGHTS / WEIGHTS.sum()
+    start = low + widths[: interval - 1].sum()
+    width = widths[interval - 1]
+    ramp = np.clip((control - start) / width, 0, 1)
+    share = current_b / (current_a + current_b)
+    window = (control >= start - MARGIN) & (control <= start + width + MARGIN)
+    return np.abs(share - ramp)[window].max(), np.where(window, share, np.nan)
+
+
+def main():
+    corner = Corner()
+    top = (ROOT / "bench" / "split_circuit.spice").read_text()
+    body = point_body()
+    dc_rows, ss_rows = [], []
+    seed = None
+    for index, point in enumerate(POINTS):
+        folder = corner.run(f"split_{index:02d}", body, params=f"vcv={point:.6g}", nodeset=seed, top=top, bare=True)
+        seed = nodeset_from(folder)
+        dc_rows.append(read_wrdata(folder / "dc"))
+        ss_rows.append(read_wrdata(folder / "ss"))
+
+    def column(rows, name):
+        return np.array([float(np.real(row[name][0])) for row in rows])
+
+    ladder = (column(dc_rows, "lo")[0], column(dc_rows, "hi")[0])
+    tia_dc = [column(dc_rows, f"dc_{name}") for name in TIA_BRANCHES]
+    tia_ss = [column(ss_rows, f"ss_{name}") for name in TIA_BRANCHES]
+    ca_dc = [column(dc_rows, f"dc_{name}") for name in CA_SIDES]
+    ca_ss = [column(ss_rows, f"ss_{name}") for name in CA_SIDES]
+    show("ladder_low_v", ladder[0])
+    show("ladder_high_v", ladder[1])
+
+    # TIA intervals, I0 from dynbias
+    figures, differences, tia_share = {}, [], {}
+    for interval in range(1, 5):
+        deviation, small = ramp_deviation(POINTS, ladder, tia_ss[interval - 1], tia_ss[interval], interval)
+        dc_deviation, large = ramp_deviation(POINTS, ladder, tia_dc[interval - 1], tia_dc[interval], interval)
+        show(f"tia_split_dev_{interval}", deviation)
+        show(f"tia_dc_dev_{interval}", dc_deviation)
+        tia_share[interval] = small
+        if interval in (1, 4):
+            figures[f"tia_split_dev_{'lo' if interval == 1 else 'hi'}"] = deviation
+            differences.append(np.nanmax(np.abs(small - large)))
+
+    # CA units at both ends of their own unit current
+    ca_share = {}
+    for name, columns in (("lo", ((0, 1, 1), (4, 5, 1))), ("hi", ((2, 3, 4), (6, 7, 4)))):
+        worst = 0.0
+        for a, b, interval in columns:
+            deviation, small = ramp_deviation(POINTS, ladder, ca_ss[a], ca_ss[b], interval)
+            _, large = ramp_deviation(POINTS, ladder, ca_dc[a], ca_dc[b], interval)
+            worst = max(worst, deviation)
+            differences.append(np.nanmax(np.abs(small - large)))
+            ca_share[a] = small
+        figures[f"ca_split_dev_{name}"] = worst
+
+    # TIA against CA, interval 1 against unit 1 at 3 uA and interval 4 against unit 4 at 9 uA
+    # both shares are taken over the same interval window, outside which they are not defined
+    show("stage_diff_max", max(np.nanmax(np.abs(tia_share[1] - ca_share[0])), np.nanmax(np.abs(tia_share[4] - ca_share[6]))))
+    for name, value in figures.items():
+        show(name, value)
+    show("dc_ss_diff_max", max(differences))
+    show("split_dev_max", max(figures.values()))
+
+
+if __name__ == "__main__":
+    main()
