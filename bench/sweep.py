@@ -22,7 +22,7 @@ def tone_run(corner, name, codes, ramp, vc_low, vc_high, tone, settle=SETTLE, ho
         "set wr_vecnames",
         "option method=gear reltol=1e-4",
         f"alter @vcontrol[pwl] = [ 0 {vc_low:.6g} {settle:.6g} {vc_low:.6g} {settle + ramp:.6g} {vc_high:.6g} {stop:.6g} {vc_high:.6g} ]",
-        f"tran 2n {stop:.6g} 0 2n",
+        f"tran 4n {stop:.6g} 0 4n",  # 25 points a period, enough for the spline-resampled envelope
         "wrdata tone v(out)",
         ".endc",
     ])

@@ -27,6 +27,24 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - Tried: longer steering devices (L from 0.5 to 1 um, and 4 um in a test copy) halved the 1 MHz error but did not move the 10 MHz error; wider transitions (degeneration 1.4 times longer) left the error at 1.70 dB and cut the span, so they were reverted.
 - Next: steer in weak inversion, or drive the gate lines so that the overdrive, not the current, follows the switching fraction.
 
+## Gain error after trim (attempt 2 of 3)
+- Seen: `trim` testbench on the unfolded steering pairs, 0.94 dB after trim at tt (1.03 dB with mid-scale codes, 30.6 dB span) but 1.60 dB at ss_cold, where trim made it worse (1.15 dB with mid-scale codes). With the 34 dB span target of the first cut the tt figure was 1.24 dB after trim against 0.89 dB before.
+- Breakdown at tt, from the figures that the testbenches print (no run isolates one cause, so the shares are estimates):
+
+| cause | first cut | attempt 2 | measured by |
+|---|---|---|---|
+| split shape, TIA | not measured | share 0.17 to 0.24 of an interval from the ramp, DC fraction 0.10 to 0.18 | `split` |
+| split shape, CA | not measured | 0.12 to 0.19 | `split` |
+| difference between the stages | 0.049 (DC fractions) | see the `split` figure stage_diff_max | `csbn`, `split` |
+| ends (trimmed end gains against the model) | 102.2 against 104 dBohm at the high end | 101.5 dBohm, 1.07 dB below the model | `trim` |
+| roll-off over VC (10 MHz over 1 MHz) | 1.27 dB bow | 0.79 dB bow | `trim` |
+| mismatch (20 samples) | 1.28 to 1.90 dB | not run on attempt 2 | `trim` with samples |
+| total after trim | 1.64 dB | 0.94 dB | `trim` |
+
+- Cause: the share leads its DC fraction (moderate inversion), and the transitions have soft tails that reach past the interval ends once nothing clips them. The gain law of tgc/trim.py is a hard ramp, so the codes that it picks put the ends on those tails at the corners.
+- Tried: a 32 dB span target in place of 34 dB (ends further inside the outer intervals), which took tt from 1.24 to 0.94 dB. Two other pair laws were cut and set aside (doc/steering.md).
+- Next: a pair whose transition ends within about 20 mV of its interval, or a gain law in tgc/trim.py that carries the measured tails, and a copy of I0 in the TIA line diodes.
+
 ## Start-up settles in 69 us (attempt 1 of 3)
 - Seen: `startup` bench at tt, 68.8 us from the supply passing 90% against the 50 us limit. The branch nodes sit near vdd until about 40 us.
 - Cause: while vdd ramps, the gate-bias levels rise and push about 1.2 V into the input node through C1 and C2. The 1 Mohm input resistor returns it with a time constant near 10 us, and until then M1 carries up to 70 uA less than M2, which is more than the common-mode loop can absorb (its amplifier moves the M2 replica by at most 2 uA).
