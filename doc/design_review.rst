@@ -106,7 +106,7 @@ Findings R1 to R11 came from reading the plan against the requirements before an
      - Every corner: a missing divider unit or swapped inner gate lines change no figure at VC = 0.1 or 1.7 V, where one branch conducts, and a missing end unit raises the bandwidth.
      - serious
      - The ac testbench prints the 10 MHz raw span G(1.7 V) / G(0.1 V) and the gain at 0.9 V against the ideal ratio products, and own rows hold each in a window around its designed value.
-     - own rows span_window and mid_window; the circuit fault (not built yet, listed in ``signoff/pending``).
+     - own rows span_window and mid_window; the planted fault divider1_cout_short (divider 1 with a Cout unit too few), which span_window must catch at every corner.
    * - B5
      - Every tgc.toml row: with the drawn core inside tia and tia listed, the listed parent hides the core's layout, so no row would run on the extracted core.
      - serious

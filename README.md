@@ -11,59 +11,36 @@ The technique is the complementary current-steering network (CCSN) of Guo et al.
           |     vref1..4    |  vcn1..5       | I0/10        |  16 gate lines
           |     ispan       |  vcp1..5       |              |
           |  vfoot_n/p, vcm, vrl             v              v
- BVD -> in --> tia (inverter, CCSN x5, Cin/Cout dividers, cm loop) --> ca_in --> ca (class AB, 4 steered units) --> ca_out --> outbuf (RL, follower) --> out (2 pF)
+ BVD -> in --> tia_core (inverter, CCSN x5, Cin/Cout dividers) + tia_bias (replicas, cm loop) --> ca_in --> ca (class AB, 4 steered units) --> ca_out --> outbuf (RL, follower) --> out (2 pF)
 ```
 
 ## Results
 
-Figures from the schematic (transistor level with estimated wire loads), run `signoff run signoff/tgc.toml` on this commit's netlists. No layout is drawn yet, and no row is judged on an extracted netlist. "n/v" means that the testbench gave no value at that corner (see `signoff/pending`).
+Figures from the schematic (transistor level with estimated wire loads), from the `.ci/run` on a clean clone named below, which runs `signoff run signoff/tgc.toml`. No layout is drawn yet, and no row is judged on an extracted netlist. Every row not met stands in `signoff/pending` with its reason.
+
+RUN_LINE
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| gain_span (trim) | at least 30 dB | 32.3 | n/v | 32.3 | pending (ss_cold) |
-| gain_error (trim) | at most 1.0 dB | 1.64 | n/v | 1.72 | pending |
-| gain_error_mismatch (trim, 20 samples) | at most 1.0 dB | 1.28 to 1.90 (18 samples) | | | pending |
-| bandwidth_low_gain (ac) | at least 15 MHz | 114 | n/v | 102 | pending (ss_cold) |
-| bandwidth_high_gain (ac) | at least 15 MHz | 29.1 | n/v | 32.6 | pending (ss_cold) |
-| noise (noise) | at most 3.0 pA/rtHz | 1.89 | | | met |
-| phase_margin_low_gain (loop) | at least 50 deg | 60.3 | n/v | 60.5 | pending (ss_cold) |
-| phase_margin_mid_gain (loop) | at least 50 deg | 81.0 | n/v | 83.1 | pending (ss_cold) |
-| phase_margin_high_gain (loop) | at least 50 deg | 82.3 | n/v | 83.8 | pending (ss_cold) |
-| ca_phase_margin (loop) | at least 45 deg | 75.9 | n/v | 77.3 | pending (ss_cold) |
-| cm_phase_margin (loop) | at least 45 deg | 59.9 | n/v | 59.8 | pending (ss_cold) |
-| power (power) | at most 2.4 mW | 2.37 | | | met |
-| startup_settle (startup) | at most 50 us | 28.9 | 46.9 | 13.5 | met |
-| startup_state (startup) | at most 20 mV | 0.002 | 0.002 | 0.038 | pending (unit check) |
-| function_typical (ramp) | at least 30 dB | 32.2 | | | met |
-| function (sweep) | at least 30 dB | 32.1 | n/v | 32.2 | pending (ss_cold) |
-| envelope (ramp, stretch) | at most 1.0 dB | 1.62 | n/v | 0.96 | stretch, printed only |
-| model_gain (model) | at most 0.5 dB | | | | pending (no model yet) |
-| buffer_phase_margin (loop, own) | at least 45 deg | 57.1 | n/v | 60.4 | pending (ss_cold) |
-| ladder_end_flat_low (ac, own) | at most 0.1 dB | 0.003 | n/v | 0.28 | pending |
-| ladder_end_flat_high (ac, own) | at most 0.1 dB | 0.001 | n/v | 0.002 | pending (ss_cold) |
-| csbn_fraction_match (csbn, own) | at most 0.03 | 0.049 | n/v | 0.056 | pending |
-| startup_branch_state (startup, own) | at most 20 mV | 0.009 | 5.4 | 1.0 | met |
-| noise_trimmed (trim, own) | at most 3.0 pA/rtHz | 3.12 | | | pending |
+TABLE
 
-The trimmed codes at tt are triml = 6 and trimh = 7, which put the 10 MHz transimpedance at 70.0 dBohm at VC = 0.3 V and 102.2 dBohm at 1.5 V.
+The trimmed codes at tt are triml = TRIML and trimh = TRIMH, which put the 10 MHz transimpedance at ZLOW dBohm at VC = 0.3 V and ZHIGH dBohm at 1.5 V. The trim aims at a 32 dB span (2 dB above the limit) so that both trimmed ends stay inside the outer intervals.
 
 ![Trimmed gain and its deviation from the end-point line](doc/gain_tt.png)
 
 ![Output envelope under the receive ramp](doc/ramp_tt.png)
 
+Both plots are from the first cut's run and have not been made again for the present netlists.
+
+### Operating point
+
+Every operating point of the channel is found by ngspice without its transient fallback, at every corner, for VC = 0, 0.1, 0.3, 0.9, 1.5, 1.7 and 2.0 V and the codes (0, 15), (8, 8) and (15, 0) (testbenches op_widest, op_mid, op_narrowest, own rows op_converges_*). Each point starts from a fresh circuit, and each still needs dynamic gmin stepping (1,600 to 3,500 Newton iterations). The kit's MOS model is compiled Verilog-A with no Newton voltage limiting, so even a single current source into one MOS diode needs more than ngspice's default 100 direct iterations. doc/failures.md records the bisection that found the circuit causes (a self-biased cascode bias in bias, starved pairs in the csbn_tia cascade, outputs at the edge of clipping in the steering pairs) and their fixes.
+
 ### Run times
 
-Measured on this machine (8 cores, shared with other runs, so these are upper figures), CPU time of one run of a testbench at tt:
+CI_TIME
 
-| testbench | CPU time | note |
-|---|---|---|
-| trim | about 4 min alone, 13 min with eight runs in parallel | 2 trim points, 25 judged points, 13 untrimmed points, one noise point; each VC point is its own deck seeded from the point before |
-| ramp | 10.5 min | trim, then two 43 us transients |
-| startup | 1.9 min | operating point, then a 100 us power-up transient |
-| loop | 7.5 min | 48 AC runs, each with its own operating point |
-| whole `signoff run` | 56 min wall, 362 min CPU | all corners and 20 mismatch samples with `-j 8`; two ss_cold testbenches run into the 30 min limit (see `signoff/pending`) |
-| `.ci/run` on a clean clone | 55.6 min wall, 357 min CPU | empty HOME, same run; the verdict was SIGNOFF OPEN |
-
+The command testbenches (trim, ac, loop, split, sweep, ramp) seed every operating point but the first of a run from a nearby one, because a seeded point converges in about 15 iterations against about 2,000 unseeded.
 
 ## Commands
 
@@ -71,6 +48,7 @@ Measured on this machine (8 cores, shared with other runs, so these are upper fi
 |---|---|
 | `make demo` | runs the receive ramp at the typical corner (40 us, trimmed) and plots the output envelope into `build/demo/ramp_envelope.png` |
 | `make check` | what CI runs: installs nothing by itself, validates every configuration, runs the tests of `tgc/`, then `signoff run` on each configuration in `signoff/` |
+| `make crossings` | outside CI: each block's shortest testbenches at the crossings of the specification's ranges (ff at 3.0 V and 85 C, ss at 3.6 V and -10 C, mos ss with res and cap bcs, mos ff with res and cap wcs), every result recorded under `runs/crossings/` |
 
 `.ci/run` installs the Python packages of `requirements.txt` (numpy, scipy, pytest, matplotlib) and calls `make check`.
 
@@ -83,8 +61,9 @@ The project needs these tools on the PATH: ngspice (45), Python 3.11, make, and 
 | folder | contents |
 |---|---|
 | `netlist/` | one subcircuit a file; `tgc_core.spice` joins the blocks with every loop wire as a port pair, `tgc_afe.spice` closes the wires |
-| `bench/` | plain ngspice testbenches, their `post.py`, and the command testbenches `trim.py`, `sweep.py`, `ramp.py` (shared code in `channel.py`) |
+| `bench/` | plain ngspice testbenches (op_*, csbn, noise, power, startup, devices) with their `post.py`, the command testbenches `trim.py`, `ac.py`, `loop.py`, `split.py`, `sweep.py`, `ramp.py` (shared code in `channel.py`), and `crossings.py` with its configuration |
 | `tgc/` | measurement and production-trim code with its tests |
-| `signoff/` | `tgc.toml` (includes the locked `tgc.limits.toml`) and `pending` |
-| `doc/` | design review, design failures, device figures |
+| `signoff/` | `tgc.toml` (includes the locked `tgc.limits.toml`), the locked `tia.limits.toml` for the drawn core, and `pending` |
+| `doc/` | design review, design failures, steering law, device figures |
+| `runs/` | results of the runs outside CI, failures too |
 | `tests/cases/` | small decks that the tests of `tgc/` run |

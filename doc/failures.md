@@ -56,3 +56,14 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - Fix: the amplifier got two 8 uA tails with 25 kohm of degeneration between them, which keeps its transconductance near 20 uS and gives it four times the range. The same transient then settled with the branch nodes between 1.24 and 1.89 V and cm_avg 64 mV above vcm.
 - Cause of the remaining failure: at the gain ends the later pairs of the csbn_tia cascade get exactly zero tail current, so their source, fold and tail-diode nodes have no defined state. With a 0.2 uA current held in each cascade tail as a test, the ss_cold operating point at VC = 0.1 V converged (gmin stepping, 1,665 iterations) where it had failed with every method.
 - Fix: csbn_pair is no longer folded (each pair device drains into its own NMOS diode, and matched mirrors give up and dn, so nothing clips), and each cascade tail of csbn_tia carries a floor of about 0.5% of the span current. The ss_cold operating points at VC = 0.1 V and at the trim point 0.3 V then converged through gmin stepping, with no transient operating point.
+
+## TIA margin at low gain 48 degrees at ss_cold (attempt 1 of 3)
+- Seen: `loop` testbench in the first whole sign-off run that found operating points at ss_cold, 48.3 degrees at VC = 0.1 V against 50 (54.0 at tt, 58.6 at ff_hot). The common-mode loop has 49.0 degrees there.
+- Cause: the least margin is at the low-frequency crossing, 44.7 kHz with 48.2 degrees, which the gate-bias high-pass makes with the input node (R3 of the design review). The common-mode loop crosses nearby, at 35.5 kHz with 48.9 degrees, so the two interact. The 40 MHz crossing keeps 85.5 degrees. Figures from the `.ci/run` on commit 39fa1e5, loop testbench at ss_cold, VC = 0.1 V.
+- Next: read the crossing frequency and its neighbours from the loop testbench at ss_cold, then size the gate RC, the input resistor and the common-mode loop together as R3 asks.
+
+## Start-up settles in 55 us at ss_cold (attempt 2 of 3)
+- Seen: `startup` testbench, 54.9 us at ss_cold against 50 us (28.8 us at tt, 13.6 us at ff_hot), in the same run. The first cut settled in 46.9 us there.
+- Cause, in part: the branch nodes settle last, b4 at 54.9 us, b1 and b5 at 47 us and b3 at 39 us, while out and the supply current settle by 34 us (`.ci/run` on commit 39fa1e5, startup testbench at ss_cold, VC = 0.9 V). The branch nodes end between 1.25 and 2.0 V around a vcm of about 1.5 V, and a branch node that carries little current is held only through its 1 Mohm sense resistor, so its last 20 mV take the sense network's time constant. Why b3 and b4 end that far from vcm was not analysed.
+- Next: equal idle currents in the NMOS and PMOS steering devices, or a sense network that holds idle branch nodes harder.
+
