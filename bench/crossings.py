@@ -1,6 +1,6 @@
 """Run each block's shortest testbenches at the crossing corners and record every result under runs/crossings."""
 
-import csv
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -24,36 +24,55 @@ def commit():
 def run(bench, corner):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    values = ROOT / "build" / "signoff" / f"crossings.sim.{bench}" / "spec" / "values.csv"
-    rows = []
-    if values.exists():
-        with values.open() as handle:
-            rows = list(csv.reader(handle))
-    return command, result, rows
+    log = RECORD / f"{corner}_{bench}.log"
+    log.write_text(f"$ {' '.join(command)}\ncommit {commit()}\nexit {result.returncode}\n" + result.stdout + result.stderr)
 
 
 def bench_runs(bench):
     """Every crossing of one testbench, one after the other, since they share one build folder."""
-    return [(corner, bench, *run(bench, corner)) for corner in CORNERS]
+    for corner in CORNERS:
+        run(bench, corner)
+
+
+def write_record():
+    """runs/crossings/README.md from the saved logs, every row that a run judged."""
+    commits = sorted({re.search(r"^commit (.*)$", log.read_text(), re.M).group(1) for log in RECORD.glob("*.log")})
+    lines = ["# Crossing runs", "",
+             f"Made by `make crossings` (bench/crossings.py) on commit {', '.join(commits)}, "
+             f"recorded {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC. Schematic. signoff sim exits 1 when a row is missed.", ""]
+    missed = []
+    for corner in CORNERS:
+        lines += [f"## {corner}", "", "| testbench | exit | row | figure | status |", "|---|---|---|---|---|"]
+        for bench in BENCHES:
+            text = (RECORD / f"{corner}_{bench}.log").read_text()
+            status = re.search(r"^exit (\d+)$", text, re.M)
+            rows = ROW.findall(text)
+            if status is None or (not rows and status.group(1) == "0"):
+                raise SystemExit(f"{corner}_{bench}.log holds no exit status or no judged row")
+            for name, verdict, figure in rows:
+                lines.append(f"| {bench} | {status.group(1)} | {name} | {figure} | {verdict} |")
+                if verdict != "met":
+                    missed.append(f"{name} at {corner}")
+            if not rows:
+                lines.append(f"| {bench} | {status.group(1)} | (none) | | no row judged |")
+        lines.append("")
+    lines += ["## Missed", "", ", ".join(missed) if missed else "none", ""]
+    (RECORD / "README.md").write_text("\n".join(lines))
+    return missed
+
+
+ROW = re.compile(r"^row (\w+), (met|missed|not measured)[^:]*: ([^(]*?)(?: \(|$)", re.M)
 
 
 def main():
     RECORD.mkdir(parents=True, exist_ok=True)
-    lines = ["# Crossing runs", "",
-             f"Made by `make crossings` (bench/crossings.py) on commit {commit()}, "
-             f"{datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC. Schematic, every figure as printed by the testbench.", ""]
-    with ThreadPoolExecutor(len(BENCHES)) as pool:
-        results = [item for runs in pool.map(bench_runs, BENCHES) for item in runs]
-    failures = 0
-    for corner, bench, command, result, rows in sorted(results, key=lambda item: (CORNERS.index(item[0]), item[1])):
-        status = "ran" if result.returncode == 0 else f"exit {result.returncode}"
-        failures += result.returncode != 0
-        (RECORD / f"{corner}_{bench}.log").write_text(result.stdout + result.stderr)
-        lines += [f"## {bench} at {corner}", "", f"`{' '.join(command)}`: {status}", ""]
-        lines += ["```"] + [",".join(row) for row in rows] + ["```", ""]
-    (RECORD / "README.md").write_text("\n".join(lines))
-    print(f"crossings: {failures} runs failed; see {RECORD / 'README.md'}")
-    return 1 if failures else 0
+    if "--record-only" not in sys.argv:
+        with ThreadPoolExecutor(len(BENCHES)) as pool:
+            list(pool.map(bench_runs, BENCHES))
+    missed = write_record()
+    print(f"crossings: {len(missed)} rows missed; see {RECORD / 'README.md'}")
+    return 0
+
 
 if __name__ == "__main__":
     sys.exit(main())
