@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from channel import Corner, nodeset_from, show
+from channel import Corner, ac_body, nodeset_from, show
 from tgc import measure
 from tgc.spice import read_wrdata
 
@@ -11,18 +11,7 @@ CODES = "code_low=15 code_high=0"
 ENDS_IDEAL_DB = 20 * np.log10((11 / 3) ** 2 * (6 / 2) ** 2)
 MID_IDEAL_DB = 20 * np.log10((7 / 7) / (3 / 11) * (4 / 4) / (2 / 6))
 
-AC_BODY = """iin 0 in dc 0 ac 1
-.control
-set wr_singlescale
-set wr_vecnames
-option method=gear reltol=1e-4
-op
-set filetype=ascii
-write op.raw all
-ac dec 40 1e5 3e8
-let z = v(out)
-wrdata ac z
-.endc"""
+AC_BODY = ac_body("dec 40 1e5 3e8", "ac")
 
 
 def tag(point):

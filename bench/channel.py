@@ -145,7 +145,9 @@ write settle.raw
 .endc"""
 
 
-GAIN_BODY = """iin 0 in dc 0 ac 1
+def ac_body(sweep, name):
+    """Operating point written for seeding, then the transimpedance v(out) over sweep into file name."""
+    return f"""iin 0 in dc 0 ac 1
 .control
 set wr_singlescale
 set wr_vecnames
@@ -153,10 +155,13 @@ option method=gear reltol=1e-4
 op
 set filetype=ascii
 write op.raw all
-ac lin 15 1e6 15e6
+ac {sweep}
 let z = v(out)
-wrdata gain z
+wrdata {name} z
 .endc"""
+
+
+GAIN_BODY = ac_body("lin 15 1e6 15e6", "gain")
 
 
 def gain_sweep(corner, tag, points, codes, temp=None, vdd=None, nodeset=None):
