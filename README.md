@@ -18,19 +18,49 @@ The technique is the complementary current-steering network (CCSN) of Guo et al.
 
 Figures from the schematic (transistor level with estimated wire loads), from the `.ci/run` on a clean clone named below, which runs `signoff run signoff/tgc.toml`. No layout is drawn yet, and no row is judged on an extracted netlist. Every row not met stands in `signoff/pending` with its reason.
 
-RUN_LINE
+Run: `.ci/run` on a clean clone of commit c16bd9b with an empty HOME, 27 min 8 s wall time on 8 cores.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-TABLE
+| gain_span (trim) | at least 30 dB | 30.6 | 31.5 | 31.1 | met |
+| gain_error (trim) | at most 1 dB | 0.937 | 1.59 | 1.14 | pending |
+| gain_error_mismatch (trim) | at most 1 dB | 0.866 to 1.24 (20 samples) |  |  | pending |
+| bandwidth_low_gain (ac) | at least 15 MHz | 113 | 117 | 99.6 | met |
+| bandwidth_high_gain (ac) | at least 15 MHz | 30.0 | 28.5 | 33.3 | met |
+| noise (noise) | at most 3 pA/rtHz | 1.90 |  |  | met |
+| phase_margin_low_gain (loop) | at least 50 deg | 54.0 | 48.3 | 58.6 | pending |
+| phase_margin_mid_gain (loop) | at least 50 deg | 79.1 | 73.1 | 80.0 | met |
+| phase_margin_high_gain (loop) | at least 50 deg | 83.0 | 78.2 | 83.5 | met |
+| ca_phase_margin (loop) | at least 45 deg | 76.2 | 74.4 | 77.5 | met |
+| cm_phase_margin (loop) | at least 45 deg | 54.2 | 49.0 | 58.2 | met |
+| power (power) | at most 2.4 mW | 2.36 |  |  | met |
+| startup_settle (startup) | at most 50 us | 28.8 | 54.9 | 13.6 | pending |
+| startup_state (startup) | at most 20 mV | 0.00126 | 0.0148 | 0.011 | met |
+| function_typical (ramp) | at least 30 dB | 30.4 |  |  | met |
+| function (sweep) | at least 30 dB | 30.2 | 30.9 | 30.7 | met |
+| envelope (ramp) | at most 1 dB | 2.09 | 3.02 | 0.877 | stretch, printed only |
+| model_gain (model) | at most 0.5 dB |  |  |  | pending |
+| buffer_phase_margin (loop, own) | at least 45 deg | 55.5 | 53.8 | 59.0 | met |
+| ladder_end_flat_low (ac, own) | at most 0.1 dB | 0.2 | 0.0418 | 0.684 | pending |
+| ladder_end_flat_high (ac, own) | at most 0.1 dB | 0.379 | 2.76 | 0.121 | pending |
+| csbn_fraction_match (split, own) | at most 0.03 | 0.0714 | 0.0703 | 0.0757 | pending |
+| startup_branch_state (startup, own) | at most 20 mV | 1.48 | 5.26 | 3.44 | met |
+| noise_trimmed (trim, own) | at most 3 pA/rtHz | 3.11 |  |  | pending |
+| op_converges_widest (op_widest, own) | at most 0 | 0 | 0 | 0 | met |
+| op_converges_mid (op_mid, own) | at most 0 | 0 | 0 | 0 | met |
+| op_converges_narrowest (op_narrowest, own) | at most 0 | 0 | 0 | 0 | met |
+| trim_benefit (trim, own) | at least 0 dB | 0.0647 | -0.443 | 0.743 | pending |
+| split_linearity (split, own) | at most 0.03 | 0.244 | 0.242 | 0.269 | pending |
+| span_window (ac, own) | at least -2.3 and at most 0 dB | -0.829 | -1.51 | -0.864 | met |
+| mid_window (ac, own) | at least -4 and at most 4.5 dB | 0.505 | -2.74 | 3.13 | met |
 
-The trimmed codes at tt are triml = TRIML and trimh = TRIMH, which put the 10 MHz transimpedance at ZLOW dBohm at VC = 0.3 V and ZHIGH dBohm at 1.5 V. The trim aims at a 32 dB span (2 dB above the limit) so that both trimmed ends stay inside the outer intervals.
+The trimmed codes at tt are triml = 3 and trimh = 9, which put the 10 MHz transimpedance at 70.9 dBohm at VC = 0.3 V and 101.5 dBohm at 1.5 V. The trim aims at a 32 dB span (2 dB above the limit) so that both trimmed ends stay inside the outer intervals.
 
 ![Trimmed gain and its deviation from the end-point line](doc/gain_tt.png)
 
 ![Output envelope under the receive ramp](doc/ramp_tt.png)
 
-Both plots are from the first cut's run and have not been made again for the present netlists.
+Both plots come from the trim and ramp testbenches at tt of the same run, drawn by doc/plot_gain.py and doc/plot_ramp.py.
 
 ### Operating point
 
@@ -38,7 +68,7 @@ Every operating point of the channel is found by ngspice without its transient f
 
 ### Run times
 
-CI_TIME
+`.ci/run` on a clean clone of commit c16bd9b, empty HOME, 8 cores: 27 min 8 s wall time, 184 min of CPU time in all. Its last line was SIGNOFF OPEN: every row not met stands in `signoff/pending`, and the planted fault was caught.
 
 The command testbenches (trim, ac, loop, split, sweep, ramp) seed every operating point but the first of a run from a nearby one, because a seeded point converges in about 15 iterations against about 2,000 unseeded.
 
@@ -67,3 +97,4 @@ The project needs these tools on the PATH: ngspice (45), Python 3.11, make, and 
 | `doc/` | design review, design failures, steering law, device figures |
 | `runs/` | results of the runs outside CI, failures too |
 | `tests/cases/` | small decks that the tests of `tgc/` run |
+| `tests/faults/` | planted bugs, each a patch whose first lines say so, applied by `signoff` to a copy |
