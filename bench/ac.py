@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from channel import Corner, ac_body, nodeset_from, show
+from channel import Corner, ac_body, nodeset_from, show, tag
 from tgc import measure
 from tgc.spice import read_wrdata
 
@@ -12,10 +12,6 @@ ENDS_IDEAL_DB = 20 * np.log10((11 / 3) ** 2 * (6 / 2) ** 2)
 MID_IDEAL_DB = 20 * np.log10((7 / 7) / (3 / 11) * (4 / 4) / (2 / 6))
 
 AC_BODY = ac_body("dec 40 1e5 3e8", "ac")
-
-
-def tag(point):
-    return f"{point:g}".replace(".", "p")
 
 
 def main():

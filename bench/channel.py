@@ -204,6 +204,11 @@ def trim_codes(corner):
     return result
 
 
+def tag(point):
+    """A control voltage as it stands in figure names, 0.9 as 0p9."""
+    return f"{point:g}".replace(".", "p")
+
+
 def show(name, value):
     value = float(value)
     if not np.isfinite(value):

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from channel import Corner, nodeset_from, show
+from channel import Corner, nodeset_from, show, tag
 from tgc import measure
 from tgc.spice import read_wrdata
 
@@ -61,7 +61,7 @@ def main():
                 (voltage_run["vx"], voltage_run["ix"]), (current_run["vx"], current_run["ix"])
             )
             margins[wire, point] = measure.least_margin(freq, gain)
-            show(f"pm_{wire}_{f'{point:g}'.replace('.', 'p')}_deg", margins[wire, point])
+            show(f"pm_{wire}_{tag(point)}_deg", margins[wire, point])
 
     show("pm_low_deg", margins["tia", 0.1])
     show("pm_mid_deg", margins["tia", 0.9])

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from channel import show  # noqa: E402
+from channel import show, tag  # noqa: E402
 from tgc import measure  # noqa: E402
 from tgc.errors import DataError  # noqa: E402
 from tgc.spice import read_raw_ascii_items, read_wrdata  # noqa: E402
@@ -19,10 +19,6 @@ RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
 
 def vectors(name):
     return read_wrdata(RUN / name)
-
-
-def tag(point):
-    return f"{point:g}".replace(".", "p")
 
 
 # STEERING FRACTIONS

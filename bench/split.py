@@ -3,10 +3,11 @@
 import numpy as np
 
 from channel import ROOT, Corner, nodeset_from, show
+from tgc import trim
 from tgc.spice import read_wrdata
 
 POINTS = np.round(np.arange(0.2, 1.6 + 1e-9, 0.02), 3)
-WEIGHTS = np.array([11.3, 9.5, 9.5, 11.3])
+WEIGHTS = trim.interval_weights()
 MARGIN = 0.04
 
 TIA_BRANCHES = [f"vb{k}" for k in range(1, 6)]
