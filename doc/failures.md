@@ -18,7 +18,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - Cause 1, bias: `{pbias, vcasn}`. The cascode bias was self-biased (vcasn fed pbias through the cascode of the PMOS bias branch and pbias fed vcasn), a loop with a second, zero-current state that needed a start-up device. Fix: the PMOS bias branch is no longer cascoded, so pbias follows iref alone and the start-up device is gone.
 - Cause 2, steering networks: `{vcpa2, xcsbn_ca.xpair2.fb}` was the only set that still failed with 1,000 direct iterations. The fold sinks of csbn_ca carry exactly the tail current, so the idle output of a steered pair sits at zero current on the edge of clipping. In csbn_tia the later pairs of the cascade are starved (zero tail) at the gain ends, so their source, fold and tail-diode nodes have no defined state (`{ncas, tail3, xp2.fa, xp2.sa, xp2.sb, xp3.sa, xp3.sb}`).
 - Cause 3, the kit's MOS model: the other smallest sets were ordinary cascode and diode nodes fed by a saturated current source (`{spc_in, spi_mid}` in the ladder, `{pi, pu1, vgp}` in the CA, `{b1, dp}` in the TIA). The PSP103 model is compiled Verilog-A, which has no Newton voltage limiting, so from the zero starting point such a node jumps to I/gmin. A single 10 uA source into a 10 um by 2 um sg13_hv_nmos diode needs 168 direct iterations, above ngspice's default of 100, and falls back to gmin stepping. This is not a circuit fault and is left as it is.
-- Result: see the next entry for ss_cold. At tt every one of the 21 points of the `op` testbench converges through gmin stepping without a transient operating point.
+- Result: with the fixes of this entry and the next one, every one of the 21 points of the op testbenches converges through gmin stepping without a transient operating point at tt, ss_cold and ff_hot, and at the four crossings (`.ci/run` on commit c16bd9b, `make crossings`).
 - Run time: the loop testbench became a command testbench. It solves one operating point for each VC and seeds its 16 injections from it, which took it from 7.5 min to 2.0 min at tt.
 
 ## Gain error 1.7 dB after trim (attempt 1 of 3)
@@ -29,16 +29,16 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 
 ## Gain error after trim (attempt 2 of 3)
 - Seen: `trim` testbench on the unfolded steering pairs, 0.94 dB after trim at tt (1.03 dB with mid-scale codes, 30.6 dB span) but 1.60 dB at ss_cold, where trim made it worse (1.15 dB with mid-scale codes). With the 34 dB span target of the first cut the tt figure was 1.24 dB after trim against 0.89 dB before.
-- Breakdown at tt, from the figures that the testbenches print (no run isolates one cause, so the shares are estimates):
+- Breakdown at tt, from the figures that the testbenches print in the `.ci/run` on commit c16bd9b (schematic). No run isolates one cause, so the table gives each cause's own figure, not its share of the total:
 
 | cause | first cut | attempt 2 | measured by |
 |---|---|---|---|
 | split shape, TIA | not measured | share 0.17 to 0.24 of an interval from the ramp, DC fraction 0.10 to 0.18 | `split` |
 | split shape, CA | not measured | 0.12 to 0.19 | `split` |
-| difference between the stages | 0.049 (DC fractions) | see the `split` figure stage_diff_max | `csbn`, `split` |
+| difference between the stages | 0.049 (DC fractions) | 0.071 (10 MHz shares) | `csbn`, `split` |
 | ends (trimmed end gains against the model) | 102.2 against 104 dBohm at the high end | 101.5 dBohm, 1.07 dB below the model | `trim` |
 | roll-off over VC (10 MHz over 1 MHz) | 1.27 dB bow | 0.79 dB bow | `trim` |
-| mismatch (20 samples) | 1.28 to 1.90 dB | not run on attempt 2 | `trim` with samples |
+| mismatch (20 samples) | 1.28 to 1.90 dB | 0.87 to 1.24 dB | `trim` with samples |
 | total after trim | 1.64 dB | 0.94 dB | `trim` |
 
 - Cause: the share leads its DC fraction (moderate inversion), and the transitions have soft tails that reach past the interval ends once nothing clips them. The gain law of tgc/trim.py is a hard ramp, so the codes that it picks put the ends on those tails at the corners.
