@@ -155,6 +155,7 @@ def op():
     show("source_points", source)
     show("transient_points", transient)
 
+
 if __name__ == "__main__":
     steps = {"op": op, "csbn": csbn, "noise": noise, "power": power, "startup": startup}
     if len(sys.argv) != 2 or sys.argv[1] not in steps:
