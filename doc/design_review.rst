@@ -76,7 +76,7 @@ Findings R1 to R11 came from reading the plan against the requirements before an
      - The noise row is taken at VC = 1.7 V with one branch conducting, while the highest gain in use is VC = 1.5 V after trim, where gate-line noise moves current between two dividers.
      - serious
      - Own row noise_trimmed: the trim bench runs .noise at VC = 1.5 V with the trimmed codes, 3.0 pA/rtHz at most.
-     - row noise_trimmed (pending, 3.11 pA/rtHz at tt, schematic, trim testbench of the `.ci/run` on commit 7e2dd6c).
+     - row noise_trimmed (pending, 3.11 pA/rtHz at tt, schematic, trim testbench of the ``.ci/run`` on commit 7e2dd6c).
    * - C3
      - Both start-up rows pass with a TIA branch node stuck at a rail, because only the output level is compared with the operating point.
      - serious
