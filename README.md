@@ -68,7 +68,7 @@ Every operating point of the channel is found by ngspice without its transient f
 
 ### Run times
 
-`.ci/run` on a clean clone of commit 7e2dd6c, empty HOME, 8 cores: 25 min 31 s wall time, 167 min of CPU time in all (27 min 8 s and 184 min on c16bd9b). Its last line was SIGNOFF OPEN: every row not met stands in `signoff/pending`, and the planted fault was caught.
+`.ci/run` on a clean clone of commit 7e2dd6c, empty HOME, 8 cores: 25 min 31 s wall time, 167 min of CPU time in all (27 min 8 s and 184 min on c16bd9b, 28 min 28 s and 198 min on a698041, whose only changes after 7e2dd6c are docs and blank lines). Its last line was SIGNOFF OPEN: every row not met stands in `signoff/pending`, and the planted fault was caught.
 
 The command testbenches (trim, ac, loop, split, sweep, ramp) seed every operating point but the first of a run from a nearby one, because a seeded point converges in about 15 iterations against about 2,000 unseeded.
 
