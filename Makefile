@@ -1,4 +1,5 @@
 PYTHON ?= python3
+OPENVAF ?= openvaf
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -6,8 +7,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 check: build test signoff
 
-build:
+build: build/model/tgc.osdi
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
+
+build/model/tgc.osdi: model/tgc.va
+	@command -v $(OPENVAF) >/dev/null 2>&1 || { echo "make: $(OPENVAF) is not installed, so the model cannot be built" >&2; exit 1; }
+	mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
 
 test:
 	$(PYTHON) -m pytest -q tgc/tests
