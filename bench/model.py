@@ -8,7 +8,7 @@ from channel import ROOT, Corner, nodeset_from, show, tag
 from tgc import measure
 from tgc.errors import DataError, MissingFileError
 from tgc.model import CA_COLUMNS, REFERENCE_COLUMNS, TIA_COLUMNS, EndRun, fit_model, read_block_run
-from tgc.spice import read_wrdata, run_ngspice
+from tgc.spice import read_raw_ascii, read_wrdata, run_ngspice
 
 CODES = "code_low=15 code_high=0"
 ENDS = (0.1, 1.7)
@@ -26,14 +26,19 @@ CA_UNITS = {1: ("1lo", "1hi"), 2: ("2mid",), 3: ("3mid",), 4: ("4lo", "4hi")}
 
 # CHANNEL RUN
 
+OP_BODY = """iin 0 in dc 0 ac 1
+.control
+option method=gear reltol=1e-4
+op
+set filetype=ascii
+write op.raw all
+.endc"""
+
 CHANNEL_BODY = """iin 0 in dc 0 ac 1
 .control
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-op
-set filetype=ascii
-write op.raw all
 ac dec 40 1e5 3e8
 let z = v(out)
 wrdata ac z
@@ -126,7 +131,7 @@ def block_body(circuit):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option method=gear reltol=1e-5",
+        "option method=gear reltol=1e-4",
         alter(1),
         f"dc vcontrol {SWEEP}",
         alter(-1),
@@ -149,11 +154,11 @@ def response(folder):
     return float(gain), bandwidth, float(np.real(noise[0]))
 
 
-def run_model(corner, model, control):
+def run_model(corner, parameters, control):
     folder = corner.folder / f"model_va_{tag(control)}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
-    parameters = " ".join(f"{name}={value:.9g}" for name, value in model.parameters().items())
+    parameters = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
     deck = MODEL_DECK.format(control=control, fixture=ROOT / "bench" / "fixture.spice", parameters=parameters)
     (folder / "deck.sp").write_text(deck)
     (folder / "deck.log").write_text(run_ngspice(folder / "deck.sp", folder))
@@ -171,16 +176,26 @@ def main():
     blocks = read_block_run(folder / "blocks")
 
     # CHANNEL
-    transistors, seed = {}, None
+    # ac and noise each solve their own operating point, so both are seeded
+    # with the exact point of a separate op run, which alone pays for gmin stepping
+    transistors, levels, seed = {}, {}, None
     for control in sorted(ENDS + CHECKS):
-        folder = corner.run_seeded(f"model_channel_{tag(control)}", CHANNEL_BODY, params=f"vcv={control:g} {CODES}", nodeset=seed)
+        params = f"vcv={control:g} {CODES}"
+        folder = corner.run_seeded(f"model_op_{tag(control)}", OP_BODY, params=params, nodeset=seed)
         seed = nodeset_from(folder)
+        levels[control] = read_raw_ascii(folder / "op.raw")
+        folder = corner.run(f"model_channel_{tag(control)}", CHANNEL_BODY, params=params, nodeset=seed)
         transistors[control] = response(folder)
 
     # FIT FROM THE BLOCKS AND THE FLAT ENDS
     low, high = (EndRun(control, *transistors[control]) for control in ENDS)
     model, fit = fit_model(blocks, low, high, FREQUENCY)
+    parameters = model.parameters()
+    for port in ("in", "out"):
+        parameters[f"v{port}"] = float(np.mean([np.real(levels[control][f"v({port})"][0]) for control in ENDS]))
     show("z0_dbohm", 20 * np.log10(model.z0))
+    show("vin_v", parameters["vin"])
+    show("vout_v", parameters["vout"])
     show("pole_low_mhz", model.bw_low / 1e6)
     show("pole_high_mhz", model.bw_high / 1e6)
     for k, reference in enumerate(model.references, 1):
@@ -190,7 +205,7 @@ def main():
 
     # MODEL AGAINST TRANSISTORS
     for control in CHECKS:
-        gain, bandwidth, noise = run_model(corner, model, control)
+        gain, bandwidth, noise = run_model(corner, parameters, control)
         reference = transistors[control]
         show(f"error_db_{tag(control)}", gain - reference[0])
         show(f"model_bw_mhz_{tag(control)}", bandwidth / 1e6)

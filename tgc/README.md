@@ -57,6 +57,25 @@ The model follows the gain law. Each stage has Cout/Cin = ((m + n) + (m - n) y) 
 | 1.0 | 6 | 6 | 34.27 dB | 0.15 dB |
 | 1.1 | 5 | 1 | 33.99 dB | 0.16 dB |
 
+## Model fit
+
+`tgc.model` fits the parameters of model/tgc.va. The gain law is Z0 ((1 + a y_tia)/(1 - a y_tia)) ((1 + b y_ca)/(1 - b y_ca)) with a = 4/7 and b = 1/2, and each stage has its own interpolation y = -1 + 0.5 (F1 + F2 + F3 + F4). Transition j is
+
+F_j = base + (1 - base) (1 + tanh(u + cubic u^3)) / 2, with u = (VC - vref_j - offset) / width,
+
+where vref_j is the ladder level read in the same run. `fit_transition` returns offset, width, cubic and base, and raises unless the fraction rises through 0.5 inside the sweep.
+
+`read_block_run` reads the wrdata file of the model testbench's block sweep, with the columns below. The TIA fraction F_j is the small-signal share carried above branch j, so it stays a single rising step where three branches conduct. A CA fraction is the output side's share of one unit.
+
+| column | content |
+| --- | --- |
+| control | VC at the pair inputs |
+| ref1 .. ref4 | ladder references |
+| tia1 .. tia5 | small-signal current of each TIA branch |
+| caK_in, caK_out | small-signal current of CA unit K to its input and output side |
+
+`fit_model` adds what the blocks cannot give from the channel at its two flat ends (`EndRun`: gain at the fit frequency, -3 dB bandwidth, input noise). The pole and the noise are log-linear in (y_tia + 1)/2 through both ends, and Z0 is the mean of the two ends' offsets from the law at the fit frequency. It returns the `Model`, whose `parameters()` are the module parameters by name, and the worst transition residual of each stage with the spread of the two ends around Z0.
+
 ## Tests
 
 `python3 -m pytest tgc/tests` runs in a few seconds. The ngspice cases are skipped, with the reason printed, only when ngspice is not on PATH.
