@@ -1,4 +1,6 @@
 import math
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -19,7 +21,10 @@ from tgc.model import (
     transition,
 )
 
-from .helpers import CASES
+from tgc import measure
+from tgc.spice import read_wrdata, run_ngspice
+
+from .helpers import CASES, needs_ngspice
 
 CONTROL = np.round(np.arange(0.1, 1.7 + 1e-9, 0.02), 3)
 REFERENCES = np.array([0.45, 0.74, 1.0, 1.29])
@@ -215,3 +220,45 @@ def test_block_run_missing_column(tmp_path):
     path.write_text("\n".join(line.rsplit(" ", 1)[0] for line in lines) + "\n")
     with pytest.raises(MissingFigureError):
         read_block_run(path)
+
+
+# COMPILED MODEL AGAINST THE FIT
+
+VA_DECK = """compiled model against tgc.model
+.model tgc_model tgc {parameters}
+vcontrol vc 0 dc {control}
+iin 0 in dc 0 ac 1
+Nchannel in out vc 0 tgc_model
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin 1 10e6 10e6
+let z = v(out)
+wrdata ac z
+noise v(out) iin lin 1 10e6 10e6 1
+setplot noise1
+let in_density = inoise_spectrum
+wrdata noise in_density
+.endc
+.end
+"""
+
+
+@needs_ngspice
+@pytest.mark.parametrize("control", [0.3, 0.9, 1.5])
+def test_compiled_model_follows_the_fit(tmp_path, control):
+    compiler = shutil.which("openvaf")
+    assert compiler, "openvaf is not on PATH, so model/tgc.va cannot be compiled"
+    source = CASES.parent.parent / "model" / "tgc.va"
+    subprocess.run([compiler, str(source), "-o", str(tmp_path / "tgc.osdi")], check=True, capture_output=True)
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi {tmp_path / 'tgc.osdi'}\n")
+
+    model = known_model()
+    parameters = " ".join(f"{name}={value:.9g}" for name, value in model.parameters().items())
+    (tmp_path / "deck.sp").write_text(VA_DECK.format(parameters=parameters, control=control))
+    run_ngspice("deck.sp", tmp_path)
+
+    gain = measure.db(read_wrdata(tmp_path / "ac")["z"])[0]
+    noise = np.real(read_wrdata(tmp_path / "noise")["in_density"][0])
+    assert gain == pytest.approx(model.gain_db(control, 10e6), abs=0.01)
+    assert noise == pytest.approx(model.noise(control), rel=0.01)
