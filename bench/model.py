@@ -17,7 +17,7 @@ MID = 0.9
 FREQUENCY = 10e6
 OSDI = ROOT / "build" / "model" / "tgc.osdi"
 
-# small-signal steps for the block sweeps, about 1% of the TIA and CA unit currents
+# small-signal steps of the block sweeps, at most 3% of a branch or unit current
 TIA_STEP = 0.5e-6
 CA_STEP = 0.1e-6
 SWEEP = "0.1 1.7 0.02"
