@@ -2,7 +2,7 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check build test signoff demo crossings clean
+.PHONY: check build test signoff demo crossings records clean
 
 check: build test signoff
 
@@ -27,3 +27,8 @@ crossings:
 
 clean:
 	rm -rf build
+
+records: records-linearity records-supply_temperature records-mismatch
+
+records-%:
+	$(PYTHON) bench/records.py $*

@@ -1,0 +1,133 @@
+"""Long records outside CI: each runs signoff sim and writes runs/NAME with its command, commit and figures."""
+
+import csv
+import re
+import shutil
+import subprocess
+import sys
+import time
+from datetime import datetime, timezone
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "bench/records.toml"
+GAIN_ERROR_DB = 1.0
+
+RECORDS = {
+    "linearity": {
+        "about": "10 MHz gain error over 121 VC points from 0.3 to 1.5 V, codes trimmed at 27 C and 3.3 V and held at each corner",
+        "netlist": "transistors",
+        "command": ["signoff", "sim", CONFIG, "linearity", "--corner", "tt,ss_cold,ff_hot", "--samples", "0", "-j", "3"],
+        "keep": ["linearity.csv", "untrimmed.csv", "band.csv"],
+        "figures": ["code_low", "code_high", "span_db", "error_db", "error_5m_db", "error_15m_db", "error_untrimmed_db", "bw_least_mhz", "noise_most_pa"],
+    },
+    "supply_temperature": {
+        "about": "gain error and span at -10, 27 and 85 C and 3.0, 3.3 and 3.6 V, codes trimmed at 27 C and 3.3 V",
+        "netlist": "transistors",
+        "command": ["signoff", "sim", CONFIG, "trim", "--corner", "tt", "--samples", "0",
+                    "--at", "temp=-10,27,85", "--at", "vdd=3.0,3.3,3.6", "-j", "8"],
+        "keep": [],
+        "figures": ["code_low", "code_high", "span_db", "error_db", "error_untrimmed_db", "rolloff_bow_db"],
+    },
+    "mismatch": {
+        "about": "100 mismatch samples at tt, each trimmed on its own, with the yield of the 1.0 dB gain-error limit",
+        "netlist": "transistors",
+        "command": ["signoff", "sim", CONFIG, "trim", "--corner", "tt", "--samples", "100", "-j", "8"],
+        "keep": [],
+        "figures": ["code_low", "code_high", "span_db", "error_db", "error_untrimmed_db"],
+    },
+}
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def values(folder):
+    path = folder / "spec" / "values.csv"
+    if not path.exists():
+        return []
+    with path.open() as handle:
+        return list(csv.DictReader(handle))
+
+
+FIGURES = re.compile(r"^(\w+) ([^:=\n]+): (\w+=.*)$", re.M)
+
+
+def printed(text, names):
+    """The figures that each run printed, as (where, {name: value}) in order of appearance."""
+    table = []
+    for match in FIGURES.finditer(text):
+        pairs = dict(item.split("=", 1) for item in match.group(3).split(", ") if "=" in item)
+        table.append((match.group(2).strip(), {name: pairs.get(name, "") for name in names}))
+    return table
+
+
+def write(name, record, command, status, minutes, rows, kept, figures):
+    lines = [f"# {name}", "", record["about"] + ".", "",
+             f"Made by `make records-{name}` (bench/records.py) on commit {commit()}, "
+             f"recorded {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC, {minutes:.1f} min wall. "
+             f"Netlist: {record['netlist']} (schematic). Exit status {status} "
+             "(signoff sim exits 1 when a row is missed).", "",
+             "```", "$ " + " ".join(command), "```", ""]
+    if figures:
+        names = record["figures"]
+        lines += ["| run | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
+        lines += [f"| {where} | " + " | ".join(values[key] for key in names) + " |" for where, values in figures]
+        lines.append("")
+    if rows:
+        lines += ["Rows of the configuration as the run judged them:", "", "| row | where | value | unit |", "|---|---|---|---|"]
+        lines += [f"| {row['row']} | {row['where']} | {row['value']} | {row['unit']} |" for row in rows]
+        lines.append("")
+    samples = [row for row in rows if row["row"] == "gain_error_mismatch"]
+    if samples:
+        errors = [float(row["value"]) for row in samples if row["value"]]
+        passed = sum(error <= GAIN_ERROR_DB for error in errors)
+        lines += [f"Gain-error yield: {passed} of {len(samples)} samples within {GAIN_ERROR_DB} dB "
+                  f"({len(samples) - len(errors)} without a figure count as failed); "
+                  f"least {min(errors):.3f} dB, greatest {max(errors):.3f} dB.", ""]
+    if kept:
+        lines += ["Curves: " + ", ".join(kept) + ".", ""]
+    lines += ["The full output of the run is in sim.log.", ""]
+    return "\n".join(lines)
+
+
+def run(name):
+    record = RECORDS[name]
+    folder = ROOT / "runs" / name
+    out = ROOT / "build" / "records" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    command = record["command"] + ["--out", str(out.relative_to(ROOT))]
+    start = time.monotonic()
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    minutes = (time.monotonic() - start) / 60
+    (folder / "sim.log").write_text(f"$ {' '.join(command)}\ncommit {commit()}\nexit {result.returncode}\n"
+                                    + result.stdout + result.stderr)
+    kept = []
+    for pattern in record["keep"]:
+        for path in sorted((out / "spec").glob(f"*/*/{pattern}")):
+            target = f"{path.parent.name}_{path.name}"
+            shutil.copy(path, folder / target)
+            kept.append(target)
+    rows = values(out)
+    figures = printed(result.stdout, record["figures"])
+    (folder / "README.md").write_text(write(name, record, command, result.returncode, minutes, rows, kept, figures))
+    if not figures:
+        print(f"records: {name} gave no figures; see runs/{name}/sim.log", file=sys.stderr)
+        return 1
+    print(f"records: {name} exit {result.returncode}, {len(rows)} figures in runs/{name}")
+    return 0
+
+
+def main(names):
+    unknown = [name for name in names if name not in RECORDS]
+    if unknown or not names:
+        raise SystemExit(f"records: name one or more of {', '.join(RECORDS)}")
+    return max(run(name) for name in names)
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
