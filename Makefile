@@ -3,7 +3,7 @@ OPENVAF ?= openvaf
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check build test signoff demo crossings clean
+.PHONY: check build test signoff demo crossings records clean
 
 check: build test signoff
 
@@ -33,3 +33,8 @@ crossings:
 
 clean:
 	rm -rf build
+
+records: records-linearity records-supply_temperature records-mismatch
+
+records-%:
+	$(PYTHON) bench/records.py $*
