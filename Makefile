@@ -34,7 +34,7 @@ crossings:
 clean:
 	rm -rf build
 
-records: records-linearity records-supply_temperature records-mismatch
+records: records-linearity records-supply_temperature records-mismatch records-echo
 
 records-%:
 	$(PYTHON) bench/records.py $*

@@ -165,10 +165,14 @@ def run_model(corner, parameters, control):
     return response(folder)
 
 
-def main():
+def fit_at_corner(corner, controls=ENDS):
+    """The fitted model's parameters from the block run and the channel at its flat ends.
+
+    Returns the Model, its module parameters, the fit figures and, for every
+    VC in controls, the transistors' gain, bandwidth and noise.
+    """
     if not OSDI.is_file():
         raise MissingFileError(f"{OSDI} is missing; run make build")
-    corner = Corner()
 
     # BLOCK RUN
     circuit = block_circuit()
@@ -179,7 +183,7 @@ def main():
     # ac and noise each solve their own operating point, so both are seeded
     # with the exact point of a separate op run, which alone pays for gmin stepping
     transistors, levels, seed = {}, {}, None
-    for control in sorted(ENDS + CHECKS):
+    for control in sorted(set(ENDS) | set(controls)):
         params = f"vcv={control:g} {CODES}"
         folder = corner.run_seeded(f"model_op_{tag(control)}", OP_BODY, params=params, nodeset=seed)
         seed = nodeset_from(folder)
@@ -193,6 +197,12 @@ def main():
     parameters = model.parameters()
     for port in ("in", "out"):
         parameters[f"v{port}"] = float(np.mean([np.real(levels[control][f"v({port})"][0]) for control in ENDS]))
+    return model, parameters, fit, transistors
+
+
+def main():
+    corner = Corner()
+    model, parameters, fit, transistors = fit_at_corner(corner, ENDS + CHECKS)
     show("z0_dbohm", 20 * np.log10(model.z0))
     show("vin_v", parameters["vin"])
     show("vout_v", parameters["vout"])

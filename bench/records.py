@@ -16,14 +16,14 @@ GAIN_ERROR_DB = 1.0
 RECORDS = {
     "linearity": {
         "about": "10 MHz gain error over 121 VC points from 0.3 to 1.5 V, codes trimmed at 27 C and 3.3 V and held at each corner",
-        "netlist": "transistors",
+        "netlist": "transistors (schematic)",
         "command": ["signoff", "sim", CONFIG, "linearity", "--corner", "tt,ss_cold,ff_hot", "--samples", "0", "-j", "3"],
         "keep": ["linearity.csv", "untrimmed.csv", "band.csv"],
         "figures": ["code_low", "code_high", "span_db", "error_db", "error_5m_db", "error_15m_db", "error_untrimmed_db", "bw_least_mhz", "noise_most_pa"],
     },
     "supply_temperature": {
         "about": "gain error and span at -10, 27 and 85 C and 3.0, 3.3 and 3.6 V, codes trimmed at 27 C and 3.3 V",
-        "netlist": "transistors",
+        "netlist": "transistors (schematic)",
         "command": ["signoff", "sim", CONFIG, "trim", "--corner", "tt", "--samples", "0",
                     "--at", "temp=-10,27,85", "--at", "vdd=3.0,3.3,3.6", "-j", "8"],
         "keep": [],
@@ -31,10 +31,18 @@ RECORDS = {
     },
     "mismatch": {
         "about": "100 mismatch samples at tt, each trimmed on its own, with the yield of the 1.0 dB gain-error limit",
-        "netlist": "transistors",
+        "netlist": "transistors (schematic)",
         "command": ["signoff", "sim", CONFIG, "trim", "--corner", "tt", "--samples", "100", "-j", "8"],
         "keep": [],
         "figures": ["code_low", "code_high", "span_db", "error_db", "error_untrimmed_db"],
+    },
+    "echo": {
+        "about": "a 40 us receive ramp (VC 0.3 to 1.5 V) with a three-tone echo train (7, 10 and 13 MHz) that decays as the model's gain rises, "
+                 "through the Verilog-A model fitted at each corner; the envelope deviation of the echo peaks from their mean",
+        "netlist": "Verilog-A model, fitted from transistor runs",
+        "command": ["signoff", "sim", CONFIG, "echo", "--corner", "tt,ss_cold,ff_hot", "--samples", "0", "-j", "3"],
+        "keep": ["echo.csv"],
+        "figures": ["rise_db", "echo_count", "echo_level_dbv", "envelope_dev_db"],
     },
 }
 
@@ -70,7 +78,7 @@ def write(name, record, command, status, minutes, rows, kept, figures):
     lines = [f"# {name}", "", record["about"] + ".", "",
              f"Made by `make records-{name}` (bench/records.py) on commit {commit()}, "
              f"recorded {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC, {minutes:.1f} min wall. "
-             f"Netlist: {record['netlist']} (schematic). Exit status {status} "
+             f"Netlist: {record['netlist']}. Exit status {status} "
              "(signoff sim exits 1 when a row is missed).", "",
              "```", "$ " + " ".join(command), "```", ""]
     if figures:

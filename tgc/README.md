@@ -78,4 +78,4 @@ where vref_j is the ladder level read in the same run. `fit_transition` returns 
 
 ## Tests
 
-`python3 -m pytest tgc/tests` runs in a few seconds. The ngspice cases are skipped, with the reason printed, only when ngspice is not on PATH.
+`python3 -m pytest tgc/tests` runs in a few seconds. The ngspice cases fail when ngspice is not on PATH, because a check that cannot run is not a pass.
