@@ -45,6 +45,17 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - Tried: a 32 dB span target in place of 34 dB (ends further inside the outer intervals), which took tt from 1.24 to 0.94 dB. Two other pair laws were cut and set aside (doc/steering.md).
 - Next: a pair whose transition ends within about 20 mV of its interval, or a gain law in tgc/trim.py that carries the measured tails, and a copy of I0 in the TIA line diodes.
 
+## Gain error after trim (attempt 3 of 3)
+- Seen: the trim testbench of attempt 2 (`.ci/run` on commit a698041, schematic) gives 0.94 dB at tt, 1.59 dB at ss_cold and 1.14 dB at ff_hot. The deviation from the end-point line is a wave with the period of one interval (about -0.5 dB just before and +0.5 dB after each interval start), and it grows toward the high end, where the last transition flattens before VC = 1.5 V.
+- Analysis from the split testbench of the same run (tt, narrowest ladder), in units of the interval from its start: the DC fraction of TIA interval 4 passes 5, 25, 50, 75 and 95% at -0.15, 0.15, 0.50, 0.90 and 1.37, and its 10 MHz share at -0.23, 0.06, 0.50, 1.01 and beyond 1.6. Every TIA transition is 1.3 to 1.7 times its interval between 5 and 95%, and its upper half is longer than its lower half. In the cascade the tail of pair k+1 is the up current of pair k, which is still only about 65% of its final value where interval k+1 starts, so pair k+1 is narrow while it turns on and wide while it finishes. The weak-inversion term of the degenerated pair (about 4 n UT, 0.13 V) is about half of the 0.26 to 0.31 V interval, so the tails cannot be shortened by sizing the degeneration alone.
+- A gain law with a soft ramp (softness 0.13) and the share s^k / (s^k + (1 - s)^k) with k = 0.74 fits the measured 10 MHz gain at tt with 0.10 dB rms where the hard ramp leaves 0.35 dB (0.15 against 0.40 dB at ss_cold, 0.13 against 0.48 dB at ff_hot).
+- Tried: that law in tgc/trim.py, with the codes chosen for the least modelled bend among those whose modelled span reaches 30.8 dB (trim testbench, schematic, at each corner on a copy of commit 596dfb0). Result: 1.12 dB at tt (codes 3, 8, span 30.9 dB), 1.03 dB at ff_hot (codes 2, 14, span 30.5 dB). At ss_cold the codes 1, 3 put the judged point VC = 0.75 V on an operating point that no method finds (next entry), so the testbench gave no figure there. The modelled bend (0.76 to 0.79 dB) was 0.25 to 0.35 dB below the measured one, so the choice of codes is not reliable to better than the code step. The change was reverted and the hard-ramp trim of attempt 2 stays.
+- Reach: with the measured curves of attempt 2, every one of the 256 code pairs was scored (the measured gain remapped along the ladder). The least error for a span of at least 30.2 dB is 0.94 dB at tt, 0.90 dB at ss_cold and 0.78 dB at ff_hot, and for 30.6 dB it is 0.94, 1.32 and 0.96 dB. The 1.0 dB limit is therefore only reached with a span within about 0.3 dB of the 30 dB limit, which the codes, held over supply and temperature, do not keep. The row needs transitions without the cascade's growing tail and with tails shorter than the weak-inversion term allows, for example the reference design's chain in which adjacent gate differences follow each pair's current ratio (Guo et al., "A Pitch-Matched Low-Noise Analog Front-End With Accurate Continuous Time-Gain Compensation for High-Density Ultrasound Transducer Arrays", IEEE JSSC, 2023, Section IV-A). That is a new steering network and is not part of this step. gain_error, gain_error_mismatch and trim_benefit stay pending with their best figures (attempt 2).
+
+## Operating point at ss_cold, codes 1 and 3, VC = 0.75 V
+- Seen: in attempt 3 the judged point VC = 0.75 V at ss_cold with codes 1 and 3 failed dynamic and true gmin stepping and source stepping, and the transient operating point did not end. It fails at 0.75 and 0.7500001 V and, through a transient operating point, at 0.74999 and 0.7501 V, and converges through gmin stepping at 0.74, 0.745, 0.75001, 0.755, 0.76 and 0.77 V. Given every node of the converged points at 0.745 or 0.755 V as `.nodeset`, it still fails.
+- Leaf by leaf, every port driven at the mean of the 0.745 and 0.755 V solutions: each of the nine leaves converges alone, and so do bias with ladder, csbn_tia with tia_core, and every group of three out of bias, ladder, csbn_tia and dynbias. csbn_tia with tia_core and dynbias fails, although dynbias then has every port driven and shares no free node with the other two. A block that is decoupled from the others changes the outcome, so the failure lies in the path of the solver (the PSP103 model has no Newton limiting, see above) rather than in a loop of the circuit. It is not mended. The op testbenches cover the codes (0, 15), (8, 8) and (15, 0) only, and the point is listed in signoff/pending.
+
 ## Start-up settles in 69 us (attempt 1 of 3)
 - Seen: `startup` bench at tt, 68.8 us from the supply passing 90% against the 50 us limit. The branch nodes sit near vdd until about 40 us.
 - Cause: while vdd ramps, the gate-bias levels rise and push about 1.2 V into the input node through C1 and C2. The 1 Mohm input resistor returns it with a time constant near 10 us, and until then M1 carries up to 70 uA less than M2, which is more than the common-mode loop can absorb (its amplifier moves the M2 replica by at most 2 uA).
