@@ -16,14 +16,14 @@ GAIN_ERROR_DB = 1.0
 RECORDS = {
     "linearity": {
         "about": "10 MHz gain error over 121 VC points from 0.3 to 1.5 V, codes trimmed at 27 C and 3.3 V and held at each corner",
-        "netlist": "transistors (schematic)",
+        "netlist": "transistors",
         "command": ["signoff", "sim", CONFIG, "linearity", "--corner", "tt,ss_cold,ff_hot", "--samples", "0", "-j", "3"],
         "keep": ["linearity.csv", "untrimmed.csv", "band.csv"],
         "figures": ["code_low", "code_high", "span_db", "error_db", "error_5m_db", "error_15m_db", "error_untrimmed_db", "bw_least_mhz", "noise_most_pa"],
     },
     "supply_temperature": {
         "about": "gain error and span at -10, 27 and 85 C and 3.0, 3.3 and 3.6 V, codes trimmed at 27 C and 3.3 V",
-        "netlist": "transistors (schematic)",
+        "netlist": "transistors",
         "command": ["signoff", "sim", CONFIG, "trim", "--corner", "tt", "--samples", "0",
                     "--at", "temp=-10,27,85", "--at", "vdd=3.0,3.3,3.6", "-j", "8"],
         "keep": [],
@@ -31,7 +31,7 @@ RECORDS = {
     },
     "mismatch": {
         "about": "100 mismatch samples at tt, each trimmed on its own, with the yield of the 1.0 dB gain-error limit",
-        "netlist": "transistors (schematic)",
+        "netlist": "transistors",
         "command": ["signoff", "sim", CONFIG, "trim", "--corner", "tt", "--samples", "100", "-j", "8"],
         "keep": [],
         "figures": ["code_low", "code_high", "span_db", "error_db", "error_untrimmed_db"],
@@ -74,11 +74,17 @@ def printed(text, names):
     return table
 
 
-def write(name, record, command, status, minutes, rows, kept, figures):
+def netlists(text):
+    """signoff sim's own line on what it simulated, schematic or extracted."""
+    found = re.search(r"^Not a sign-off\. (.*?)(?:; runs in .*)?$", text, re.M)
+    return found.group(1) if found else "not stated by the run"
+
+
+def write(name, record, command, status, minutes, rows, kept, figures, simulated):
     lines = [f"# {name}", "", record["about"] + ".", "",
              f"Made by `make records-{name}` (bench/records.py) on commit {commit()}, "
              f"recorded {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC, {minutes:.1f} min wall. "
-             f"Netlist: {record['netlist']}. Exit status {status} "
+             f"Netlist: {record['netlist']} ({simulated}). Exit status {status} "
              "(signoff sim exits 1 when a row is missed).", "",
              "```", "$ " + " ".join(command), "```", ""]
     if figures:
@@ -122,7 +128,8 @@ def run(name):
             kept.append(target)
     rows = values(out)
     figures = printed(result.stdout, record["figures"])
-    (folder / "README.md").write_text(write(name, record, command, result.returncode, minutes, rows, kept, figures))
+    (folder / "README.md").write_text(write(name, record, command, result.returncode, minutes, rows, kept, figures,
+                                            netlists(result.stdout)))
     if not figures:
         print(f"records: {name} gave no figures; see runs/{name}/sim.log", file=sys.stderr)
         return 1

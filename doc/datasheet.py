@@ -1,0 +1,221 @@
+"""Writes doc/datasheet.md and its plots from the recorded sign-off run and the long records under runs/."""
+
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "runs"
+DOC = ROOT / "doc"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+
+
+# DATA
+
+def read_csv(path):
+    if not path.is_file():
+        raise SystemExit(f"datasheet: {path.relative_to(ROOT)} is missing; run its make target first")
+    with path.open() as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise SystemExit(f"datasheet: {path.relative_to(ROOT)} is empty")
+    return rows
+
+
+def columns(path):
+    rows = read_csv(path)
+    return {name: np.array([float(row[name]) for row in rows]) for name in rows[0]}
+
+
+def made_by(record):
+    text = (RUNS / record / "README.md").read_text()
+    found = re.search(r"on commit (\S+)", text)
+    if not found:
+        raise SystemExit(f"datasheet: runs/{record}/README.md names no commit")
+    return found.group(1)
+
+
+def rows_of(configs):
+    """Every [[spec]] row of the configurations and their includes, in file order."""
+    rows = {}
+    for config in configs:
+        data = tomllib.loads((ROOT / config).read_text())
+        included = data.get("include")
+        if included:
+            rows.update(rows_of([included] if isinstance(included, str) else included))
+        for spec in data.get("spec", []):
+            rows[spec["name"]] = spec
+    return rows
+
+
+def pending():
+    keys = set()
+    for line in (ROOT / "signoff" / "pending").read_text().splitlines():
+        if line.strip():
+            keys.add(line.split()[0].split(":")[-1])
+    return keys
+
+
+def record_table(record):
+    """The table of printed figures from runs/RECORD/README.md."""
+    lines = (RUNS / record / "README.md").read_text().splitlines()
+    start = next((k for k, line in enumerate(lines) if line.startswith("| run |")), None)
+    if start is None:
+        raise SystemExit(f"datasheet: runs/{record}/README.md has no table of figures")
+    end = start
+    while end < len(lines) and lines[end].startswith("|"):
+        end += 1
+    return "\n".join(lines[start:end])
+
+
+def yield_line(record):
+    found = re.search(r"^Gain-error yield: .*$", (RUNS / record / "README.md").read_text(), re.M)
+    if not found:
+        raise SystemExit(f"datasheet: runs/{record}/README.md has no yield line")
+    return found.group(0)
+
+
+# RESULTS TABLE
+
+def limit_text(spec):
+    unit = spec.get("unit", "")
+    parts = []
+    if "min" in spec:
+        parts.append(f"at least {spec['min']:g}")
+    if "max" in spec:
+        parts.append(f"at most {spec['max']:g}")
+    return " and ".join(parts) + (f" {unit}" if unit else "")
+
+
+def number(value):
+    return f"{value:.3g}" if abs(value) < 1000 else f"{value:.0f}"
+
+
+def results(values, specs, open_rows, own):
+    lines = ["| row | limit | min | typical (tt) | max | from | status |", "|---|---|---|---|---|---|---|"]
+    for name, spec in specs.items():
+        found = [row for row in values if row["row"] == name and row["value"] != ""]
+        figures = [float(row["value"]) for row in found]
+        typical = [float(row["value"]) for row in found if row["where"] == "tt"]
+        netlists = sorted({row["netlist"] for row in found})
+        source = ", ".join(netlists) if netlists else ""
+        if not figures:
+            status = "not measured"
+        elif name in open_rows:
+            status = "not met"
+        elif spec.get("stretch"):
+            status = "stretch, printed only"
+        else:
+            status = "met"
+        label = name + (" (own)" if name in own else "")
+        if spec.get("samples"):
+            label += f" ({len(figures)} samples)"
+        row = [label, limit_text(spec),
+               number(min(figures)) if figures else "",
+               number(typical[0]) if typical else "",
+               number(max(figures)) if figures else "", source, status]
+        lines.append("| " + " | ".join(row) + " |")
+    return "\n".join(lines)
+
+
+# PLOTS
+
+def plot_gain(target):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), dpi=90, sharex=True)
+    for corner in CORNERS:
+        trimmed = columns(RUNS / "linearity" / f"{corner}_linearity.csv")
+        untrimmed = columns(RUNS / "linearity" / f"{corner}_untrimmed.csv")
+        top.plot(trimmed["vc_v"], trimmed["gain_10m_dbohm"], color=COLOURS[corner], label=f"{corner}, trimmed")
+        bottom.plot(trimmed["vc_v"], trimmed["error_10m_db"], color=COLOURS[corner], label=f"{corner}, after trim")
+        bottom.plot(untrimmed["vc_v"], untrimmed["error_10m_db"], color=COLOURS[corner], linestyle=":",
+                    label=f"{corner}, mid-scale codes")
+    top.set_ylabel("transimpedance (dBohm)")
+    top.legend(fontsize=7)
+    top.grid(True, alpha=0.3)
+    top.set_title(f"10 MHz gain, schematic, make records-linearity on {made_by('linearity')}", fontsize=8)
+    for level in (-1, 1):
+        bottom.axhline(level, color="grey", linestyle="--", linewidth=0.8)
+    bottom.set_xlabel("VC (V)")
+    bottom.set_ylabel("error from end-point line (dB)")
+    bottom.legend(fontsize=6, ncol=2)
+    bottom.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
+def plot_band(target):
+    figure, (left, right) = plt.subplots(1, 2, figsize=(7.2, 3.2), dpi=90)
+    for corner in CORNERS:
+        band = columns(RUNS / "linearity" / f"{corner}_band.csv")
+        left.plot(band["vc_v"], band["bandwidth_mhz"], marker=".", color=COLOURS[corner], label=corner)
+        right.plot(band["vc_v"], band["input_noise_pa_rthz"], marker=".", color=COLOURS[corner], label=corner)
+    left.axhline(15, color="grey", linestyle="--", linewidth=0.8)
+    left.set_xlabel("VC (V)")
+    left.set_ylabel("-3 dB bandwidth (MHz)")
+    right.set_xlabel("VC (V)")
+    right.set_ylabel("input noise at 10 MHz (pA/rtHz)")
+    right.set_yscale("log")
+    for axis in (left, right):
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=7)
+    figure.suptitle(f"trimmed codes, schematic, make records-linearity on {made_by('linearity')}", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
+def plot_echo(target):
+    figure, axis = plt.subplots(figsize=(6.4, 3.0), dpi=90)
+    for corner in CORNERS:
+        echo = columns(RUNS / "echo" / f"{corner}_echo.csv")
+        axis.plot(echo["time_us"], echo["deviation_db"], marker=".", color=COLOURS[corner], label=corner)
+    for level in (-1, 1):
+        axis.axhline(level, color="grey", linestyle="--", linewidth=0.8)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("echo peak from mean (dB)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
+    axis.set_title(f"output envelope under the receive ramp, Verilog-A model, make records-echo on {made_by('echo')}",
+                   fontsize=8)
+    figure.tight_layout()
+    figure.savefig(target)
+    plt.close(figure)
+
+
+def main():
+    signoff = RUNS / "signoff"
+    values = read_csv(signoff / "values.csv")
+    run = (signoff / "README.md").read_text().strip().splitlines()[2]
+    specs = rows_of(["signoff/tgc.toml"])
+    locked = rows_of(["signoff/tgc.limits.toml"])
+    own = set(specs) - set(locked)
+    table = results(values, specs, pending(), own)
+    extracted = rows_of(["signoff/tia.toml"])
+    tia_values = read_csv(signoff / "tia_values.csv")
+    tia_table = results(tia_values, extracted, pending(), set())
+
+    plot_gain(DOC / "datasheet_gain.png")
+    plot_band(DOC / "datasheet_band.png")
+    plot_echo(DOC / "datasheet_echo.png")
+    text = (DOC / "datasheet.template.md").read_text()
+    text = text.replace("{RUN}", run).replace("{RESULTS}", table).replace("{EXTRACTED}", tia_table)
+    for record in ("linearity", "supply_temperature", "mismatch", "echo"):
+        text = text.replace("{" + record.upper() + "}", made_by(record))
+        text = text.replace("{" + record.upper() + "_TABLE}", record_table(record))
+    text = text.replace("{YIELD}", yield_line("mismatch"))
+    (DOC / "datasheet.md").write_text("<!-- generated by doc/datasheet.py from runs/; edit doc/datasheet.template.md -->\n" + text)
+    print("datasheet: doc/datasheet.md and three plots written")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

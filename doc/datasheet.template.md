@@ -1,0 +1,76 @@
+# siaramp: TGC receive channel, datasheet
+
+siaramp is one receive channel for an element of a wearable 3-D ultrasound probe. A transducer element drives an inverter-based transimpedance amplifier whose NMOS and PMOS steering arrays move the signal current across five exponentially spaced cap_cmim dividers, followed by a class-AB current amplifier with four steered unit branches, an rppd load and a source follower into the 2 pF input of an ADC. Current-steering bias networks of degenerated differential pairs turn the control voltage VC into the steering gate voltages, so the gain in dB follows VC continuously, with no gain steps. It is built on IHP SG13G2 with sg13_hv MOS only. The technique is the complementary current-steering network of Guo et al., "A Pitch-Matched Low-Noise Analog Front-End With Accurate Continuous Time-Gain Compensation for High-Density Ultrasound Transducer Arrays" (IEEE JSSC, 2023), Sections III and IV.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd | supply | 3.0 to 3.6 V |
+| vss | supply | ground |
+| in | input | transducer electrode; DC return to vss through 1 Mohm inside the channel |
+| out | output | source-follower output into the ADC (2 pF), near 0.8 V DC |
+| vc | input | gain control, 0.3 to 1.5 V, gain rises with VC |
+| iref | input | 10 uA reference current into the chip |
+| triml[3:0] | input | low-end ladder trim code, static CMOS levels |
+| trimh[3:0] | input | high-end ladder trim code, static CMOS levels |
+
+## Operating conditions
+
+| quantity | value |
+|---|---|
+| supply | 3.0 to 3.6 V |
+| temperature | -10 to 85 C |
+| load | 2 pF |
+| control range | VC = 0.3 to 1.5 V |
+| corners signed off | tt (3.3 V, 27 C), ss_cold (mos ss, res and cap wcs, 3.0 V, -10 C), ff_hot (mos ff, res and cap bcs, 3.6 V, 85 C) |
+
+## Trim
+
+The ladder that sets the steering references has its own 4-bit code at each end. Trim is done once, at 27 C and 3.3 V:
+
+1. Set the widest ladder (triml = 0, trimh = 15).
+2. Measure the 10 MHz transimpedance at VC = 0.3 V and at VC = 1.5 V.
+3. From the two gains, solve the ladder scale and the gain offset with the gain law of tgc/trim.py (`solve`).
+4. Pick the code pair whose modelled end gains lie closest to the offset -/+ 16 dB (`choose_codes`, span target 32 dB), and hold it over supply and temperature.
+
+The codes and figures that this gives at each corner, over 121 VC points with the codes held (`make records-linearity` on {LINEARITY}, schematic):
+
+{LINEARITY_TABLE}
+
+## Results
+
+Figures of the sign-off run: {RUN}. Rows marked own are the project's design rows beside the specification's. A row that is not met keeps its best figure and stands in signoff/pending with its reason.
+
+{RESULTS}
+
+Drawn TIA core, signoff/tia.toml of the same run:
+
+{EXTRACTED}
+
+## Records
+
+| record | made by | netlist | result |
+|---|---|---|---|
+| runs/linearity | `make records-linearity` on {LINEARITY} | schematic | table above |
+| runs/supply_temperature | `make records-supply_temperature` on {SUPPLY_TEMPERATURE} | schematic | codes trimmed at 27 C and 3.3 V, judged at -10, 27 and 85 C and 3.0, 3.3 and 3.6 V |
+| runs/mismatch | `make records-mismatch` on {MISMATCH} | schematic | {YIELD} |
+| runs/echo | `make records-echo` on {ECHO} | Verilog-A model | echo train under the 40 us ramp |
+
+Gain against supply and temperature, tt, codes held:
+
+{SUPPLY_TEMPERATURE_TABLE}
+
+Echo train through the model:
+
+{ECHO_TABLE}
+
+## Plots
+
+![Gain against VC and its error after and before trim](datasheet_gain.png)
+
+![Bandwidth and input noise against VC](datasheet_band.png)
+
+![Output envelope under the receive ramp](datasheet_echo.png)
+
+![Drawn TIA core](tia_core_layout.png)
