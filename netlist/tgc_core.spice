@@ -20,4 +20,5 @@ Xcsbn_ca vdd vss vc vref1 vref2 vref3 vref4 ispan_ca ib_csbn_ca vfoot_n vfoot_p
 Xca vdd vss ca_in ca_sense ca_out ib_ca
 + vcpa1 vcpa2 vcpa3 vcpa4 vcpb1 vcpb2 vcpb3 vcpb4 vcna1 vcna2 vcna3 vcna4 vcnb1 vcnb2 vcnb3 vcnb4 ca
 Xoutbuf vdd vss ca_out vrl ib_outbuf out outbuf
+Cwire_ca_in ca_in vss 30f                         ; estimated wire to the CA
 .ends tgc_core

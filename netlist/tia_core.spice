@@ -1,13 +1,19 @@
 .subckt tia_core vdd vss in in_amp ca_in g1 g2 b1 b2 b3 b4 b5 vcn1 vcn2 vcn3 vcn4 vcn5 vcp1 vcp2 vcp3 vcp4 vcp5
 * LEVEL SHIFT
-XC1 in_amp g1 cap_cmim w=36.5u l=36.5u            ; 2 pF, ten times Cgs of M1
-XC2 in_amp g2 cap_cmim w=36.5u l=36.5u            ; 2 pF, three times Cgs of M2
+* Each coupling capacitor is drawn as four 18.25 um units, the area of one
+* 36.5 um square (2 pF, ten times Cgs of M1 and three times Cgs of M2).
+XC1_1 in_amp g1 cap_cmim w=18.25u l=18.25u
+XC1_2 in_amp g1 cap_cmim w=18.25u l=18.25u
+XC1_3 in_amp g1 cap_cmim w=18.25u l=18.25u
+XC1_4 in_amp g1 cap_cmim w=18.25u l=18.25u
+XC2_1 in_amp g2 cap_cmim w=18.25u l=18.25u
+XC2_2 in_amp g2 cap_cmim w=18.25u l=18.25u
+XC2_3 in_amp g2 cap_cmim w=18.25u l=18.25u
+XC2_4 in_amp g2 cap_cmim w=18.25u l=18.25u
 
 * INVERTER
 XM1 dn g1 vss vss sg13_hv_nmos w=96u l=0.5u ng=12  ; gm/Id 17 to 12 over 44 to 161 uA
 XM2 dp g2 vdd vdd sg13_hv_pmos w=240u l=0.5u ng=24 ; gm/Id about 14, equal current to M1
-Cwire_dn dn vss 10f
-Cwire_dp dp vss 10f
 
 * STEERING ARRAYS
 * Each device runs at the density of its CSBN diode at I0 = 100 uA, so an on
@@ -22,12 +28,6 @@ XMp2 b2 vcp2 dp vdd sg13_hv_pmos w=80u l=1u ng=8
 XMp3 b3 vcp3 dp vdd sg13_hv_pmos w=80u l=1u ng=8
 XMp4 b4 vcp4 dp vdd sg13_hv_pmos w=80u l=1u ng=8
 XMp5 b5 vcp5 dp vdd sg13_hv_pmos w=80u l=1u ng=8
-Cwire_b1 b1 vss 15f
-Cwire_b2 b2 vss 15f
-Cwire_b3 b3 vss 15f
-Cwire_b4 b4 vss 15f
-Cwire_b5 b5 vss 15f
-Cwire_ca_in ca_in vss 30f                         ; estimated wire to the CA
 
 * DIVIDERS
 * Unit capacitors shrink toward the high-gain dividers, which only see
