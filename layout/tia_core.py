@@ -40,7 +40,8 @@ TRACK = 1.0  # Metal2 track pitch
 UNITS = [8.16, 7.3, 6.53, 5.83, 5.23]
 SPLITS = [(11, 3), (9, 5), (7, 7), (5, 9), (3, 11)]  # Cin : Cout
 GAP = 6.0
-COLUMN_TRACKS = {"b": 1.35, "vss": 2.45, "ca_in": 3.55, "in": 4.65}
+# b and vss never share a gap; in and ca_in sit apart to keep their coupling low
+COLUMN_TRACKS = {"ca_in": 1.35, "b": 2.45, "vss": 2.45, "in": 4.65}
 BRANCH_GAP = 4  # column gap that takes the branch net down
 
 # COUPLING CAPACITORS
@@ -309,9 +310,10 @@ X0 = 100.0  # inverter devices
 STEER_X = X0 + 25.0
 C_X, C_Y = 6.4, -2.0
 DIVIDER_Y = 60.0
-COLLECTORS = {"in": DIVIDER_Y - 3.0, "ca_in": DIVIDER_Y - 5.0, "vss": DIVIDER_Y - 7.0}
+COLLECTORS = {"in": DIVIDER_Y - 3.0, "vss": DIVIDER_Y - 5.0, "ca_in": DIVIDER_Y - 7.0}  # vss shields in from ca_in
 BRANCH_Y = 11.6  # Metal2 track of b1 between the rows
-P_ROW_Y = 27.6  # PMOS row, mirrored about this line
+BRANCH_PITCH = 1.6
+P_ROW_Y = 30.0  # PMOS row, mirrored about this line
 
 
 def draw():
@@ -320,7 +322,7 @@ def draw():
     # NMOS ROW
     nrow = Frame(canvas, 0.0, 0.0)
     n_first, n_end = STEER_X, STEER_X + (5 * N_FINGERS + 2) * FINGER_PITCH
-    steering_row(Frame(canvas, n_first, 0.0), "nmosHV", N_FINGERS, lambda k: BRANCH_Y + (k - 1) * TRACK, 6)
+    steering_row(Frame(canvas, n_first, 0.0), "nmosHV", N_FINGERS, lambda k: BRANCH_Y + (k - 1) * BRANCH_PITCH, 6)
     m1_end = inverter(nrow, "nmosHV", M1_FINGERS, M1_W, X0, M1_W / M1_FINGERS + 0.7, 0, 6)
     canvas.box("Metal2", X0 - 2.5, M1_W / M1_FINGERS + 0.5, m1_end, M1_W / M1_FINGERS + 0.9)
     canvas.box("ThickGateOx", X0 - 1.0, -1.2, n_end + 1.0, FINGER_W + 0.6)
@@ -330,7 +332,7 @@ def draw():
     p_first = STEER_X + FINGER_PITCH / 2
     p_end = p_first + (5 * P_FINGERS + 2) * FINGER_PITCH
     steering_row(Frame(canvas, p_first, P_ROW_Y, flip=True), "pmosHV", P_FINGERS,
-                 lambda k: P_ROW_Y - (BRANCH_Y + (k - 1) * TRACK), 6)
+                 lambda k: P_ROW_Y - (BRANCH_Y + (k - 1) * BRANCH_PITCH), 6)
     m2_end = inverter(prow, "pmosHV", M2_FINGERS, M2_W, X0, M2_W / M2_FINGERS + 0.7, 0, 6)
     g2_y = P_ROW_Y - (M2_W / M2_FINGERS + 0.7)
     canvas.box("Metal2", X0 - 3.5, g2_y - 0.2, m2_end, g2_y + 0.2)
@@ -352,7 +354,7 @@ def draw():
     for k in range(1, 6):
         track(f"vcn{k}", track_y(k), n_first, n_end)
         track(f"vcp{k}", P_ROW_Y - track_y(k), p_first, p_end)
-        track(f"b{k}", BRANCH_Y + (k - 1) * TRACK, n_first, p_end)
+        track(f"b{k}", BRANCH_Y + (k - 1) * BRANCH_PITCH, n_first, p_end)
     g1_y = M1_W / M1_FINGERS + 0.7
     tracks["g1"] = (X0 - 2.5, g1_y - 0.2, X0 - 0.5, g1_y + 0.2)
     tracks["g2"] = (X0 - 3.5, g2_y - 0.2, X0 - 1.5, g2_y + 0.2)
@@ -376,14 +378,14 @@ def draw():
                 branch_lines[net] = (tx, top)
         x = right + 8.0
     for net, y in COLLECTORS.items():
-        canvas.box("Metal3", -1.0, y - 0.5, x - 7.0, y + 0.5)
+        canvas.box("Metal3", -1.0, y - 0.3, x - 7.0, y + 0.3)
 
     # BRANCH JOGS
     targets = {f"b{k}": n_first + 4.0 + 17.0 * (k - 1) for k in range(1, 6)}
     for k in range(1, 6):
         net = f"b{k}"
         tx, top = branch_lines[net]
-        jog = COLLECTORS["vss"] - 2.0 - 2.0 * (k - 1)
+        jog = min(COLLECTORS.values()) - 2.0 - 2.0 * (k - 1)
         target = targets[net]
         for other in range(1, k):
             if abs(targets[f"b{other}"] - tx) < 2.0:
@@ -392,7 +394,7 @@ def draw():
         canvas.via(2, tx, jog)
         canvas.box("Metal3", min(tx, target) - 0.3, jog - 0.3, max(tx, target) + 0.3, jog + 0.3)
         canvas.via(2, target, jog)
-        branch_y = BRANCH_Y + (k - 1) * TRACK
+        branch_y = BRANCH_Y + (k - 1) * BRANCH_PITCH
         canvas.box("Metal4", target - 0.25, branch_y - 0.3, target + 0.25, jog + 0.3)
         canvas.stack("Metal2", "Metal4", target, branch_y)
 
@@ -433,7 +435,7 @@ def draw():
         canvas.label("Metal2", net, x1, y1, min(x2, x1 + 2.0), y2)
     for net in ("in", "ca_in"):
         y = COLLECTORS[net]
-        canvas.label("Metal3", net, -1.0, y - 0.5, 1.0, y + 0.5)
+        canvas.label("Metal3", net, -1.0, y - 0.3, 1.0, y + 0.3)
     canvas.label("TopMetal1", "in_amp", C_X + 1.0, C_Y + 1.0, C_X + 3.0, C_Y + 3.0)
 
     return canvas
