@@ -28,7 +28,7 @@ VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 # STEERING AND INVERTER
 FINGER_W = 10.0
 STEER_L = 1.0
-FINGER_PITCH = 2.6
+FINGER_PITCH = 2.0
 N_FINGERS = 4  # per NMOS steering device, 10 um each
 P_FINGERS = 8  # per PMOS steering device
 M1_FINGERS, M1_W = 12, 96.0
@@ -306,9 +306,9 @@ def divider(canvas, index, x0, y0):
 
 
 # LEVELS OF THE FLOORPLAN
-X0 = 100.0  # inverter devices
+X0 = 180.0  # inverter devices, with the steering rows centred under the dividers' branch lines
 STEER_X = X0 + 25.0
-C_X, C_Y = 6.4, -2.0
+C_X, C_Y = X0 - 93.6, -2.0
 DIVIDER_Y = 60.0
 COLLECTORS = {"in": DIVIDER_Y - 3.0, "vss": DIVIDER_Y - 5.0, "ca_in": DIVIDER_Y - 7.0}  # vss shields in from ca_in
 BRANCH_Y = 11.6  # Metal2 track of b1 between the rows
@@ -337,7 +337,7 @@ def draw():
     g2_y = P_ROW_Y - (M2_W / M2_FINGERS + 0.7)
     canvas.box("Metal2", X0 - 3.5, g2_y - 0.2, m2_end, g2_y + 0.2)
     canvas.box("ThickGateOx", X0 - 1.0, P_ROW_Y - FINGER_W - 1.2, p_end + 1.0, P_ROW_Y + 1.2)
-    canvas.box("NWell", X0 - 1.0, P_ROW_Y - FINGER_W - 1.4, p_end + 1.0, P_ROW_Y - track_y(6) + 1.2)
+    canvas.box("NWell", X0 - 1.0, P_ROW_Y - FINGER_W - 1.4, p_end + 1.5, P_ROW_Y - track_y(6) + 1.2)
 
     # TRACKS
     tracks = {}
@@ -360,8 +360,8 @@ def draw():
     tracks["g2"] = (X0 - 3.5, g2_y - 0.2, X0 - 1.5, g2_y + 0.2)
 
     # TAPS
-    canvas.pcell("ptap1", {"w": f"{snap(n_end - vss_x):g}u", "l": "1u"}, vss_x - 0.5, track_y(6) - 0.5)
-    canvas.pcell("ntap1", {"w": f"{snap(p_end - X0):g}u", "l": "1u"}, X0 - 0.5, P_ROW_Y - track_y(6) - 0.5)
+    canvas.pcell("ptap1", {"w": f"{snap(n_end - vss_x + 1.5):g}u", "l": "1u"}, vss_x - 0.5, track_y(6) - 0.5)
+    canvas.pcell("ntap1", {"w": f"{snap(p_end - X0 + 1.5):g}u", "l": "1u"}, X0 - 0.5, P_ROW_Y - track_y(6) - 0.5)
 
     # DIVIDERS
     x = 0.0
@@ -381,7 +381,7 @@ def draw():
         canvas.box("Metal3", -1.0, y - 0.3, x - 7.0, y + 0.3)
 
     # BRANCH JOGS
-    targets = {f"b{k}": n_first + 4.0 + 17.0 * (k - 1) for k in range(1, 6)}
+    targets = {f"b{k}": n_first + 4.0 + 19.0 * (k - 1) for k in range(1, 6)}
     for k in range(1, 6):
         net = f"b{k}"
         tx, top = branch_lines[net]
@@ -390,12 +390,12 @@ def draw():
         for other in range(1, k):
             if abs(targets[f"b{other}"] - tx) < 2.0:
                 raise RuntimeError(f"branch lines b{other} and {net} overlap on Metal4")
-        canvas.box("Metal4", tx - 0.25, jog - 0.3, tx + 0.25, top)
+        canvas.box("Metal4", tx - 0.2, jog - 0.2, tx + 0.2, top)
         canvas.via(2, tx, jog)
-        canvas.box("Metal3", min(tx, target) - 0.3, jog - 0.3, max(tx, target) + 0.3, jog + 0.3)
+        canvas.box("Metal3", min(tx, target) - 0.2, jog - 0.2, max(tx, target) + 0.2, jog + 0.2)
         canvas.via(2, target, jog)
         branch_y = BRANCH_Y + (k - 1) * BRANCH_PITCH
-        canvas.box("Metal4", target - 0.25, branch_y - 0.3, target + 0.25, jog + 0.3)
+        canvas.box("Metal4", target - 0.2, branch_y - 0.2, target + 0.2, jog + 0.2)
         canvas.stack("Metal2", "Metal4", target, branch_y)
 
     # VSS DOWN TO THE ROWS
