@@ -22,8 +22,11 @@ def main():
     view.load_layer_props(str(LYP))
     view.max_hier()
     view.zoom_fit()
+    box = view.active_cellview().cell.dbbox()
+    width = 1600
+    height = round(width * box.height() / box.width()) + 40
     png.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(png), 1400, 900)
+    view.save_image(str(png), width, height)
     print(f"wrote {png}")
 
 
