@@ -40,7 +40,7 @@ TRACK = 1.0  # Metal2 track pitch
 UNITS = [8.16, 7.3, 6.53, 5.83, 5.23]
 SPLITS = [(11, 3), (9, 5), (7, 7), (5, 9), (3, 11)]  # Cin : Cout
 GAP = 6.0
-# b and vss never share a gap; in and ca_in sit apart to keep their coupling low
+# b and vss are never in the same gap and share a slot. in and ca_in are kept apart to limit their coupling.
 COLUMN_TRACKS = {"ca_in": 1.35, "b": 2.45, "vss": 2.45, "in": 4.65}
 BRANCH_GAP = 4  # column gap that takes the branch net down
 
@@ -97,7 +97,7 @@ class Canvas:
 
 
 class Frame:
-    """Local row coordinates; a flipped frame mirrors y so the PMOS row reuses the NMOS drawing."""
+    """Local row coordinates. A flipped frame mirrors y, and the PMOS row reuses the NMOS drawing through it."""
 
     def __init__(self, canvas, x0, y0, flip=False):
         self.canvas, self.x0, self.y0, self.flip = canvas, x0, y0, flip
@@ -123,7 +123,10 @@ def track_y(index):
 
 
 def finger(frame, kind, x, drain_y, gate_y, source_y):
-    """One 10 um finger at local x. The drain rises to drain_y; gate and source fall to their tracks."""
+    """One 10 um finger at local x. The drain rises to drain_y, and gate and source fall to their tracks.
+
+    A dummy (drain_y None) has gate, source and drain on the source track.
+    """
     frame.pcell(kind, {"w": f"{FINGER_W:g}u", "l": f"{STEER_L:g}u", "ng": "1"}, x, 0)
     gate = 0.34 + STEER_L / 2
     frame.box("GatPoly", x + 0.34, -0.8, x + 0.34 + STEER_L, 0)
@@ -152,7 +155,7 @@ def steering_order(count, fingers):
 
 
 def steering_row(frame, kind, fingers, branch_y, rail_track):
-    """Interdigitated steering fingers with one dummy at each end; returns the local x span."""
+    """Interdigitated steering fingers with one dummy at each end."""
     order = [0] + steering_order(5, fingers) + [0]
     for slot, device in enumerate(order):
         x = slot * FINGER_PITCH
@@ -160,7 +163,6 @@ def steering_row(frame, kind, fingers, branch_y, rail_track):
             finger(frame, kind, x, None, track_y(rail_track), track_y(rail_track))
         else:
             finger(frame, kind, x, branch_y(device), track_y(device), track_y(0))
-    return 0.0, len(order) * FINGER_PITCH
 
 
 def inverter(frame, kind, fingers, width, x, gate_net_y, drain_track, source_track):
@@ -190,9 +192,10 @@ def inverter(frame, kind, fingers, width, x, gate_net_y, drain_track, source_tra
 def centroid_pattern(minority):
     """Positions of the minority units in the 5 x 3 core around a centre dummy.
 
-    Both kinds are odd in number, so no point-symmetric pattern exists; the
+    Both kinds are odd in number, and no point-symmetric pattern exists. The
     minority set is chosen with its centroid exactly on the centre dummy and
-    its spread as close as possible to the majority's.
+    its spread as close as possible to the majority's, then with the fewest
+    neighbours of one kind.
     """
     cells = [(dc, dr) for dr in (-1, 0, 1) for dc in (-2, -1, 0, 1, 2) if (dc, dr) != (0, 0)]
 
@@ -216,7 +219,7 @@ def centroid_pattern(minority):
 
 
 def divider(canvas, index, x0, y0):
-    """One Cin/Cout array of divider index (1 to 5) with its dummy ring; returns its Metal4 track ends."""
+    """One Cin/Cout array of divider index (1 to 5) with its dummy ring. Returns its Metal4 track tops and its right edge."""
     s, (n_in, n_out) = UNITS[index - 1], SPLITS[index - 1]
     p = s + GAP
     minority = centroid_pattern(min(n_in, n_out))
