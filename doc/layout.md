@@ -62,7 +62,7 @@ Every device lies within the PCell limits of 10 um a finger and 10 um of length.
 
 ## Results
 
-Run: `signoff run signoff/tia.toml -j 2` on commit 414b5fb (SIGNOFF PASS).
+Run: `signoff run signoff/tia.toml -j 1` on commit a85fc7c (SIGNOFF PASS). The run on commit 414b5fb, which draws the same GDS, gave the same figures.
 
 | check | result |
 |---|---|
@@ -84,13 +84,13 @@ bandwidth_extracted and the other ac figures, with the core extracted (same run)
 | span_10m_error_db | -1.19 | -1.81 | -1.24 | -0.83 / -1.51 / -0.86 |
 | mid_10m_error_db | 0.34 | -2.89 | 2.97 | 0.505 / -2.74 / 3.13 |
 
-The extracted core loses 4 to 5% of the low-gain bandwidth and about 0.3 dB of the 10 MHz span. We traced this to the branch nets. On the layout of commit daa8a19, whose extraction gave 108.3 MHz, 29.2 MHz and -1.18 dB at tt, the ac testbench gave 112.6 MHz, 30.8 MHz and -0.74 dB with the capacitance of b1 to b5 taken out of the extracted netlist (`signoff sim ... ac --corner tt` on an edited copy of the extraction, not kept). Their capacitance is spread over the Metal1 drain stubs, the Metal2 tracks, the Metal4 lines and the straps, so no single wire dominates. span_window at ss_cold keeps 0.5 dB to its -2.3 dB limit.
+The extracted core loses 4 to 5% of the low-gain bandwidth and about 0.3 dB of the 10 MHz span. We traced this to the branch nets. On the layout of commit daa8a19, whose extraction gave 108.3 MHz, 29.2 MHz and -1.18 dB at tt, the ac testbench gave 112.6 MHz, 30.8 MHz and -0.74 dB with the capacitance of b1 to b5 taken out of the extracted netlist (`signoff sim ... ac --corner tt` on an edited copy of the extraction, not kept). Narrowing the branch jogs and Metal4 lines from 0.5 to 0.4 um moved their capacitance to vss by under 1 fF (`signoff extract`), so it is spread over the drain stubs, tracks and straps rather than held in the long jogs, and we left the routing as it is. span_window at ss_cold keeps 0.5 dB to its -2.3 dB limit.
 
 ## Planted fault
 
 tests/faults/cin_to_neighbour.patch takes the top plate of one Cin unit of divider 1 (column 5, row 1) off the b1 strap and wires it through the free column gap beside it to the b2 line. LVS fails on it because b1 then holds ten Cin units of divider 1 and b2 one unit of the wrong size. It is the [[fault]] of signoff/tia.toml, rebuilt with `make gds` in the copy.
 
-The circuit fault of signoff/tgc.toml (divider1_cout_short) now also turns the dropped Cout unit of the drawn core into a dummy, because tgc.toml simulates the extraction and a schematic-only change would no longer reach the ac testbench.
+The circuit fault of signoff/tgc.toml (divider1_cout_short) now also turns the dropped Cout unit of the drawn core into a dummy, because tgc.toml simulates the extraction and a schematic-only change would no longer reach the ac testbench. On the extracted core it moves span_10m_error_db from -1.19 to +1.94 dB at tt and from -1.24 to +1.84 dB at ff_hot, past the 0 dB limit of span_window (`signoff run signoff/tgc.toml --only faults -j 1` on commit 8992233, stopped by hand after the fault's own runs because it went on to run the clean rows of every testbench). At ss_cold the fault copy loses its operating point at VC = 1.6 V (plain and transient operating point both fail), while the clean extracted core converges there. The same happens with tia.toml's ac testbench on a patched copy of commit a85fc7c, so it does not depend on the load of the machine. A check that crashes at one corner does not count as a catch there, and the operating point at ss_cold near VC = 1.6 V is fragile on this netlist.
 
 ## Not covered
 
