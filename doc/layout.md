@@ -84,6 +84,8 @@ bandwidth_extracted and the other ac figures, with the core extracted (same run)
 | span_10m_error_db | -1.19 | -1.81 | -1.24 | -0.83 / -1.51 / -0.86 |
 | mid_10m_error_db | 0.34 | -2.89 | 2.97 | 0.505 / -2.74 / 3.13 |
 
+`signoff sim signoff/tgc.toml ac --corner tt --samples 0` on commit 68904f3 gives the same tt figures, and its deck includes a cell netlist that opens with `tia_core, extracted by Magic` (build/signoff/tgc.sim.ac/spec/ac/tt/cells.spice).
+
 The extracted core loses 4 to 5% of the low-gain bandwidth and about 0.3 dB of the 10 MHz span. We traced this to the branch nets. On the layout of commit daa8a19, whose extraction gave 108.3 MHz, 29.2 MHz and -1.18 dB at tt, the ac testbench gave 112.6 MHz, 30.8 MHz and -0.74 dB with the capacitance of b1 to b5 taken out of the extracted netlist (`signoff sim ... ac --corner tt` on an edited copy of the extraction, not kept). Narrowing the branch jogs and Metal4 lines from 0.5 to 0.4 um moved their capacitance to vss by under 1 fF (`signoff extract`), so it is spread over the drain stubs, tracks and straps rather than held in the long jogs, and we left the routing as it is. span_window at ss_cold keeps 0.5 dB to its -2.3 dB limit.
 
 ## Planted fault
@@ -97,3 +99,4 @@ The circuit fault of signoff/tgc.toml (divider1_cout_short) now also turns the d
 - Density and antenna rules are not run, and no LEF is written.
 - Only capacitance is extracted. The wire resistance of the long Metal3 collectors and jogs is not simulated.
 - bandwidth_extracted is judged at the three corners without mismatch.
+- The other rows of signoff/tgc.toml have not been run on the extracted core yet. Only its ac testbench at tt was run.
