@@ -31,9 +31,9 @@ Both counts of each divider are odd (11 : 3 down to 3 : 11), so no point-symmetr
 
 The wiring follows the plates:
 
-- The top plates (TopMetal1) all belong to the branch net b_k, which is the high-impedance node, so the bottom-plate parasitics land on in and ca_in, which the amplifiers hold. Two TopMetal1 straps in the inner row gaps join them, and a TopVia1 and Via4 take the branch down to a Metal4 line in the right-hand column gap.
+- The top plates (TopMetal1) all belong to the branch net b_k, as in the schematic, which leaves the bottom-plate capacitance on in and ca_in, the nodes that the amplifiers hold. Two TopMetal1 straps in the inner row gaps join them, and a TopVia1 and Via4 take the branch down to a Metal4 line in the column gap between the last two core columns.
 - Each bottom plate (Metal5) reaches into the column gap on its left with a tab and drops through Via4 onto a vertical Metal4 track of its net (in or ca_in), which runs down under the ring to its collector.
-- The ring dummies are joined by Metal5 and TopMetal1 bridges with a TopVia1 on each bridge, so both plates of every ring unit are on one net, tied to vss through a Metal4 track in gap 2. The centre dummy is shorted by its own tab and TopVia1 and goes to the same track.
+- The ring dummies are joined by Metal5 and TopMetal1 bridges with a TopVia1 on each bridge, so both plates of every ring unit are on one net, tied to vss through a Metal4 track in the column gap left of the centre. The centre dummy is shorted by its own tab and TopVia1 and goes to the same track.
 
 netgen drops a capacitor whose plates are shorted, so the schematic holds no dummy.
 
