@@ -4,6 +4,7 @@ import numpy as np
 
 from channel import Corner, ac_body, nodeset_from, show, tag
 from tgc import measure
+from tgc.errors import SimulationError
 from tgc.spice import read_wrdata
 
 POINTS = (0.1, 0.2, 0.3, 0.9, 1.5, 1.6, 1.7)
@@ -20,7 +21,13 @@ def main():
     seed = None
     for point in POINTS:
         # each point is seeded with the operating point of the one before
-        folder = corner.run(f"ac_{tag(point)}", AC_BODY, params=f"vcv={point:g} {CODES}", nodeset=seed)
+        params = f"vcv={point:g} {CODES}"
+        try:
+            folder = corner.run(f"ac_{tag(point)}", AC_BODY, params=params, nodeset=seed)
+        except SimulationError:
+            # A seed can lead the solver astray where a fresh start converges (seen at ss_cold, VC = 1.6 V,
+            # on the extracted core with a divider unit missing), so the point is solved again unseeded.
+            folder = corner.run(f"ac_{tag(point)}", AC_BODY, params=params)
         seed = nodeset_from(folder)
         data = read_wrdata(folder / "ac")
         freq, z = np.real(data["frequency"]), data["z"]

@@ -92,7 +92,17 @@ The extracted core loses 4 to 5% of the low-gain bandwidth and about 0.3 dB of t
 
 tests/faults/cin_to_neighbour.patch takes the top plate of one Cin unit of divider 1 (column 5, row 1) off the b1 strap and wires it through the free column gap beside it to the b2 line. LVS fails on it because b1 then holds ten Cin units of divider 1 and b2 one unit of the wrong size. It is the [[fault]] of signoff/tia.toml, rebuilt with `make gds` in the copy.
 
-The circuit fault of signoff/tgc.toml (divider1_cout_short) now also turns the dropped Cout unit of the drawn core into a dummy, because tgc.toml simulates the extraction and a schematic-only change would no longer reach the ac testbench. On the extracted core it moves span_10m_error_db from -1.19 to +1.94 dB at tt and from -1.24 to +1.84 dB at ff_hot, past the 0 dB limit of span_window (`signoff run signoff/tgc.toml --only faults -j 1` on commit 8992233, stopped by hand after the fault's own runs because it went on to run the clean rows of every testbench). At ss_cold the fault copy loses its operating point at VC = 1.6 V (plain and transient operating point both fail), while the clean extracted core converges there. The same happens with tia.toml's ac testbench on a patched copy of commit a85fc7c, so it does not depend on the load of the machine. A check that crashes at one corner does not count as a catch there, and the operating point at ss_cold near VC = 1.6 V is fragile on this netlist.
+The circuit fault of signoff/tgc.toml (divider1_cout_short) now also turns the dropped Cout unit of the drawn core into a dummy, because tgc.toml simulates the extraction and a schematic-only change would no longer reach the ac testbench. On the extracted core it moves span_10m_error_db past the 0 dB limit of span_window at every corner:
+
+| corner | without the fault | with the fault | run of the faulted copy |
+|---|---|---|---|
+| tt | -1.19 | +1.94 | `signoff run signoff/tgc.toml --only faults -j 1` on commit 8992233 |
+| ss_cold | -1.81 | +1.33 | `signoff sim signoff/tia.toml ac --corner ss_cold` on a patched copy of the working tree after commit d64ffa4, with the ac change below |
+| ff_hot | -1.24 | +1.84 | `signoff run signoff/tgc.toml --only faults -j 1` on commit 8992233 |
+
+We stopped the faults run by hand after the fault's own runs, because it went on to run the clean rows of every testbench.
+
+In that run the fault copy lost its operating point at ss_cold, VC = 1.6 V: seeded with the operating point of the 1.5 V point, gmin stepping, source stepping and the transient operating point all failed. The same deck without the seed converges through dynamic gmin stepping, so the point has an operating point and the seed led the solver astray. The clean extracted core converges there with the seed. bench/ac.py therefore solves a point again without the seed when the seeded run fails, which leaves every point that converged unchanged. The failed seeded attempt costs about 8 min at ss_cold, and the whole ss_cold run of the faulted copy took 11 min, within the 20 min of the ac testbench.
 
 ## Not covered
 
