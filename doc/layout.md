@@ -62,7 +62,7 @@ Every device lies within the PCell limits of 10 um a finger and 10 um of length.
 
 ## Results
 
-Run: `signoff run signoff/tia.toml -j 1` on commit a85fc7c (SIGNOFF PASS). The run on commit 414b5fb, which draws the same GDS, gave the same figures.
+Run: `signoff run signoff/tia.toml -j 1` on commit 329c178 (SIGNOFF PASS). The runs on commits 414b5fb and a85fc7c, which draw the same GDS, gave the same figures.
 
 | check | result |
 |---|---|
@@ -84,7 +84,7 @@ bandwidth_extracted and the other ac figures, with the core extracted (same run)
 | span_10m_error_db | -1.19 | -1.81 | -1.24 | -0.83 / -1.51 / -0.86 |
 | mid_10m_error_db | 0.34 | -2.89 | 2.97 | 0.505 / -2.74 / 3.13 |
 
-`signoff sim signoff/tgc.toml ac --corner tt --samples 0` on commit 68904f3 gives the same tt figures, and its deck includes a cell netlist that opens with `tia_core, extracted by Magic` (build/signoff/tgc.sim.ac/spec/ac/tt/cells.spice).
+`signoff sim signoff/tgc.toml ac --corner tt --samples 0` on commit 329c178 gives the same tt figures, and its deck includes a cell netlist that opens with `tia_core, extracted by Magic` (build/signoff/tgc.sim.ac/spec/ac/tt/cells.spice).
 
 The extracted core loses 4 to 5% of the low-gain bandwidth and about 0.3 dB of the 10 MHz span. We traced this to the branch nets. On the layout of commit daa8a19, whose extraction gave 108.3 MHz, 29.2 MHz and -1.18 dB at tt, the ac testbench gave 112.6 MHz, 30.8 MHz and -0.74 dB with the capacitance of b1 to b5 taken out of the extracted netlist (`signoff sim ... ac --corner tt` on an edited copy of the extraction, not kept). Narrowing the branch jogs and Metal4 lines from 0.5 to 0.4 um moved their capacitance to vss by under 1 fF (`signoff extract`), so it is spread over the drain stubs, tracks and straps rather than held in the long jogs, and we left the routing as it is. span_window at ss_cold keeps 0.5 dB to its -2.3 dB limit.
 
@@ -97,7 +97,7 @@ The circuit fault of signoff/tgc.toml (divider1_cout_short) now also turns the d
 | corner | without the fault | with the fault | run of the faulted copy |
 |---|---|---|---|
 | tt | -1.19 | +1.94 | `signoff run signoff/tgc.toml --only faults -j 1` on commit 8992233 |
-| ss_cold | -1.81 | +1.33 | `signoff sim signoff/tia.toml ac --corner ss_cold` on a patched copy of the working tree after commit d64ffa4, with the ac change below |
+| ss_cold | -1.81 | +1.33 | `signoff sim signoff/tia.toml ac --corner ss_cold` on a patched copy of the tree that became commit 329c178 |
 | ff_hot | -1.24 | +1.84 | `signoff run signoff/tgc.toml --only faults -j 1` on commit 8992233 |
 
 We stopped the faults run by hand after the fault's own runs, because it went on to run the clean rows of every testbench.
