@@ -102,7 +102,7 @@ The circuit fault of signoff/tgc.toml (divider1_cout_short) now also turns the d
 
 We stopped the faults run by hand after the fault's own runs, because it went on to run the clean rows of every testbench.
 
-In that run the fault copy lost its operating point at ss_cold, VC = 1.6 V: seeded with the operating point of the 1.5 V point, gmin stepping, source stepping and the transient operating point all failed. The same deck without the seed converges through dynamic gmin stepping, so the point has an operating point and the seed led the solver astray. The clean extracted core converges there with the seed. bench/ac.py therefore solves a point again without the seed when the seeded run fails, which leaves every point that converged unchanged. The failed seeded attempt costs about 8 min at ss_cold, and the whole ss_cold run of the faulted copy took 11 min, within the 20 min of the ac testbench.
+In that run the fault copy lost its operating point at ss_cold, VC = 1.6 V. Seeded with the operating point of the 1.5 V point, it failed gmin stepping, source stepping and the transient operating point. The same deck without the seed converges through dynamic gmin stepping, so the point has an operating point and the seed led the solver astray. The clean extracted core converges there with the seed. bench/ac.py therefore solves a point again without the seed when the seeded run fails, which leaves every point that converged unchanged. The failed seeded attempt costs about 8 min at ss_cold, and the whole ss_cold run of the faulted copy took 11 min, within the 20 min of the ac testbench.
 
 ## Not covered
 
