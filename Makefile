@@ -1,15 +1,22 @@
 PYTHON ?= python3
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
 OPENVAF ?= openvaf
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check build test signoff demo crossings records clean
+.PHONY: check build gds test signoff demo crossings records datasheet clean
 
 check: build test signoff
 
-build: build/model/tgc.osdi
+build: gds build/model/tgc.osdi
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
+# drawn TIA core
+gds:
+	@$(LAYOUT_PYTHON) -c 'import klayout.db' || { echo 'make gds: $(LAYOUT_PYTHON) has no klayout module (set PYTHON_EXE)'; exit 1; }
+	$(LAYOUT_PYTHON) layout/tia_core.py build/gds/tia_core.gds
+
+# Verilog-A model
 build/model/tgc.osdi: model/tgc.va
 	@command -v $(OPENVAF) >/dev/null 2>&1 || { echo "make: $(OPENVAF) is not installed, so the model cannot be built" >&2; exit 1; }
 	mkdir -p $(@D)
@@ -31,10 +38,13 @@ demo:
 crossings:
 	$(PYTHON) bench/crossings.py
 
-clean:
-	rm -rf build
-
 records: records-linearity records-supply_temperature records-mismatch records-echo
 
-records-%:
+records-%: build
 	$(PYTHON) bench/records.py $*
+
+datasheet:
+	$(PYTHON) doc/datasheet.py
+
+clean:
+	rm -rf build
