@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R11 came from reading the plan against the requirements before any circuit existed, cases C1 to C4 from a second reading of the plan, and B1 to B5 from a reading of the second step against the first-cut netlists. Each row names the failing case, its severity, the fix or the reason for none, and the testbench or run that covers it. A row whose testbench does not pass yet stands in ``signoff/pending``.
+Findings R1 to R11 came from reading the plan against the requirements before any circuit existed, cases C1 to C4 from a second reading of the plan, and B1 to B6 from a reading of the second step against the first-cut netlists. Each row names the failing case, its severity, the fix or the reason for none, and the testbench or run that covers it. A row whose testbench does not pass yet stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -111,4 +111,9 @@ Findings R1 to R11 came from reading the plan against the requirements before an
      - Every tgc.toml row: with the drawn core inside tia and tia listed, the listed parent hides the core's layout, so no row would run on the extracted core.
      - serious
      - The TIA is two leaves, tia_core (M1, M2, both steering arrays, the dividers, C1 and C2) and tia_bias (replicas, resistors, common-mode amplifier), both listed in tgc.toml, and tia is gone.
-     - ``signoff/tgc.toml`` library; the extracted runs once the core is drawn (listed in ``signoff/pending``).
+     - ``signoff/tgc.toml`` library with the layout key of tia_core; each run's ``cells.spice`` opens with the core's Magic extraction. ``signoff/tia.toml`` judges its DRC, LVS and bandwidth_extracted.
+   * - B6
+     - Every corner: once the rows simulate the extracted core, a planted fault that patches only the schematic of tia_core no longer reaches the ac testbench, so divider1_cout_short would pass unseen.
+     - serious
+     - The divider1_cout_short patch also turns the dropped Cout unit into a dummy in layout/tia_core.py, and the fault rebuilds the core with ``make gds``.
+     - ``[[fault]]`` divider1_cout_short in ``signoff/tgc.toml`` (span_window); ``[[fault]]`` cin_to_neighbour in ``signoff/tia.toml`` (LVS).

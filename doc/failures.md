@@ -56,6 +56,11 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - Seen: in attempt 3 the judged point VC = 0.75 V at ss_cold with codes 1 and 3 failed dynamic and true gmin stepping and source stepping, and the transient operating point did not end. It fails at 0.75 and 0.7500001 V and, through a transient operating point, at 0.74999 and 0.7501 V, and converges through gmin stepping at 0.74, 0.745, 0.75001, 0.755, 0.76 and 0.77 V. Given every node of the converged points at 0.745 or 0.755 V as `.nodeset`, it still fails.
 - Leaf by leaf, every port driven at the mean of the 0.745 and 0.755 V solutions: each of the nine leaves converges alone, and so do bias with ladder, csbn_tia with tia_core, and every group of three out of bias, ladder, csbn_tia and dynbias. csbn_tia with tia_core and dynbias fails, although dynbias then has every port driven and shares no free node with the other two. A block that is decoupled from the others changes the outcome, so the failure lies in the path of the solver (the PSP103 model has no Newton limiting, see above) rather than in a loop of the circuit. It is not mended. The op testbenches cover the codes (0, 15), (8, 8) and (15, 0) only, and the point is listed in signoff/pending.
 
+## Seeded operating point lost at ss_cold, VC = 1.6 V, on the extracted core
+- Seen: the fault copy of divider1_cout_short on the extracted core, ac testbench at ss_cold (`signoff run signoff/tgc.toml --only faults` on commit 8992233). The point at VC = 1.6 V, seeded from the 1.5 V point, failed gmin stepping, source stepping and the transient operating point.
+- Cause: the seed. The same deck without its `.nodeset` lines converges through gmin stepping, and the intact core converges with the seed.
+- Fix: the ac testbench solves a point whose seeded operating point fails again without the seed. Points that converge are unchanged. The failed attempt costs about 8 min of that run.
+
 ## Start-up settles in 69 us (attempt 1 of 3)
 - Seen: `startup` bench at tt, 68.8 us from the supply passing 90% against the 50 us limit. The branch nodes sit near vdd until about 40 us.
 - Cause: while vdd ramps, the gate-bias levels rise and push about 1.2 V into the input node through C1 and C2. The 1 Mohm input resistor returns it with a time constant near 10 us, and until then M1 carries up to 70 uA less than M2, which is more than the common-mode loop can absorb (its amplifier moves the M2 replica by at most 2 uA).
