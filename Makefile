@@ -25,11 +25,19 @@ build/model/tgc.osdi: model/tgc.va
 test:
 	$(PYTHON) -m pytest -q tgc/tests
 
+# Both configurations run at once, so the drawn core's checks fill the cores
+# that the channel's last long testbenches leave idle. Each log is printed whole.
 signoff:
+	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config -j $(JOBS) || exit 1; \
-	done
+		name=$$(basename $$config .toml); \
+		( signoff run $$config -j $(JOBS) > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait
+	@failed=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/logs/$$name.log; \
+		[ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || failed=1; \
+	done; exit $$failed
 
 demo:
 	signoff sim signoff/tgc.toml ramp --corner tt

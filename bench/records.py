@@ -133,7 +133,7 @@ def run(name):
     if not figures:
         print(f"records: {name} gave no figures; see runs/{name}/sim.log", file=sys.stderr)
         return 1
-    print(f"records: {name} exit {result.returncode}, {len(rows)} figures in runs/{name}")
+    print(f"records: {name} exit {result.returncode}, {len(figures)} runs with figures in runs/{name}")
     return 0
 
 
