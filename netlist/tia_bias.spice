@@ -1,13 +1,15 @@
 .subckt tia_bias vdd vss in g1 g2 b1 b2 b3 b4 b5 i0n i0p ibias vcm cm_avg cm_sense
 * INPUT
-XRin in vss vss rhigh w=0.5u l=368u               ; 1 Mohm DC return for the electrode
+XRin in vss vss rhigh w=0.5u l=184u               ; 500 kohm, returns the power-up kick through C1 and C2 twice as fast as 1 Mohm
 Cwire_in in vss 50f                               ; estimated pad and electrode wire
 
 * GATE BIAS
-* R times C is 1 us: short enough for the gate bias to follow dynbias during a
-* ramp, long enough that the two gate resistors stay near 0.5 pA/rtHz.
+* Rg1 times C1 is 1 us: short enough for the gate bias to follow dynbias during
+* a ramp, long enough to keep the resistor's noise low. Rg2 also carries the
+* common-mode correction, so its pole with C2 must sit well above the common-mode
+* crossing. At a third of Rg1 it is near 0.5 MHz and costs about 2% of noise.
 XRg1 g1r g1 vss rhigh w=0.5u l=184u               ; 500 kohm
-XRg2 i0p g2 vss rhigh w=0.5u l=184u               ; 500 kohm
+XRg2 i0p g2 vss rhigh w=0.5u l=61u                ; 167 kohm, pole with C2 near 0.5 MHz
 
 * M1 REPLICA
 XMi0n i0n i0n vdd vdd sg13_hv_pmos w=10u l=2u     ; dynbias sinks I0/10 here
@@ -29,11 +31,11 @@ Cwire_cm cm_avg vss 10f
 * Its output current goes into the M2 replica diode, so it trims the M2 gate
 * bias through Rg2. A high branch level pushes current into i0p and turns M2 down.
 * The pair is degenerated so that it can deliver 8 uA, enough for the M1 to M2
-* imbalance at ss_cold and at power-up, while its transconductance stays near 20 uS.
+* imbalance at ss_cold and at power-up, while its transconductance stays near 55 uS.
 XMib ibias ibias vdd vdd sg13_hv_pmos w=10u l=2u   ; bias sinks 10 uA here
 XMota osa ibias vdd vdd sg13_hv_pmos w=8u l=2u     ; 8 uA each side
 XMotb osb ibias vdd vdd sg13_hv_pmos w=8u l=2u
-XRod osa osb vss rppd w=0.5u l=48u                 ; 25 kohm degeneration
+XRod osa osb vss rppd w=0.5u l=12u                 ; 6.2 kohm, lifts the common-mode crossing to 80 to 570 kHz, where its phase is better
 XMoa oa cm_sense osa vdd sg13_hv_pmos w=10u l=1u
 XMob i0p vcm osb vdd sg13_hv_pmos w=10u l=1u
 XMna oa oa vss vss sg13_hv_nmos w=4u l=2u
