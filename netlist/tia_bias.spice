@@ -4,12 +4,12 @@ XRin in vss vss rhigh w=0.5u l=184u               ; 500 kohm, returns the power-
 Cwire_in in vss 50f                               ; estimated pad and electrode wire
 
 * GATE BIAS
-* Rg1 times C1 is 1 us: short enough for the gate bias to follow dynbias during
-* a ramp, long enough to keep the resistor's noise low. Rg2 also carries the
-* common-mode correction, so its pole with C2 must sit well above the common-mode
-* crossing. At a third of Rg1 it is near 0.5 MHz and costs about 2% of noise.
-XRg1 g1r g1 vss rhigh w=0.5u l=184u               ; 500 kohm
-XRg2 i0p g2 vss rhigh w=0.5u l=61u                ; 167 kohm, pole with C2 near 0.5 MHz
+* Rg2 also carries the common-mode correction, so its pole with C2 must sit well
+* above the common-mode crossing. Rg1 is raised as Rg2 is lowered, which keeps
+* the two resistors' noise close to that of two 500 kohm resistors. Rg1 times C1
+* is 2 us, still short enough for the gate bias to follow dynbias during a ramp.
+XRg1 g1r g1 vss rhigh w=0.5u l=368u               ; 1 Mohm, less noise and more low-frequency TIA margin
+XRg2 i0p g2 vss rhigh w=0.5u l=92u                ; 250 kohm, pole with C2 near 0.3 MHz
 
 * M1 REPLICA
 XMi0n i0n i0n vdd vdd sg13_hv_pmos w=10u l=2u     ; dynbias sinks I0/10 here
@@ -35,7 +35,7 @@ Cwire_cm cm_avg vss 10f
 XMib ibias ibias vdd vdd sg13_hv_pmos w=10u l=2u   ; bias sinks 10 uA here
 XMota osa ibias vdd vdd sg13_hv_pmos w=8u l=2u     ; 8 uA each side
 XMotb osb ibias vdd vdd sg13_hv_pmos w=8u l=2u
-XRod osa osb vss rppd w=0.5u l=12u                 ; 6.2 kohm, lifts the common-mode crossing to 80 to 570 kHz, where its phase is better
+XRod osa osb vss rppd w=0.5u l=12u                 ; 6.2 kohm, more loop gain moves the common-mode crossing up to 55 to 270 kHz, where its phase is better
 XMoa oa cm_sense osa vdd sg13_hv_pmos w=10u l=1u
 XMob i0p vcm osb vdd sg13_hv_pmos w=10u l=1u
 XMna oa oa vss vss sg13_hv_nmos w=4u l=2u
