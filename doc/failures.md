@@ -78,8 +78,23 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - Cause: the least margin is at the low-frequency crossing, 44.7 kHz with 48.2 degrees, which the gate-bias high-pass makes with the input node (R3 of the design review). The common-mode loop crosses nearby, at 35.5 kHz with 48.9 degrees, so the two interact. The 40 MHz crossing keeps 85.5 degrees. Figures from the `.ci/run` on commit 39fa1e5, loop testbench at ss_cold, VC = 0.1 V.
 - Next: read the crossing frequency and its neighbours from the loop testbench at ss_cold, then size the gate RC, the input resistor and the common-mode loop together as R3 asks.
 
+## TIA margin at low gain at ss_cold (attempt 2 of 3)
+- Probed with a reduced copy of the loop testbench (the TIA and common-mode loops only) at ss_cold, VC = 0.1 V. The low TIA crossing and the common-mode loop move together.
+- Tried: halving the sense resistors gave 59.6 degrees and a quarter of them 68.7 degrees, but both cut the 1 MHz transimpedance at VC = 1.7 V by 2.1 and 5.3 dB at tt, because Rs loads the branch node inside a loop that has little gain at 1 MHz at high gain. Rg2 at 167 kohm with Rin at 500 kohm and the amplifier's degeneration at 6.2 kohm gave 63.8 degrees, but the noise rose 1.9% and the 1 MHz gain at 1.7 V fell 1.5 dB.
+- Fix: Rg1 1 Mohm (Rg1 C1 = 2 us), Rg2 250 kohm (its pole with C2 near 0.3 MHz, above the common-mode crossing), Rin 500 kohm and 6.2 kohm of degeneration in the common-mode amplifier (about 56 uS). The loop testbench (schematic) gives 60.7, 69.4 and 75.7 degrees at ss_cold, tt and ff_hot, and the common-mode loop 66.1, 72.8 and 76.1 degrees, with its highest crossing at 264 kHz. Noise at tt is 1.904 pA/rtHz (1.901 before). The 1 MHz transimpedance at VC = 1.7 V is 0.77 dB lower, which also lifts the high-gain bandwidth figure, which is read against the 1 MHz gain.
+
 ## Start-up settles in 55 us at ss_cold (attempt 2 of 3)
 - Seen: `startup` testbench, 54.9 us at ss_cold against 50 us (28.8 us at tt, 13.6 us at ff_hot), in the same run. The first cut settled in 46.9 us there.
 - Cause, in part: the branch nodes settle last, b4 at 54.9 us, b1 and b5 at 47 us and b3 at 39 us, while out and the supply current settle by 34 us (`.ci/run` on commit 39fa1e5, startup testbench at ss_cold, VC = 0.9 V). The branch nodes end between 1.25 and 2.0 V around a vcm of about 1.5 V, and a branch node that carries little current is held only through its 1 Mohm sense resistor, so its last 20 mV take the sense network's time constant. Why b3 and b4 end that far from vcm was not analysed.
 - Next: equal idle currents in the NMOS and PMOS steering devices, or a sense network that holds idle branch nodes harder.
+
+## Start-up at ss_cold (attempt 3 of 3)
+- Cause: after the supply ramp the input node holds about 0.9 V pushed in through C1 and C2, which decays through Rin with about 15 us at ss_cold (1 Mohm). Through the gate high-passes that slope starves M1 and M2 (about 36 mV on g1 at 30 us), so the common-mode amplifier sits about 166 mV off and the branch nodes follow it.
+- Fix: Rin 500 kohm, with the common-mode loop of the previous entry. The startup testbench (schematic) gives 16.1, 33.7 and 7.2 us at tt, ss_cold and ff_hot.
+
+## Start-up at the crossings: idle gate lines settle last (not mended)
+- Seen: copies of the startup testbench at ss_passive_bcs give 81.1 us and a branch node 70.0 mV from its operating point, and at ff_hot_low 20.08 mV against 20 mV (commit 1b41b06 of this work, schematic).
+- Cause: 200 us runs show idle csbn_tia gate lines that carry only nanoamperes. At ss_passive_bcs vcn5 rises from 0.30 to 0.96 V between 80 and 105 us and vcp5 falls from 2.66 to 2.28 V, and at ff_hot_low vcn1 rises from 0.29 to 0.75 V between 50 and 130 us, while the input node has settled by 40 us. Their true settle times are 83.7 and 95.8 us.
+- The startup testbench takes the last point of its 100 us run as the final value, so a node still moving at 100 us reads as settled. That is why ff_hot_low reads 12.3 us.
+- Next: more floor current in the idle gate lines of csbn_tia, or a start-up pull on them, and a startup run long enough to see them settle.
 
