@@ -117,9 +117,11 @@ def startup():
     t_start = time[crossing[0]]
     nodes = {"out": "v(out)"}
     nodes.update({f"b{k}": f"v(xdut.xcore.b{k})" for k in range(1, 6)})
-    settle = [measure.settle_time(time, tran["v(out)"], 0.010, t_start)]
+    # out and the branch nodes settle onto the operating point, not onto their
+    # last sample, so a node still drifting at the end of the run cannot pass
+    settle = [measure.settle_time(time, tran["v(out)"], 0.010, t_start, final=op["out_op"][0])]
     for k in range(1, 6):
-        settle.append(measure.settle_time(time, tran[nodes[f"b{k}"]], 0.020, t_start))
+        settle.append(measure.settle_time(time, tran[nodes[f"b{k}"]], 0.020, t_start, final=op[f"b{k}_op"][0]))
     current = tran["isupply"]
     settle.append(measure.settle_time(time, current, 0.02 * abs(current[-1]), t_start))
     show("settle_us", (max(settle) - t_start) * 1e6)
