@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R11 came from reading the plan against the requirements before any circuit existed, cases C1 to C4 from a second reading of the plan, and B1 to B6 from a reading of the second step against the first-cut netlists. Each row names the failing case, its severity, the fix or the reason for none, and the testbench or run that covers it. A row whose testbench does not pass yet stands in ``signoff/pending``.
+Findings R1 to R11 came from reading the plan against the requirements before any circuit existed, cases C1 to C4 from a second reading of the plan, and B1 to B7 from a reading of the second step against the first-cut netlists. Each row names the failing case, its severity, the fix or the reason for none, and the testbench or run that covers it. A row whose testbench does not pass yet stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,8 @@ Findings R1 to R11 came from reading the plan against the requirements before an
      - serious
      - The divider1_cout_short patch also turns the dropped Cout unit into a dummy in layout/tia_core.py, and the fault rebuilds the core with ``make gds``.
      - ``[[fault]]`` divider1_cout_short in ``signoff/tgc.toml`` (span_window); ``[[fault]]`` cin_to_neighbour in ``signoff/tia.toml`` (LVS).
+   * - B7
+     - Every corner: the TIA return ratio from the loop testbench peaks by 50 to 58 dB near 1 MHz where its phase rises by 180 degrees, which points to right-half-plane poles of the return ratio. A Bode reading of the margin assumes there are none.
+     - serious
+     - None in this step. The closed channel is run in transients at every corner (startup from a dead supply, sweep and ramp with a 10 MHz tone), and none of them rings or oscillates. A Nyquist count over the measured return ratio is not done.
+     - ``startup``, ``sweep`` and ``ramp`` testbenches (closed loop); the Nyquist count is listed in ``signoff/pending``.
