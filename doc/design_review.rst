@@ -120,5 +120,5 @@ Findings R1 to R11 came from reading the plan against the requirements before an
    * - B7
      - Every corner: the TIA return ratio from the loop testbench peaks by 50 to 58 dB near 1 MHz where its phase rises by 180 degrees, which points to right-half-plane poles of the return ratio. A Bode reading of the margin assumes there are none.
      - serious
-     - None in this step. The closed channel is run in transients at every corner (startup from a dead supply, sweep and ramp with a 10 MHz tone), and none of them rings or oscillates. A Nyquist count over the measured return ratio is not done.
+     - None in this step. The closed channel is run in transients at every corner (startup from a dead supply, sweep and ramp with a 10 MHz tone), and each ends on its operating point and gives its expected gain rise, which a sustained oscillation would not. Their waveforms were not inspected for ringing, and a Nyquist count over the measured return ratio is not done.
      - ``startup``, ``sweep`` and ``ramp`` testbenches (closed loop); the Nyquist count is listed in ``signoff/pending``.
