@@ -49,3 +49,5 @@ The two middle rows were cut on branches of this work and are not in the netlist
 
 - A share that follows a ramp with sharp corners within 0.03 needs transitions whose tails end within about 20 mV of the interval ends. A degenerated pair has tails of about 3 n UT, and the first cut cut them with its clip.
 - With line diodes at a fixed current while I0 moves 3.67 times, the TIA share changes with the I0 plateau by 0.10 to 0.15 at one diode split. A copy of I0 in the line diodes needs a port on csbn_tia that it does not have.
+- In the cascade the tail of pair k+1 is the up current of pair k, which is only about 65% of its final value where interval k+1 starts, so each TIA transition is narrow while it turns on and wide while it finishes. The channel's 10 MHz gain follows a soft ramp (softness 0.13) with the share s^0.74 / (s^0.74 + (1 - s)^0.74) within 0.10 dB rms at tt. A trim law built on that fit did not lower the error (doc/failures.md, attempt 3), and a chain in which adjacent gate differences follow each pair's own current ratio is the next step.
+
