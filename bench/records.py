@@ -62,7 +62,7 @@ def values(folder):
         return list(csv.DictReader(handle))
 
 
-FIGURES = re.compile(r"^(\w+) ([^:=\n]+): (\w+=.*)$", re.M)
+FIGURES = re.compile(r"^(\w+) ([^:\n]+): (\w+=.*)$", re.M)
 
 
 def printed(text, names):
@@ -80,11 +80,12 @@ def netlists(text):
     return found.group(1) if found else "not stated by the run"
 
 
-def write(name, record, command, status, minutes, rows, kept, figures, simulated):
+def write(name, record, command, status, minutes, rows, kept, figures, simulated, made):
     lines = [f"# {name}", "", record["about"] + ".", "",
-             f"Made by `make records-{name}` (bench/records.py) on commit {commit()}, "
-             f"recorded {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC, {minutes:.1f} min wall. "
-             f"Netlist: {record['netlist']} ({simulated}). Exit status {status} "
+             f"Made by `make records-{name}` (bench/records.py) on commit {made}, "
+             f"recorded {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC"
+             + (f", {minutes:.1f} min wall. " if minutes is not None else " from the kept sim.log. ")
+             + f"Netlist: {record['netlist']} ({simulated}). Exit status {status} "
              "(signoff sim exits 1 when a row is missed).", "",
              "```", "$ " + " ".join(command), "```", ""]
     if figures:
@@ -109,17 +110,27 @@ def write(name, record, command, status, minutes, rows, kept, figures, simulated
     return "\n".join(lines)
 
 
-def run(name):
+def run(name, record_only=False):
+    """Run one record, or with record_only write its README again from the kept sim.log and build folder."""
     record = RECORDS[name]
     folder = ROOT / "runs" / name
     out = ROOT / "build" / "records" / name
     folder.mkdir(parents=True, exist_ok=True)
     command = record["command"] + ["--out", str(out.relative_to(ROOT))]
-    start = time.monotonic()
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    minutes = (time.monotonic() - start) / 60
-    (folder / "sim.log").write_text(f"$ {' '.join(command)}\ncommit {commit()}\nexit {result.returncode}\n"
-                                    + result.stdout + result.stderr)
+    if record_only:
+        log = (folder / "sim.log").read_text()
+        header = re.match(r"^\$ .*\ncommit (.*)\nexit (\d+)\n", log)
+        if not header:
+            raise SystemExit(f"records: runs/{name}/sim.log has no command, commit and exit lines")
+        made, status, stdout, minutes = header.group(1), int(header.group(2)), log[header.end():], None
+    else:
+        made = commit()
+        start = time.monotonic()
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        minutes = (time.monotonic() - start) / 60
+        status, stdout = result.returncode, result.stdout
+        (folder / "sim.log").write_text(f"$ {' '.join(command)}\ncommit {made}\nexit {status}\n"
+                                        + result.stdout + result.stderr)
     kept = []
     for pattern in record["keep"]:
         for path in sorted((out / "spec").glob(f"*/*/{pattern}")):
@@ -127,21 +138,23 @@ def run(name):
             shutil.copy(path, folder / target)
             kept.append(target)
     rows = values(out)
-    figures = printed(result.stdout, record["figures"])
-    (folder / "README.md").write_text(write(name, record, command, result.returncode, minutes, rows, kept, figures,
-                                            netlists(result.stdout)))
+    figures = printed(stdout, record["figures"])
+    (folder / "README.md").write_text(write(name, record, command, status, minutes, rows, kept, figures,
+                                            netlists(stdout), made))
     if not figures:
         print(f"records: {name} gave no figures; see runs/{name}/sim.log", file=sys.stderr)
         return 1
-    print(f"records: {name} exit {result.returncode}, {len(figures)} runs with figures in runs/{name}")
+    print(f"records: {name} exit {status}, {len(figures)} runs with figures in runs/{name}")
     return 0
 
 
-def main(names):
+def main(arguments):
+    record_only = "--record-only" in arguments
+    names = [name for name in arguments if name != "--record-only"]
     unknown = [name for name in names if name not in RECORDS]
     if unknown or not names:
-        raise SystemExit(f"records: name one or more of {', '.join(RECORDS)}")
-    return max(run(name) for name in names)
+        raise SystemExit(f"records: name one or more of {', '.join(RECORDS)}, optionally with --record-only")
+    return max(run(name, record_only) for name in names)
 
 
 if __name__ == "__main__":
