@@ -80,7 +80,7 @@ def netlists(text):
     return found.group(1) if found else "not stated by the run"
 
 
-def write(name, record, command, status, minutes, rows, kept, figures, simulated, made):
+def write(name, record, command, status, minutes, rows, kept, figures, simulated, made, stdout):
     lines = [f"# {name}", "", record["about"] + ".", "",
              f"Made by `make records-{name}` (bench/records.py) on commit {made}, "
              f"recorded {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC"
@@ -104,6 +104,9 @@ def write(name, record, command, status, minutes, rows, kept, figures, simulated
         lines += [f"Gain-error yield: {passed} of {len(samples)} samples within {GAIN_ERROR_DB} dB "
                   f"({len(samples) - len(errors)} without a figure count as failed); "
                   f"least {min(errors):.3f} dB, greatest {max(errors):.3f} dB.", ""]
+    failed = re.findall(r"^\w+ ([^:\n]+): (the command .*)$", stdout, re.M)
+    if failed:
+        lines += ["Runs that gave no figures:", ""] + [f"- {where}: {reason}" for where, reason in failed] + [""]
     if kept:
         lines += ["Curves: " + ", ".join(kept) + ".", ""]
     lines += ["The full output of the run is in sim.log.", ""]
@@ -140,7 +143,7 @@ def run(name, record_only=False):
     rows = values(out)
     figures = printed(stdout, record["figures"])
     (folder / "README.md").write_text(write(name, record, command, status, minutes, rows, kept, figures,
-                                            netlists(stdout), made))
+                                            netlists(stdout), made, stdout))
     if not figures:
         print(f"records: {name} gave no figures; see runs/{name}/sim.log", file=sys.stderr)
         return 1
