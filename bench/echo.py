@@ -83,7 +83,7 @@ def main():
         peaks.append(envelope[window].max())
     level = 20 * np.log10(np.array(peaks))
     deviation = level - level.mean()
-    np.savetxt(folder / "echo.csv", np.column_stack([centres * 1e6, level, deviation]), fmt="%.6g",
+    np.savetxt(corner.folder / "echo.csv", np.column_stack([centres * 1e6, level, deviation]), fmt="%.6g",
                delimiter=",", comments="", header="time_us,echo_peak_dbv,deviation_db")
     show("rise_db", rise)
     show("echo_count", len(peaks))
