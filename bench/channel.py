@@ -57,6 +57,8 @@ class Corner:
         self.header = Path(environment("SIGNOFF_HEADER")).read_text()
         if not re.search(r"^\.temp\s", self.header, re.M) or not re.search(r"^\.param vdd=", self.header, re.M):
             raise DataError("the corner header has no .temp or .param vdd line")
+        # a mismatch sample loads the kit's *_mismatch model sections
+        self.mismatch = bool(re.search(r"^\.lib\s+\S+\s+\w+_mismatch\s*$", self.header, re.M))
         kit = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
         self.spiceinit = SPICEINIT.format(kit=kit)
 

@@ -31,14 +31,7 @@ def main():
     # the trim point at 0.3 V seeds the first judged point, which seeds the untrimmed sweep
     judged, last = gain_sweep(corner, "judge", JUDGE_POINTS, codes, nodeset=nodeset_from(corner.folder / "trim27_00"))
     gain_1m, gain_10m = judged[1], judged[10]
-    untrimmed = gain_sweep(corner, "untrimmed", UNTRIMMED_POINTS, MID_CODES,
-                           nodeset=nodeset_from(corner.folder / "judge_00"))[0][10]
     rolloff = gain_10m - gain_1m
-
-    params = f"vcv=1.5 code_low={codes[0]} code_high={codes[1]}"
-    folder = corner.run_seeded("noise_trimmed", NOISE_BODY, params=params, nodeset=nodeset_from(last))
-    data = read_wrdata(folder / "noise_trimmed")
-    density = measure.value_at(np.real(data["frequency"]), np.abs(data["in_density"]), 10e6)
 
     show("code_low", codes[0])
     show("code_high", codes[1])
@@ -48,10 +41,6 @@ def main():
     show("error_db", measure.max_abs(measure.line_error_db(JUDGE_POINTS, gain_10m)))
     show("error_5m_db", measure.max_abs(measure.line_error_db(JUDGE_POINTS, judged[5])))
     show("error_15m_db", measure.max_abs(measure.line_error_db(JUDGE_POINTS, judged[15])))
-    show("error_untrimmed_db", measure.max_abs(measure.line_error_db(UNTRIMMED_POINTS, untrimmed)))
-    show("span_untrimmed_db", untrimmed[-1] - untrimmed[0])
-    show("trim_benefit_db", measure.max_abs(measure.line_error_db(UNTRIMMED_POINTS, untrimmed))
-         - measure.max_abs(measure.line_error_db(UNTRIMMED_POINTS, gain_10m[::2])))
     show("z_low_dbohm", gain_10m[0])
     show("z_high_dbohm", gain_10m[-1])
     show("z_low_from_target_db", gain_10m[0] - result["gain_low_db"])
@@ -59,8 +48,23 @@ def main():
     show("rolloff_min_db", rolloff.min())
     show("rolloff_max_db", rolloff.max())
     show("rolloff_bow_db", rolloff.max() - rolloff.min())
-    show("noise_trim_pa", density * 1e12)
 
+    # A mismatch sample feeds gain_error_mismatch alone, so the untrimmed sweep
+    # and the noise run, whose rows are judged without samples, are left out there.
+    if corner.mismatch:
+        return
+
+    untrimmed = gain_sweep(corner, "untrimmed", UNTRIMMED_POINTS, MID_CODES,
+                           nodeset=nodeset_from(corner.folder / "judge_00"))[0][10]
+    params = f"vcv=1.5 code_low={codes[0]} code_high={codes[1]}"
+    folder = corner.run_seeded("noise_trimmed", NOISE_BODY, params=params, nodeset=nodeset_from(last))
+    data = read_wrdata(folder / "noise_trimmed")
+    density = measure.value_at(np.real(data["frequency"]), np.abs(data["in_density"]), 10e6)
+    show("error_untrimmed_db", measure.max_abs(measure.line_error_db(UNTRIMMED_POINTS, untrimmed)))
+    show("span_untrimmed_db", untrimmed[-1] - untrimmed[0])
+    show("trim_benefit_db", measure.max_abs(measure.line_error_db(UNTRIMMED_POINTS, untrimmed))
+         - measure.max_abs(measure.line_error_db(UNTRIMMED_POINTS, gain_10m[::2])))
+    show("noise_trim_pa", density * 1e12)
 
 if __name__ == "__main__":
     main()

@@ -100,14 +100,13 @@ def number(value):
     return f"{value:.3g}" if abs(value) < 1000 else f"{value:.0f}"
 
 
-def results(values, specs, open_rows, own):
+def results(values, specs, open_rows, own, source_of):
     lines = ["| row | limit | min | typical (tt) | max | from | status |", "|---|---|---|---|---|---|---|"]
     for name, spec in specs.items():
         found = [row for row in values if row["row"] == name and row["value"] != ""]
         figures = [float(row["value"]) for row in found]
         typical = [float(row["value"]) for row in found if row["where"] == "tt"]
-        netlists = sorted({row["netlist"] for row in found})
-        source = ", ".join(netlists) if netlists else ""
+        source = source_of(spec) if found else ""
         if not figures:
             status = "not measured"
         elif name in open_rows:
@@ -199,10 +198,17 @@ def main():
     specs = rows_of(["signoff/tgc.toml"])
     locked = rows_of(["signoff/tgc.limits.toml"])
     own = set(specs) - set(locked)
-    table = results(values, specs, pending(), own)
+    # signoff labels every tgc.toml figure "schematic", although its runs take
+    # tia_core from the extraction, so the netlist is named here
+    def channel(spec):
+        if spec["figure"].startswith("model."):
+            return "model against transistors, core extracted"
+        return "transistors, core extracted"
+
+    table = results(values, specs, pending(), own, channel)
     extracted = rows_of(["signoff/tia.toml"])
     tia_values = read_csv(signoff / "tia_values.csv")
-    tia_table = results(tia_values, extracted, pending(), set())
+    tia_table = results(tia_values, extracted, pending(), set(), lambda spec: "transistors, core extracted")
 
     plot_gain(DOC / "datasheet_gain.png")
     plot_band(DOC / "datasheet_band.png")
