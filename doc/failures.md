@@ -64,7 +64,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 ## Trim testbench at ss_cold does not finish on the extracted core
 - Seen: the first whole run with every row on the extracted core (`.ci/run` on commit b6877bd). At ss_cold, codes 2 and 1, the judged point VC = 1.15 V lost its seeded operating point and was recovered through a power-up transient, and the point at VC = 1.3 V, seeded from 1.25 V, failed dynamic and true gmin stepping and source stepping, and ngspice's transient operating point did not end before the testbench's time limit. The linearity record met the same two points.
 - Analysis: the same deck with the schematic core (no wire estimates) converges from the same seed in 5 s, and with the extracted core and the earlier tia_bias it still fails, so the resizing of tia_bias is not the cause. Without its `.nodeset` lines the deck converges in 141 s, and dropping only the seeds of the core's own nodes does not help. The extracted core holds 283 devices (single fingers, dummies, cap units) against 90 in the schematic, with the same DC circuit, so this is the solver's path again (see the operating point at codes 1 and 3 above).
-- Not mended. The trim testbench has a 15 min limit, so the run goes on without it, and gain_span, gain_error and trim_benefit at ss_cold stand in signoff/pending.
+- Not mended. The trim testbench has a 12 min limit, so the run goes on without it, and gain_span, gain_error and trim_benefit at ss_cold stand in signoff/pending.
 
 ## Start-up settles in 69 us (attempt 1 of 3)
 - Seen: `startup` bench at tt, 68.8 us from the supply passing 90% against the 50 us limit. The branch nodes sit near vdd until about 40 us.
