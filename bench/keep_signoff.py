@@ -1,11 +1,39 @@
 """Keeps the figures of a whole sign-off run under runs/signoff: python3 bench/keep_signoff.py CLONE CI_LOG COMMIT."""
 
+import csv
 import re
 import shutil
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+
+
+def keep_partial(clone, target):
+    """Per-corner figures of rows that signoff left out of values.csv because a corner gave no value."""
+    spec = clone / "build" / "signoff" / "tgc" / "spec"
+    with (spec / "values.csv").open() as handle:
+        listed = {row["row"] for row in csv.DictReader(handle)}
+    rows = []
+    for config in ("signoff/tgc.limits.toml", "signoff/tgc.toml"):
+        for entry in tomllib.loads((ROOT / config).read_text()).get("spec", []):
+            if entry["name"] in listed:
+                continue
+            bench, figure = entry["figure"].split(".", 1)
+            for folder in sorted((spec / bench).glob("*")):
+                if "sample" in folder.name or not folder.is_dir():
+                    continue
+                text = ""
+                for log in ("command.log", "run.log"):
+                    if (folder / log).is_file():
+                        text += (folder / log).read_text()
+                found = re.search(rf"^{re.escape(figure)} = (\S+)$", text, re.M)
+                rows.append({"row": entry["name"], "where": folder.name, "value": found.group(1) if found else ""})
+    with (target / "partial.csv").open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, ["row", "where", "value"])
+        writer.writeheader()
+        writer.writerows(rows)
 
 
 def main(clone, log, commit):
@@ -18,6 +46,7 @@ def main(clone, log, commit):
             if not (spec / name).is_file():
                 raise SystemExit(f"keep_signoff: {spec / name} is missing")
             shutil.copy(spec / name, target / f"{prefix}{name}")
+    keep_partial(clone, target)
     text = log.read_text()
     verdicts = re.findall(r"^SIGNOFF \w+.*$", text, re.M)
     wall = re.search(r"^real\s+(\S+)$", text, re.M)
@@ -25,11 +54,12 @@ def main(clone, log, commit):
         raise SystemExit(f"keep_signoff: {log} holds {len(verdicts)} verdict lines, expected one a configuration")
     lines = ["# Sign-off run", "",
              f"`.ci/run` on a clean clone of commit {commit}, empty HOME, 8 cores"
-             + (f", {wall.group(1)} wall time" if wall else "") + ".", "",
+             + (f", {wall.group(1)} wall time" if wall else ""), "",
              "Verdicts, one a configuration (signoff/tgc.toml, then signoff/tia.toml):", ""]
     lines += [f"- {line}" for line in verdicts]
     lines += ["", "values.csv and table.md are signoff's own outputs for signoff/tgc.toml, tia_values.csv and tia_table.md "
-              "for signoff/tia.toml, copied by bench/keep_signoff.py.", ""]
+              "for signoff/tia.toml, copied by bench/keep_signoff.py. partial.csv holds, from each run's own log, "
+              "the figures of rows that signoff left out of values.csv because one corner gave no value.", ""]
     (target / "README.md").write_text("\n".join(lines))
 
 

@@ -37,6 +37,8 @@ def columns(path):
 
 
 def made_by(record):
+    if not (RUNS / record / "README.md").is_file():
+        return "(not run)"
     text = (RUNS / record / "README.md").read_text()
     found = re.search(r"on commit (\S+)", text)
     if not found:
@@ -67,6 +69,8 @@ def pending():
 
 def record_table(record):
     """The table of printed figures from runs/RECORD/README.md."""
+    if not (RUNS / record / "README.md").is_file():
+        return "Not run yet."
     lines = (RUNS / record / "README.md").read_text().splitlines()
     start = next((k for k, line in enumerate(lines) if line.startswith("| run |")), None)
     if start is None:
@@ -78,6 +82,8 @@ def record_table(record):
 
 
 def yield_line(record):
+    if not (RUNS / record / "README.md").is_file():
+        return "not run yet"
     found = re.search(r"^Gain-error yield: .*$", (RUNS / record / "README.md").read_text(), re.M)
     if not found:
         raise SystemExit(f"datasheet: runs/{record}/README.md has no yield line")
@@ -97,20 +103,24 @@ def limit_text(spec):
 
 
 def number(value):
-    return f"{value:.3g}" if abs(value) < 1000 else f"{value:.0f}"
+    return f"{value:#.3g}".rstrip(".") if abs(value) < 1000 else f"{value:.0f}"
 
 
-def results(values, specs, open_rows, own, source_of):
+def results(values, specs, open_rows, own, source_of, partial=()):
     lines = ["| row | limit | min | typical (tt) | max | from | status |", "|---|---|---|---|---|---|---|"]
     for name, spec in specs.items():
         found = [row for row in values if row["row"] == name and row["value"] != ""]
+        missing = []
+        if not found:
+            found = [row for row in partial if row["row"] == name and row["value"] != ""]
+            missing = [row["where"] for row in partial if row["row"] == name and row["value"] == ""]
         figures = [float(row["value"]) for row in found]
         typical = [float(row["value"]) for row in found if row["where"] == "tt"]
         source = source_of(spec) if found else ""
         if not figures:
             status = "not measured"
         elif name in open_rows:
-            status = "not met"
+            status = "not met" + (f" (no value at {', '.join(missing)})" if missing else "")
         elif spec.get("stretch"):
             status = "stretch, printed only"
         else:
@@ -128,9 +138,17 @@ def results(values, specs, open_rows, own, source_of):
 
 # PLOTS
 
+def corners_with(record, name):
+    """The corners whose curve the record kept; a record that kept none cannot be plotted."""
+    found = [corner for corner in CORNERS if (RUNS / record / f"{corner}_{name}.csv").is_file()]
+    if not found:
+        raise SystemExit(f"datasheet: runs/{record} holds no {name} curve")
+    return found
+
+
 def plot_gain(target):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), dpi=90, sharex=True)
-    for corner in CORNERS:
+    for corner in corners_with("linearity", "linearity"):
         trimmed = columns(RUNS / "linearity" / f"{corner}_linearity.csv")
         untrimmed = columns(RUNS / "linearity" / f"{corner}_untrimmed.csv")
         top.plot(trimmed["vc_v"], trimmed["gain_10m_dbohm"], color=COLOURS[corner], label=f"{corner}, trimmed")
@@ -154,7 +172,7 @@ def plot_gain(target):
 
 def plot_band(target):
     figure, (left, right) = plt.subplots(1, 2, figsize=(7.2, 3.2), dpi=90)
-    for corner in CORNERS:
+    for corner in corners_with("linearity", "band"):
         band = columns(RUNS / "linearity" / f"{corner}_band.csv")
         left.plot(band["vc_v"], band["bandwidth_mhz"], marker=".", color=COLOURS[corner], label=corner)
         right.plot(band["vc_v"], band["input_noise_pa_rthz"], marker=".", color=COLOURS[corner], label=corner)
@@ -175,7 +193,7 @@ def plot_band(target):
 
 def plot_echo(target):
     figure, axis = plt.subplots(figsize=(6.4, 3.0), dpi=90)
-    for corner in CORNERS:
+    for corner in corners_with("echo", "echo"):
         echo = columns(RUNS / "echo" / f"{corner}_echo.csv")
         axis.plot(echo["time_us"], echo["deviation_db"], marker=".", color=COLOURS[corner], label=corner)
     for level in (-1, 1):
@@ -205,7 +223,8 @@ def main():
             return "model against transistors, core extracted"
         return "transistors, core extracted"
 
-    table = results(values, specs, pending(), own, channel)
+    partial = read_csv(signoff / "partial.csv") if (signoff / "partial.csv").stat().st_size > 20 else []
+    table = results(values, specs, pending(), own, channel, partial)
     extracted = rows_of(["signoff/tia.toml"])
     tia_values = read_csv(signoff / "tia_values.csv")
     tia_table = results(tia_values, extracted, pending(), set(), lambda spec: "transistors, core extracted")
