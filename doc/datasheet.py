@@ -40,7 +40,7 @@ def made_by(record):
     if not (RUNS / record / "README.md").is_file():
         return "(not run)"
     text = (RUNS / record / "README.md").read_text()
-    found = re.search(r"on commit (\S+)", text)
+    found = re.search(r"on commit (\w+)", text)
     if not found:
         raise SystemExit(f"datasheet: runs/{record}/README.md names no commit")
     return found.group(1)
@@ -158,7 +158,7 @@ def plot_gain(target):
     top.set_ylabel("transimpedance (dBohm)")
     top.legend(fontsize=7)
     top.grid(True, alpha=0.3)
-    top.set_title(f"10 MHz gain, schematic, make records-linearity on {made_by('linearity')}", fontsize=8)
+    top.set_title(f"10 MHz gain, transistors with the core extracted, make records-linearity on {made_by('linearity')}", fontsize=8)
     for level in (-1, 1):
         bottom.axhline(level, color="grey", linestyle="--", linewidth=0.8)
     bottom.set_xlabel("VC (V)")
@@ -185,7 +185,7 @@ def plot_band(target):
     for axis in (left, right):
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=7)
-    figure.suptitle(f"trimmed codes, schematic, make records-linearity on {made_by('linearity')}", fontsize=8)
+    figure.suptitle(f"trimmed codes, transistors with the core extracted, make records-linearity on {made_by('linearity')}", fontsize=8)
     figure.tight_layout()
     figure.savefig(target)
     plt.close(figure)

@@ -34,7 +34,7 @@ The ladder that sets the steering references has its own 4-bit code at each end.
 3. From the two gains, solve the ladder scale and the gain offset with the gain law of tgc/trim.py (`solve`).
 4. Pick the code pair whose modelled end gains lie closest to the offset -/+ 16 dB (`choose_codes`, span target 32 dB), and hold it over supply and temperature.
 
-The codes and figures that this gives at each corner, over 121 VC points with the codes held (`make records-linearity` on {LINEARITY}, schematic):
+The codes and figures that this gives at each corner, over 121 VC points with the codes held (`make records-linearity` on {LINEARITY}, transistors with the TIA core extracted; ss_cold gave no figures, see runs/linearity):
 
 {LINEARITY_TABLE}
 
@@ -52,9 +52,9 @@ Drawn TIA core, signoff/tia.toml of the same run:
 
 | record | made by | netlist | result |
 |---|---|---|---|
-| runs/linearity | `make records-linearity` on {LINEARITY} | schematic | table above |
-| runs/supply_temperature | `make records-supply_temperature` on {SUPPLY_TEMPERATURE} | schematic | codes trimmed at 27 C and 3.3 V, judged at -10, 27 and 85 C and 3.0, 3.3 and 3.6 V |
-| runs/mismatch | `make records-mismatch` on {MISMATCH} | schematic | {YIELD} |
+| runs/linearity | `make records-linearity` on {LINEARITY} | transistors, core extracted | table above |
+| runs/supply_temperature | `make records-supply_temperature` on {SUPPLY_TEMPERATURE} | transistors, core extracted | codes trimmed at 27 C and 3.3 V, judged at -10, 27 and 85 C and 3.0, 3.3 and 3.6 V |
+| runs/mismatch | `make records-mismatch` on {MISMATCH} | transistors, core extracted | {YIELD} |
 | runs/echo | `make records-echo` on {ECHO} | Verilog-A model | echo train under the 40 us ramp |
 
 Gain against supply and temperature, tt, codes held:
