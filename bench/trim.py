@@ -66,5 +66,6 @@ def main():
          - measure.max_abs(measure.line_error_db(UNTRIMMED_POINTS, gain_10m[::2])))
     show("noise_trim_pa", density * 1e12)
 
+
 if __name__ == "__main__":
     main()

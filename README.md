@@ -70,7 +70,7 @@ Every operating point of the channel is found by ngspice without its transient f
 
 ### Run times
 
-`.ci/run` on a clean clone of commit ffc339d, empty HOME, 8 cores: 31 min 44 s wall time, 218 min of CPU time in all. Its verdicts were SIGNOFF OPEN for signoff/tgc.toml (every row not met stands in `signoff/pending`) and SIGNOFF PASS for signoff/tia.toml, and every planted fault was caught (divider1_cout_short and model_pole_radians in tgc.toml, cin_to_neighbour in tia.toml). That is over the 30 min aim, and it stands in `signoff/pending` (ci_time). The run before it, on commit 864a8ac, took 37 min 59 s, with the ramp testbench's two windows run one after the other and every mismatch sample of the trim testbench also running its untrimmed sweep. The commits after ffc339d change only docs, the records and their scripts (bench/records.py, bench/keep_signoff.py, doc/datasheet.py), runs/, and the rows of `signoff/pending` whose keys have no colon, which signoff does not judge.
+`.ci/run` on a clean clone of commit ffc339d, empty HOME, 8 cores: 31 min 44 s wall time, 218 min of CPU time in all. Its verdicts were SIGNOFF OPEN for signoff/tgc.toml (every row not met stands in `signoff/pending`) and SIGNOFF PASS for signoff/tia.toml, and every planted fault was caught (divider1_cout_short and model_pole_radians in tgc.toml, cin_to_neighbour in tia.toml). That is over the 30 min aim, and it stands in `signoff/pending` (ci_time). The run before it, on commit 864a8ac, took 37 min 59 s, with the ramp testbench's two windows run one after the other and every mismatch sample of the trim testbench also running its untrimmed sweep. The commits after ffc339d change only docs, a blank line in bench/trim.py, the records and their scripts (bench/records.py, bench/keep_signoff.py, doc/datasheet.py), runs/, and the rows of `signoff/pending` whose keys have no colon, which signoff does not judge.
 
 The command testbenches (trim, ac, loop, split, sweep, ramp, model) seed every operating point but the first of a run from a nearby one, because a seeded point converges in about 15 iterations against about 2,000 unseeded.
 
