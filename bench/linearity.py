@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from channel import MID_CODES, Corner, gain_sweep, nodeset_from, show, trim_codes
+from channel import MID_CODES, Corner, ac_body, gain_sweep, nodeset_from, show, trim_codes
 from tgc import measure
 from tgc.spice import read_wrdata
 
@@ -10,22 +10,12 @@ POINTS = np.linspace(0.3, 1.5, 121)
 UNTRIMMED_POINTS = np.linspace(0.3, 1.5, 25)
 BAND_POINTS = np.linspace(0.3, 1.5, 13)
 
-BAND_BODY = """iin 0 in dc 0 ac 1
-.control
-set wr_singlescale
-set wr_vecnames
-option method=gear reltol=1e-4
-op
-set filetype=ascii
-write op.raw all
-ac dec 40 1e5 3e8
-let z = v(out)
-wrdata band z
-noise v(out) iin lin 3 9.9e6 10.1e6 1
+# the ac testbench's body with the input noise at 10 MHz added
+BAND_BODY = ac_body("dec 40 1e5 3e8", "band").replace(".endc", """noise v(out) iin lin 3 9.9e6 10.1e6 1
 setplot noise1
 let in_density = inoise_spectrum
 wrdata noise in_density
-.endc"""
+.endc""")
 
 
 def main():
