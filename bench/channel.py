@@ -30,8 +30,13 @@ MID_CODES = (8, 8)
 TONE_HZ = 10e6
 GAIN_MHZ = (1, 5, 10, 15)
 
+# The transient operating point is switched off (optran with a zero step), so a
+# failed operating point ends the run instead of ending in a transient that
+# the log check would reject anyway, and the testbench retries it unseeded
+# (solve_point) or from a power-up transient (Corner.run_seeded).
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
+optran 1 1 1 0 1e-6 0
 osdi {kit}/osdi/psp103.osdi
 osdi {kit}/osdi/psp103_nqs.osdi
 osdi {kit}/osdi/r3_cmc.osdi
@@ -148,18 +153,22 @@ write settle.raw
 
 
 def ac_body(sweep, name):
-    """Operating point written for seeding, then the transimpedance v(out) over sweep into file name."""
+    """The transimpedance v(out) over sweep into file name, and the operating point written for seeding.
+
+    keepopinfo keeps the operating point that the ac analysis solves as its
+    own plot (op1), so the point is solved once, not once by op and again by ac.
+    """
     return f"""iin 0 in dc 0 ac 1
 .control
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
-op
-set filetype=ascii
-write op.raw all
+option method=gear reltol=1e-4 keepopinfo
 ac {sweep}
 let z = v(out)
 wrdata {name} z
+setplot op1
+set filetype=ascii
+write op.raw all
 .endc"""
 
 
@@ -170,13 +179,13 @@ def gain_sweep(corner, tag, points, codes, temp=None, vdd=None, nodeset=None):
     """Gains in dB at 1, 5, 10 and 15 MHz over VC for one code pair.
 
     Each point is its own run, seeded with the operating point of the point
-    before, so only the first one pays for gmin stepping. Returns a dict of
-    gain arrays keyed by frequency in MHz, and the folder of the last point.
+    before, so only the first one pays for gmin stepping (see solve_point
+    for a point that fails). Returns a dict of gain arrays keyed by
+    frequency in MHz, and the folder of the last point.
     """
     gains = {mhz: [] for mhz in GAIN_MHZ}
     for index, point in enumerate(points):
-        params = f"vcv={point:.6g} code_low={codes[0]} code_high={codes[1]}"
-        folder = corner.run_seeded(f"{tag}_{index:02d}", GAIN_BODY, temp, vdd, params, nodeset)
+        folder = solve_point(corner, f"{tag}_{index:02d}", point, codes, temp, vdd, nodeset)
         data = read_wrdata(folder / "gain")
         freq = np.real(data["frequency"])
         gain = measure.db(data["z"])
@@ -187,6 +196,24 @@ def gain_sweep(corner, tag, points, codes, temp=None, vdd=None, nodeset=None):
             gains[mhz].append(gain[at[0]])
         nodeset = nodeset_from(folder)
     return {mhz: np.array(values) for mhz, values in gains.items()}, folder
+
+
+def solve_point(corner, name, point, codes, temp, vdd, nodeset):
+    """One gain point, seeded from the point before, and the ways back when its operating point fails.
+
+    A failed seeded point is solved unseeded, and then seeded from a
+    power-up transient. On the extracted core at ss_cold the point at
+    VC = 1.15 V fails from every nearby seed, even from its own solution,
+    and converges only from the power-up transient (doc/failures.md).
+    """
+    params = f"vcv={point:.6g} code_low={codes[0]} code_high={codes[1]}"
+    seeds = [nodeset] if nodeset is None else [nodeset, None]
+    for seed in seeds:
+        try:
+            return corner.run(name, GAIN_BODY, temp, vdd, params, seed)
+        except SimulationError:
+            pass
+    return corner.run(name, GAIN_BODY, temp, vdd, params, corner.settled_nodeset(name, params, temp, vdd))
 
 
 def trim_codes(corner):

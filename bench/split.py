@@ -16,17 +16,17 @@ CA_SIDES = ["vsa1lo", "vbn1lo", "vsa4lo", "vbn4lo", "vsa1hi", "vbn1hi", "vsa4hi"
 POINT_BODY = """.control
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
-op
+option method=gear reltol=1e-4 keepopinfo
+ac lin 1 10meg 10meg
+{ss_lets}
+wrdata ss {ss_names}
+setplot op1
 set filetype=ascii
 write op.raw all
 let lo = v(ladder_low)
 let hi = v(ladder_high)
 {dc_lets}
 wrdata dc lo hi {dc_names}
-ac lin 1 10meg 10meg
-{ss_lets}
-wrdata ss {ss_names}
 .endc"""
 
 
