@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R11 came from reading the plan against the requirements before any circuit existed, cases C1 to C4 from a second reading of the plan, and B1 to B7 from a reading of the second step against the first-cut netlists. Each row names the failing case, its severity, the fix or the reason for none, and the testbench or run that covers it. A row whose testbench does not pass yet stands in ``signoff/pending``.
+Findings R1 to R11 came from reading the plan against the requirements before any circuit existed, cases C1 to C4 from a second reading of the plan, B1 to B7 from a reading of the second step against the first-cut netlists, and B8 from the trim runs on the extracted core. Each row names the failing case, its severity, the fix or the reason for none, and the testbench or run that covers it. A row whose testbench does not pass yet stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,8 @@ Findings R1 to R11 came from reading the plan against the requirements before an
      - serious
      - None in this step. The closed channel is run in transients at every corner (startup from a dead supply, sweep and ramp with a 10 MHz tone), and each ends on its operating point and gives its expected gain rise, which a sustained oscillation would not. Their waveforms were not inspected for ringing, and a Nyquist count over the measured return ratio is not done.
      - ``startup``, ``sweep`` and ``ramp`` testbenches (closed loop); the Nyquist count is listed in ``signoff/pending``.
+   * - B8
+     - ss_cold and the crossings: a gate line of csbn_tia, csbn_ca or dynbias whose pair is steered fully away carries only leakage, so its node has almost no conductance. On the extracted core the operating point at VC = 1.15 V (ss_cold, codes 2 and 1) then fails from every nearby seed and unseeded, and at ss_passive_bcs and ff_hot_low the idle lines settle after 80 us in the startup testbench.
+     - serious
+     - Not mended. Keepers of 0.3 nA from the foot nodes hold the idle lines, and with them every ss_cold point converges from its seed, but a line then jumps by about 0.5 V within one 50 mV step of VC, so a third of the seeded points at tt need gmin stepping and the trim testbench takes three times as long (doc/failures.md). The command testbenches retry a failed point unseeded and then from a power-up transient.
+     - trim testbench at ss_cold (its fallback points are in the run's folders); ``make crossings``; row crossings in ``signoff/pending``.
