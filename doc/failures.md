@@ -64,7 +64,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 ## Trim testbench at ss_cold does not finish on the extracted core
 - Seen: the first whole run with every row on the extracted core (`.ci/run` on commit b6877bd). At ss_cold, codes 2 and 1, the judged point VC = 1.15 V lost its seeded operating point and was recovered through a power-up transient, and the point at VC = 1.3 V, seeded from 1.25 V, failed dynamic and true gmin stepping and source stepping, and ngspice's transient operating point did not end before the testbench's time limit. The linearity record met the same two points.
 - Analysis: the same deck with the schematic core (no wire estimates) converges from the same seed in 5 s, and with the extracted core and the earlier tia_bias it still fails, so the resizing of tia_bias is not the cause. Without its `.nodeset` lines the deck converges in 141 s, and dropping only the seeds of the core's own nodes does not help. The extracted core holds 283 devices (single fingers, dummies, cap units) against 90 in the schematic, with the same DC circuit, so this is the solver's path again (see the operating point at codes 1 and 3 above).
-- Not mended. The trim testbench has a 12 min limit, so the run goes on without it, and gain_span, gain_error and trim_benefit at ss_cold stand in signoff/pending.
+- Not mended then. The trim testbench had a 12 min limit, so the run went on without it. The cause was found later (the next entry), and with the run-time mend there the testbench finishes at ss_cold in CI (`.ci/run` on 4b2ff4c: 22.6 min, two points solved from a power-up transient).
 
 ## Trim at ss_cold: starved gate lines (cause found, keepers not adopted)
 - Seen: trim testbench at ss_cold on the extracted core (`signoff sim signoff/tgc.toml trim --corner ss_cold`, commit f3a1899 with the ac analysis keeping its own operating point). VC = 1.15 V, codes 2 and 1, fails seeded from 1.1, 1.125 and 1.1375 V, fails unseeded, and converges from a power-up transient only. Seeded with its own converged solution it still fails: the direct solve runs out of iterations while the idle lines vcp1, vcpa1 and vcn1 creep by 0.1 mV an iteration.
