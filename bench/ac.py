@@ -2,9 +2,8 @@
 
 import numpy as np
 
-from channel import Corner, ac_body, nodeset_from, show, tag
+from channel import Corner, ac_body, nodeset_from, show, solve_point, tag
 from tgc import measure
-from tgc.errors import SimulationError
 from tgc.spice import read_wrdata
 
 POINTS = (0.1, 0.2, 0.3, 0.9, 1.5, 1.6, 1.7)
@@ -20,14 +19,9 @@ def main():
     gain_1m, gain_10m, bandwidth = {}, {}, {}
     seed = None
     for point in POINTS:
-        # each point is seeded with the operating point of the one before
-        params = f"vcv={point:g} {CODES}"
-        try:
-            folder = corner.run(f"ac_{tag(point)}", AC_BODY, params=params, nodeset=seed)
-        except SimulationError:
-            # A seed can lead the solver astray where a fresh start converges (seen at ss_cold, VC = 1.6 V,
-            # on the extracted core with a divider unit missing), so the point is solved again unseeded.
-            folder = corner.run(f"ac_{tag(point)}", AC_BODY, params=params)
+        # Each point is seeded from the one before. A seed can lead the solver astray where a fresh
+        # start converges (ss_cold, VC = 1.6 V, extracted core with a divider unit missing).
+        folder = solve_point(corner, f"ac_{tag(point)}", AC_BODY, f"vcv={point:g} {CODES}", seed)
         seed = nodeset_from(folder)
         data = read_wrdata(folder / "ac")
         freq, z = np.real(data["frequency"]), data["z"]

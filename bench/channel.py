@@ -185,7 +185,8 @@ def gain_sweep(corner, tag, points, codes, temp=None, vdd=None, nodeset=None):
     """
     gains = {mhz: [] for mhz in GAIN_MHZ}
     for index, point in enumerate(points):
-        folder = solve_point(corner, f"{tag}_{index:02d}", point, codes, temp, vdd, nodeset)
+        params = f"vcv={point:.6g} code_low={codes[0]} code_high={codes[1]}"
+        folder = solve_point(corner, f"{tag}_{index:02d}", GAIN_BODY, params, nodeset, temp, vdd)
         data = read_wrdata(folder / "gain")
         freq = np.real(data["frequency"])
         gain = measure.db(data["z"])
@@ -198,22 +199,21 @@ def gain_sweep(corner, tag, points, codes, temp=None, vdd=None, nodeset=None):
     return {mhz: np.array(values) for mhz, values in gains.items()}, folder
 
 
-def solve_point(corner, name, point, codes, temp, vdd, nodeset):
-    """One gain point, seeded from the point before, and the ways back when its operating point fails.
+def solve_point(corner, name, body, params, nodeset, temp=None, vdd=None):
+    """Run deck NAME seeded from the point before, and the ways back when its operating point fails.
 
     A failed seeded point is solved unseeded, and then seeded from a
-    power-up transient. On the extracted core at ss_cold the point at
+    power-up transient. On the extracted core at ss_cold the trim point at
     VC = 1.15 V fails from every nearby seed, even from its own solution,
     and converges only from the power-up transient (doc/failures.md).
     """
-    params = f"vcv={point:.6g} code_low={codes[0]} code_high={codes[1]}"
     seeds = [nodeset] if nodeset is None else [nodeset, None]
     for seed in seeds:
         try:
-            return corner.run(name, GAIN_BODY, temp, vdd, params, seed)
+            return corner.run(name, body, temp, vdd, params, seed)
         except SimulationError:
             pass
-    return corner.run(name, GAIN_BODY, temp, vdd, params, corner.settled_nodeset(name, params, temp, vdd))
+    return corner.run(name, body, temp, vdd, params, corner.settled_nodeset(name, params, temp, vdd))
 
 
 def trim_codes(corner):
