@@ -7,6 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
+from records import commit
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "bench/crossings.toml"
 CORNERS = ("ff_hot_low", "ss_cold_high", "ss_passive_bcs", "ff_passive_wcs")
@@ -14,24 +16,17 @@ BENCHES = ("op_widest", "op_mid", "op_narrowest", "split", "ac", "startup", "loo
 RECORD = ROOT / "runs" / "crossings"
 
 
-def commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
-
-
-def run(bench, corner):
+def run(bench, corner, made):
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log = RECORD / f"{corner}_{bench}.log"
-    log.write_text(f"$ {' '.join(command)}\ncommit {commit()}\nexit {result.returncode}\n" + result.stdout + result.stderr)
+    log.write_text(f"$ {' '.join(command)}\ncommit {made}\nexit {result.returncode}\n" + result.stdout + result.stderr)
 
 
-def bench_runs(bench):
+def bench_runs(bench, made):
     """Every crossing of one testbench, one after the other, since they share one build folder."""
     for corner in CORNERS:
-        run(bench, corner)
+        run(bench, corner, made)
 
 
 def write_record():
@@ -67,8 +62,9 @@ ROW = re.compile(r"^row (\w+), (met|missed|not measured)[^:]*: ([^(]*?)(?: \(|$)
 def main():
     RECORD.mkdir(parents=True, exist_ok=True)
     if "--record-only" not in sys.argv:
+        made = commit()
         with ThreadPoolExecutor(len(BENCHES)) as pool:
-            list(pool.map(bench_runs, BENCHES))
+            list(pool.map(bench_runs, BENCHES, [made] * len(BENCHES)))
     missed = write_record()
     print(f"crossings: {len(missed)} rows missed; see {RECORD / 'README.md'}")
     return 0
