@@ -226,6 +226,59 @@ def least_margin(freq, T):
     return min(margin for _, margin in phase_margins(freq, T))
 
 
+def encirclements(freq, T, max_step_deg=20.0, end_deg=10.0, min_distance=0.05):
+    """Net clockwise encirclements N of -1 by T(j omega), omega from -inf to +inf.
+
+    T is sampled at positive frequencies and mirrored by conjugation. The
+    curve is closed at zero and at infinite frequency by the straight segment
+    between T and its conjugate, so 1 + T at both ends must lie within
+    end_deg of the real axis (T real there, or small). The count is then
+    Z = N + P, with Z the closed-loop right-half-plane poles and P those of T.
+
+    Raises DataError rather than count when arg(1 + T) moves more than
+    max_step_deg between neighbouring samples, when the sampled curve comes
+    closer than min_distance to -1, or when an end does not close.
+    """
+    freq = _log_frequency(freq)
+    T = _vector("T", T, complex_ok=True)
+    _same_length(("freq", "T"), freq, T)
+    max_step_deg = _scalar("max_step_deg", max_step_deg, positive=True)
+    end_deg = _scalar("end_deg", end_deg, positive=True)
+    min_distance = _scalar("min_distance", min_distance, positive=True)
+    F = 1 + T
+
+    # closest approach of each chord to the origin
+    start, stop = F[:-1], F[1:]
+    chord = stop - start
+    length = np.abs(chord) ** 2
+    along = np.clip(-np.real(start * np.conj(chord)) / np.where(length > 0, length, 1), 0, 1)
+    nearest = np.abs(start + along * chord)
+    k = int(np.argmin(nearest))
+    if nearest[k] < min_distance:
+        raise DataError(f"T passes {nearest[k]:.3g} from -1 near {freq[k]:.4g} Hz, "
+                        f"closer than {min_distance:g}, so the count is uncertain")
+
+    step = np.degrees(np.angle(stop / start))
+    k = int(np.argmax(np.abs(step)))
+    if abs(step[k]) > max_step_deg:
+        raise DataError(f"arg(1 + T) moves {step[k]:.1f} deg between {freq[k]:.4g} and {freq[k + 1]:.4g} Hz, "
+                        f"more than {max_step_deg:g} deg, so the sweep is too coarse to count")
+
+    ends = (np.degrees(np.angle(F[[0, -1]])) + 90.0) % 180.0 - 90.0
+    for end, where, angle in zip(("lowest", "highest"), freq[[0, -1]], ends):
+        if abs(angle) > end_deg:
+            raise DataError(f"1 + T at the {end} frequency ({where:.4g} Hz) lies {angle:.1f} deg off "
+                            f"the real axis, more than {end_deg:g} deg, so the curve does not close")
+
+    # both half curves, the segment at zero and the one at infinity
+    turn = 2 * np.sum(step) + 2 * ends[0] - 2 * ends[1]
+    counterclockwise = turn / 360.0
+    count = round(counterclockwise)
+    if abs(counterclockwise - count) > 1e-6:
+        raise DataError(f"the closed curve turns {turn:.6g} deg, not a whole number of turns")
+    return -int(count)
+
+
 # TRANSIENTS
 
 

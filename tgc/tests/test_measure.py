@@ -8,6 +8,7 @@ from tgc import DataError, MeasurementError
 from tgc.measure import (
     bandwidth_3db,
     db,
+    encirclements,
     envelope,
     least_margin,
     line_error_db,
@@ -328,6 +329,61 @@ def test_margin_bad_input_raises():
         phase_margins(freq, np.ones(freq.size - 1))
     with pytest.raises(DataError):
         phase_margins(-freq, np.ones(freq.size))
+
+
+# NYQUIST COUNT
+
+POLE = 2 * math.pi * 1e5
+
+
+def rational(numerator, denominator):
+    def transfer(f):
+        s = 2j * np.pi * np.asarray(f)
+        return np.polyval(numerator, s) / np.polyval(denominator, s)
+
+    return transfer
+
+
+# stable two-pole, three-pole with gain 20 (above 8), and K / (s - a) with K = 10 a
+LOOPS = {
+    "two_pole": ([10 * POLE * 10 * POLE], np.polymul([1, POLE], [1, 10 * POLE])),
+    "three_pole": ([20 * POLE**3], np.polymul(np.polymul([1, POLE], [1, POLE]), [1, POLE])),
+    "unstable_pole": ([10 * POLE], [1, -POLE]),
+}
+
+
+@pytest.mark.parametrize(
+    "name, sign, count",
+    [("two_pole", 1, 0), ("three_pole", 1, 2), ("unstable_pole", 1, -1),
+     ("two_pole", -1, 1), ("three_pole", -1, 1), ("unstable_pole", -1, 0)],
+)
+def test_encirclements_of_rational_loops(name, sign, count):
+    numerator, denominator = LOOPS[name]
+    numerator = sign * np.asarray(numerator)
+    closed = np.polyadd(denominator, numerator)
+    assert np.sum(np.roots(closed).real > 0) - np.sum(np.roots(denominator).real > 0) == count
+    freq = sweep(1e2, 1e9, per_decade=100)
+    assert encirclements(freq, rational(numerator, denominator)(freq)) == count
+
+
+def test_encirclements_bad_input_raises():
+    numerator, denominator = LOOPS["three_pole"]
+    freq = sweep(1e2, 1e9, per_decade=100)
+    T = rational(numerator, denominator)(freq)
+    coarse = sweep(1e2, 1e9, per_decade=20)
+    with pytest.raises(DataError, match="too coarse"):
+        encirclements(coarse, rational(numerator, denominator)(coarse))
+    with pytest.raises(DataError, match="does not close"):
+        encirclements(freq[300:], T[300:])
+    with pytest.raises(DataError, match="does not close"):
+        encirclements(freq[:330], T[:330])
+    with pytest.raises(DataError, match="from -1"):
+        encirclements(freq, 0.4 * T)
+    garbled = T.copy()
+    garbled[400] = np.nan
+    for bad_freq, bad_T in [(freq, garbled), (freq[::-1], T), (freq[:-1], T), (freq[:1], T[:1]), ([], [])]:
+        with pytest.raises(DataError):
+            encirclements(bad_freq, bad_T)
 
 
 # TRANSIENTS
