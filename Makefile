@@ -46,7 +46,7 @@ demo:
 crossings:
 	$(PYTHON) bench/crossings.py
 
-records: records-linearity records-supply_temperature records-mismatch records-echo
+records: records-linearity records-supply_temperature records-mismatch records-echo records-stability
 
 records-%: build
 	$(PYTHON) bench/records.py $*
