@@ -124,6 +124,10 @@ def main():
             margins[wire, point] = measure.least_margin(freq, gain)
             show(f"pm_{wire}_{tag(point)}_deg", margins[wire, point])
             counts[wire, point] = measure.encirclements(freq, gain, max_step_deg=STEP_DEG)
+            if wire == "tia":
+                peak = np.argmax(np.abs(gain))
+                show(f"tia_peak_db_{tag(point)}", measure.db(gain[peak]))
+                show(f"tia_peak_mhz_{tag(point)}", freq[peak] / 1e6)
 
     # clockwise encirclements of -1, so Z = N + P
     for point in POINTS:
