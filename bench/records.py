@@ -48,13 +48,13 @@ RECORDS = {
         "about": "the closed channel at its operating point, narrowest ladder (codes 15 and 0), VC = 0.1, 0.9 and 1.7 V, "
                  "answering a 10 nA input current pulse of 10 ns. Each run was seeded from an op run at its point. "
                  "The table gives the largest deviation at the output and at the input node over the last 10 us of a "
-                 "100 us window against its peak in the first 2 us, the decay rate of the input node fitted over the "
-                 "second half (positive decays), and how far the transient started from the op run and moved before the pulse",
+                 "100 us window against its peak in the first 2 us, the time from the pulse until the input node stays "
+                 "within 60 dB of its peak, and how far the transient started from the op run and moved before the pulse",
         "netlist": "transistors, tia_core from its extraction (each run's cells.spice opens with 'tia_core, extracted by Magic')",
         "command": ["signoff", "sim", CONFIG, "stability", "--corner", "tt,ss_cold,ff_hot", "--samples", "0", "-j", "2"],
         "keep": [],
         "figures": [f"{figure}_{point}" for point in ("0p1", "0p9", "1p7")
-                    for figure in ("decay_out_db", "decay_in_db", "rate_in_per_us")] + ["start_offset_uv", "drift_uv"],
+                    for figure in ("decay_out_db", "decay_in_db", "settle_in_us")] + ["start_offset_uv", "drift_uv"],
     },
 }
 

@@ -18,7 +18,7 @@ STEP = 2e-9
 MAX_STEP = 10e-9
 EARLY = 2e-6  # after the pulse, where the peak is read
 LATE = 10e-6  # end of the window, where the envelope is read
-BIN = 1e-6
+SETTLE_DB = 60.0
 
 OP_BODY = """.control
 option method=gear reltol=1e-4
@@ -41,17 +41,6 @@ let dout = v(out) - v(out)[0]
 let din = v(in) - v(in)[0]
 wrdata impulse dout din v(out)
 .endc"""
-
-
-def decay_rate(time, deviation):
-    """Decay rate in 1/us of the peak |deviation| per bin over the second half of the window."""
-    edges = np.arange(STOP / 2, STOP + BIN / 2, BIN)
-    peaks = [np.max(np.abs(deviation[(time >= a) & (time < b)])) for a, b in zip(edges[:-1], edges[1:])]
-    peaks = np.array(peaks)
-    if np.any(peaks <= 0):
-        raise DataError("the response is exactly zero in a bin; check the probed node")
-    slope = np.polyfit(edges[:-1] + BIN / 2, np.log(peaks), 1)[0]
-    return -slope * 1e-6
 
 
 def main():
@@ -81,8 +70,8 @@ def main():
                 raise DataError(f"{folder}: v({node}) does not respond to the pulse")
             show(f"peak_{node}_uv_{tag(point)}", peak * 1e6)
             show(f"decay_{node}_db_{tag(point)}", measure.db(np.max(np.abs(deviation[late])) / peak))
-            if node == "in":
-                show(f"rate_{node}_per_us_{tag(point)}", decay_rate(time, deviation))
+            band = peak * 10 ** (-SETTLE_DB / 20)
+            show(f"settle_{node}_us_{tag(point)}", measure.settle_time(time, deviation, band, PULSE_START, final=0) * 1e6)
 
     # the transient starts on the operating point of the op run and rests there until the pulse
     show("start_offset_uv", offset * 1e6)
