@@ -118,7 +118,7 @@ Findings R1 to R11 came from reading the plan against the requirements before an
      - The divider1_cout_short patch also turns the dropped Cout unit into a dummy in layout/tia_core.py, and the fault rebuilds the core with ``make gds``.
      - ``[[fault]]`` divider1_cout_short in ``signoff/tgc.toml`` (span_window); ``[[fault]]`` cin_to_neighbour in ``signoff/tia.toml`` (LVS).
    * - B7
-     - Every corner: the TIA return ratio from the loop testbench peaks by 50 to 58 dB near 1 MHz where its phase rises by 180 degrees, which points to right-half-plane poles of the return ratio. A Bode reading of the margin assumes there are none.
+     - Every corner: the TIA return ratio from the loop testbench peaks near 2 MHz while its phase rises by 180 degrees, which points to a pair of right-half-plane poles of the return ratio. A Bode reading of the margin assumes there are none. On the extracted core the peak is 41.7, 34.9 and 29.6 dB at VC = 0.1, 0.9 and 1.7 V at tt, 38.4 to 30.3 dB at ss_cold and 56.4 to 32.0 dB at ff_hot, between 1.7 and 3.3 MHz.
      - serious
-     - None in this step. The closed channel is run in transients at every corner (startup from a dead supply, sweep and ramp with a 10 MHz tone), and each ends on its operating point and gives its expected gain rise, which a sustained oscillation would not. Their waveforms were not inspected for ringing, and a Nyquist count over the measured return ratio is not done.
-     - ``startup``, ``sweep`` and ``ramp`` testbenches (closed loop); the Nyquist count is listed in ``signoff/pending``.
+     - The loop testbench counts the clockwise encirclements N of -1 by each return ratio over the whole frequency axis (1 Hz to 1 GHz, mirrored), so Z = N + P, with Z the right-half-plane poles of the closed channel and P those of the return ratio. The count fails rather than guesses where the curve does not close or is sampled too coarsely, and the sweep is refined there. The TIA wire gives N = -2 and every other wire N = 0 at each corner and VC. Perturbed at its operating point by a 10 nA, 10 ns input pulse, the closed channel returns to it at the same corners and points. Over the last 10 us of a 100 us window the output stays 82 dB or more and the input node 81 dB or more below its peak, and the input node settles within 60 dB of its peak 27 to 74 us after the pulse (longest at ss_cold). So Z = 0 and P = -N. The TIA return ratio has exactly the two right-half-plane poles that its phase rise shows, closing the TIA loop stabilises them, and the other loops have none. The TIA phase margins stay as figures of their crossings but do not show stability by themselves. Mismatch samples and the other ladders were not run.
+     - ``loop`` testbench (figures nyq_<wire>_<vc>, in CI but gated by no row yet) and the record ``runs/stability`` (``make records-stability``, outside CI). The figures here come from the loop testbench on commit f98fa4c (``signoff sim signoff/tgc.toml loop --samples 0`` at tt, ss_cold and ff_hot) and from ``runs/stability`` on commit 920e8e4, both with tia_core from its extraction.
