@@ -34,7 +34,7 @@ def write_record():
     commits = sorted({re.search(r"^commit (.*)$", log.read_text(), re.M).group(1) for log in RECORD.glob("*.log")})
     lines = ["# Crossing runs", "",
              f"Made by `make crossings` (bench/crossings.py) on commit {', '.join(commits)}, "
-             f"recorded {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC. Schematic. signoff sim exits 1 when a row is missed.", ""]
+             f"recorded {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC. Transistors, with tia_core from its extraction (signoff prints 'schematic' for these rows, see the row netlist_label of signoff/pending). signoff sim exits 1 when a row is missed.", ""]
     missed = []
     for corner in CORNERS:
         lines += [f"## {corner}", "", "| testbench | exit | row | figure | status |", "|---|---|---|---|---|"]

@@ -82,7 +82,8 @@ The command testbenches (trim, ac, loop, split, sweep, ramp, model) seed every o
 | `make records-supply_temperature` | runs/supply_temperature: gain error and span at -10, 27 and 85 C and 3.0, 3.3 and 3.6 V, codes trimmed at 27 C and 3.3 V | transistors, TIA core extracted |
 | `make records-mismatch` | runs/mismatch: 100 mismatch samples at tt, each trimmed on its own, and the yield of the 1.0 dB gain-error limit | transistors, TIA core extracted |
 | `make records-echo` | runs/echo: a 40 us receive ramp with a decaying three-tone echo train | Verilog-A model fitted at each corner |
-| `make crossings` | runs/crossings: each block's shortest testbenches at the crossings of the specification's ranges | transistors (schematic at the time of the run) |
+| `make records-stability` | runs/stability: the closed channel's response to a 10 nA, 10 ns input pulse at its operating point, VC = 0.1, 0.9 and 1.7 V, tt, ss_cold and ff_hot, which shows that no closed-loop pole lies in the right half-plane | transistors, TIA core extracted |
+| `make crossings` | runs/crossings: each block's shortest testbenches at the crossings of the specification's ranges | transistors, TIA core extracted (the record's README says "Schematic" as signoff reports it) |
 
 Each record's README.md names the commit and the command that made it and what signoff reported it simulated.
 
@@ -92,7 +93,7 @@ Each record's README.md names the commit and the command that made it and what s
 |---|---|
 | `make demo` | runs the receive ramp at the typical corner (40 us, trimmed) and plots the output envelope into `build/demo/ramp_envelope.png` |
 | `make check` | what CI runs: builds the drawn TIA core (`make gds`, build/gds/tia_core.gds) and the Verilog-A model (build/model/tgc.osdi), validates every configuration, runs the tests of `tgc/`, then `signoff run` on each configuration in `signoff/` (tgc.toml, then tia.toml) |
-| `make records` | outside CI: the four long records of the table above, each also on its own as `make records-NAME` |
+| `make records` | outside CI: the five long records of the table above, each also on its own as `make records-NAME` |
 | `make datasheet` | writes doc/datasheet.md, its plots and the README's results table from runs/ |
 | `make crossings` | outside CI: each block's shortest testbenches at the crossings of the specification's ranges (ff at 3.0 V and 85 C, ss at 3.6 V and -10 C, mos ss with res and cap bcs, mos ff with res and cap wcs), every result recorded under `runs/crossings/` |
 

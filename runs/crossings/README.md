@@ -1,6 +1,6 @@
 # Crossing runs
 
-Made by `make crossings` (bench/crossings.py) on commit 5930f38, 5930f38 with uncommitted changes, recorded 2026-12-21 12:26 UTC. Schematic. signoff sim exits 1 when a row is missed.
+Made by `make crossings` (bench/crossings.py) on commit 5930f38, 5930f38 with uncommitted changes, recorded 2026-12-21 12:27 UTC. Transistors, with tia_core from its extraction (signoff prints 'schematic' for these rows, see the row netlist_label of signoff/pending). signoff sim exits 1 when a row is missed.
 
 ## ff_hot_low
 
