@@ -10,9 +10,11 @@ POINTS = np.linspace(0.3, 1.5, 121)
 UNTRIMMED_POINTS = np.linspace(0.3, 1.5, 25)
 BAND_POINTS = np.linspace(0.3, 1.5, 13)
 
-# the ac testbench's body with the input noise at 10 MHz added
+# The ac testbench's body with the input noise at 10 MHz added. Its keepopinfo
+# makes the noise analysis write an operating-point plot too, which shifts the
+# plot numbers, so the density plot is taken as the one before the integrated noise.
 BAND_BODY = ac_body("dec 40 1e5 3e8", "band").replace(".endc", """noise v(out) iin lin 3 9.9e6 10.1e6 1
-setplot noise1
+setplot previous
 let in_density = inoise_spectrum
 wrdata noise in_density
 .endc""")
