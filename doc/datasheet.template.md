@@ -34,7 +34,7 @@ The ladder that sets the steering references has its own 4-bit code at each end.
 3. From the two gains, solve the ladder scale and the gain offset with the gain law of tgc/trim.py (`solve`).
 4. Pick the code pair whose modelled end gains lie closest to the offset -/+ 16 dB (`choose_codes`, span target 32 dB), and hold it over supply and temperature.
 
-The codes and figures that this gives at each corner, over 121 VC points with the codes held (`make records-linearity` on {LINEARITY}, transistors with the TIA core extracted; ss_cold gave no figures, see runs/linearity):
+The codes and figures that this gives at each corner, over 121 VC points with the codes held (`make records-linearity` on {LINEARITY}, transistors with the TIA core extracted; at ss_cold the points at VC = 1.15 and 1.3 V are solved from a power-up transient, see doc/failures.md):
 
 {LINEARITY_TABLE}
 
