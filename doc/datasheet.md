@@ -35,30 +35,31 @@ The ladder that sets the steering references has its own 4-bit code at each end.
 3. From the two gains, solve the ladder scale and the gain offset with the gain law of tgc/trim.py (`solve`).
 4. Pick the code pair whose modelled end gains lie closest to the offset -/+ 16 dB (`choose_codes`, span target 32 dB), and hold it over supply and temperature.
 
-The codes and figures that this gives at each corner, over 121 VC points with the codes held (`make records-linearity` on ff39807, transistors with the TIA core extracted; ss_cold gave no figures, see runs/linearity):
+The codes and figures that this gives at each corner, over 121 VC points with the codes held (`make records-linearity` on ad6332f, transistors with the TIA core extracted; at ss_cold the points at VC = 1.15 and 1.3 V are solved from a power-up transient, see doc/failures.md):
 
 | run | code_low | code_high | span_db | error_db | error_5m_db | error_15m_db | error_untrimmed_db | bw_least_mhz | noise_most_pa |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 3 | 8 | 30.707 | 1.1576 | 1.2412 | 1.1056 | 1.0485 | 32.412 | 20.155 |
-| ff_hot | 3 | 13 | 30.704 | 1.2168 | 1.3072 | 1.1668 | 2.0325 | 34.081 | 21.961 |
+| tt | 3 | 8 | 30.746 | 1.1583 | 1.2499 | 1.1058 | 1.0485 | 33.816 | 20.115 |
+| ss_cold | 2 | 1 | 31.317 | 1.6204 | 1.7359 | 1.5546 | 1.1286 | 30.418 | 18.106 |
+| ff_hot | 3 | 13 | 30.792 | 1.2156 | 1.3207 | 1.1662 | 2.0303 | 38.029 | 21.884 |
 
 ## Results
 
-Figures of the sign-off run: `.ci/run` on a clean clone of commit ffc339d, empty HOME, 8 cores, 31m44.378s wall time. Rows marked own are the project's design rows beside the specification's. A row that is not met keeps its best figure and stands in signoff/pending with its reason.
+Figures of the sign-off run: `.ci/run` on a clean clone of commit 8c05708, empty HOME, 8 cores, 28m44.563s wall time. Rows marked own are the project's design rows beside the specification's. A row that is not met keeps its best figure and stands in signoff/pending with its reason.
 
 | row | limit | min | typical (tt) | max | from | status |
 |---|---|---|---|---|---|---|
-| gain_span | at least 30 dB | 30.7 | 30.7 | 30.8 | transistors, core extracted | not met (no value at ss_cold) |
-| gain_error | at most 1 dB | 1.15 | 1.15 | 1.18 | transistors, core extracted | not met (no value at ss_cold) |
+| gain_span | at least 30 dB | 30.7 | 30.7 | 31.3 | transistors, core extracted | met |
+| gain_error | at most 1 dB | 1.15 | 1.15 | 1.62 | transistors, core extracted | not met |
 | gain_error_mismatch (20 samples) | at most 1 dB | 0.946 |  | 1.33 | transistors, core extracted | not met |
 | bandwidth_low_gain | at least 15 MHz | 95.9 | 107 | 111 | transistors, core extracted | met |
 | bandwidth_high_gain | at least 15 MHz | 28.9 | 31.9 | 37.5 | transistors, core extracted | met |
 | noise | at most 3 pA/rtHz | 2.00 | 2.00 | 2.00 | transistors, core extracted | met |
 | phase_margin_low_gain | at least 50 deg | 62.6 | 70.8 | 76.9 | transistors, core extracted | met |
-| phase_margin_mid_gain | at least 50 deg | 89.7 | 94.4 | 95.3 | transistors, core extracted | met |
+| phase_margin_mid_gain | at least 50 deg | 89.7 | 94.3 | 95.3 | transistors, core extracted | met |
 | phase_margin_high_gain | at least 50 deg | 102 | 104 | 104 | transistors, core extracted | met |
 | ca_phase_margin | at least 45 deg | 72.5 | 73.5 | 73.8 | transistors, core extracted | met |
-| cm_phase_margin | at least 45 deg | 68.2 | 74.3 | 77.3 | transistors, core extracted | met |
+| cm_phase_margin | at least 45 deg | 68.1 | 74.3 | 77.4 | transistors, core extracted | met |
 | power | at most 2.4 mW | 2.36 | 2.36 | 2.36 | transistors, core extracted | met |
 | startup_settle | at most 50 us | 10.5 | 17.0 | 34.4 | transistors, core extracted | met |
 | startup_state | at most 20 mV | 0.00127 | 0.00127 | 0.0110 | transistors, core extracted | met |
@@ -75,8 +76,12 @@ Figures of the sign-off run: `.ci/run` on a clean clone of commit ffc339d, empty
 | op_converges_widest (own) | at most 0 | 0.00 | 0.00 | 0.00 | transistors, core extracted | met |
 | op_converges_mid (own) | at most 0 | 0.00 | 0.00 | 0.00 | transistors, core extracted | met |
 | op_converges_narrowest (own) | at most 0 | 0.00 | 0.00 | 0.00 | transistors, core extracted | met |
-| trim_benefit (own) | at least 0 dB | -0.141 | -0.141 | 0.720 | transistors, core extracted | not met (no value at ss_cold) |
+| trim_benefit (own) | at least 0 dB | -0.491 | -0.141 | 0.720 | transistors, core extracted | not met |
 | split_linearity (own) | at most 0.03 | 0.242 | 0.244 | 0.269 | transistors, core extracted | not met |
+| tia_nyquist_low (own) | at least -2 and at most -2 | -2.00 | -2.00 | -2.00 | transistors, core extracted | met |
+| tia_nyquist_mid (own) | at least -2 and at most -2 | -2.00 | -2.00 | -2.00 | transistors, core extracted | met |
+| tia_nyquist_high (own) | at least -2 and at most -2 | -2.00 | -2.00 | -2.00 | transistors, core extracted | met |
+| loops_nyquist (own) | at most 0 | 0.00 | 0.00 | 0.00 | transistors, core extracted | met |
 | span_window (own) | at least -2.3 and at most 0 dB | -1.79 | -1.13 | -1.12 | transistors, core extracted | met |
 | mid_window (own) | at least -4 and at most 4.5 dB | -2.89 | 0.357 | 3.00 | transistors, core extracted | met |
 
@@ -90,10 +95,11 @@ Drawn TIA core, signoff/tia.toml of the same run:
 
 | record | made by | netlist | result |
 |---|---|---|---|
-| runs/linearity | `make records-linearity` on ff39807 | transistors, core extracted | table above |
+| runs/linearity | `make records-linearity` on ad6332f | transistors, core extracted | table above |
 | runs/supply_temperature | `make records-supply_temperature` on 8bc8f99 | transistors, core extracted | codes trimmed at 27 C and 3.3 V, judged at -10, 27 and 85 C and 3.0, 3.3 and 3.6 V |
-| runs/mismatch | `make records-mismatch` on (not run) | transistors, core extracted | not run yet |
+| runs/mismatch | `make records-mismatch` on e45c589 | transistors, core extracted | Gain-error yield: 7 of 100 samples within 1.0 dB (0 without a figure count as failed); least 0.890 dB, greatest 1.519 dB. |
 | runs/echo | `make records-echo` on 8b8a0eb | Verilog-A model | echo train under the 40 us ramp |
+| runs/stability | `make records-stability` on 920e8e4 | transistors, core extracted | the closed channel returns to its operating point after a 10 nA, 10 ns input pulse at VC = 0.1, 0.9 and 1.7 V and every corner, so no closed-loop pole lies in the right half-plane; the TIA return ratio encircles -1 twice counter-clockwise (rows tia_nyquist_*) and has two right-half-plane poles |
 
 Gain against supply and temperature, tt, codes held:
 

@@ -1,10 +1,10 @@
 # Sign-off run
 
-`.ci/run` on a clean clone of commit ffc339d, empty HOME, 8 cores, 31m44.378s wall time
+`.ci/run` on a clean clone of commit 8c05708, empty HOME, 8 cores, 28m44.563s wall time
 
 Verdicts, one a configuration (signoff/tgc.toml, then signoff/tia.toml):
 
-- SIGNOFF OPEN tgc (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
-- SIGNOFF PASS tia: 5 passed; not applicable: lock, lef, rebuilt, goals
+- SIGNOFF OPEN tgc (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+- SIGNOFF PASS tia: 6 passed; not applicable: lef, rebuilt, goals
 
 values.csv and table.md are signoff's own outputs for signoff/tgc.toml, tia_values.csv and tia_table.md for signoff/tia.toml, copied by bench/keep_signoff.py. partial.csv holds, from each run's own log, the figures of rows that signoff left out of values.csv because one corner gave no value.
