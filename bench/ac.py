@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from channel import Corner, ac_body, nodeset_from, show, solve_point, tag
+from channel import Corner, ac_body, nodeset_from, show, tag
 from tgc import measure
 from tgc.spice import read_wrdata
 
@@ -21,7 +21,7 @@ def main():
     for point in POINTS:
         # Each point is seeded from the one before. A seed can lead the solver astray where a fresh
         # start converges (ss_cold, VC = 1.6 V, extracted core with a divider unit missing).
-        folder = solve_point(corner, f"ac_{tag(point)}", AC_BODY, f"vcv={point:g} {CODES}", seed)
+        folder = corner.run_seeded(f"ac_{tag(point)}", AC_BODY, params=f"vcv={point:g} {CODES}", nodeset=seed)
         seed = nodeset_from(folder)
         data = read_wrdata(folder / "ac")
         freq, z = np.real(data["frequency"]), data["z"]

@@ -33,7 +33,7 @@ GAIN_MHZ = (1, 5, 10, 15)
 # The transient operating point is switched off (optran with a zero step), so a
 # failed operating point ends the run instead of ending in a transient that
 # the log check would reject anyway, and the testbench retries it unseeded
-# (solve_point) or from a power-up transient (Corner.run_seeded).
+# and then from a power-up transient (Corner.run_seeded).
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 optran 1 1 1 0 1e-6 0
@@ -108,12 +108,19 @@ class Corner:
         return folder
 
     def run_seeded(self, name, body, temp=None, vdd=None, params="", nodeset=None):
-        """As run, but when the operating point fails, retry it seeded from a power-up transient."""
-        try:
-            return self.run(name, body, temp, vdd, params, nodeset)
-        except SimulationError:
-            seed = self.settled_nodeset(name, params, temp, vdd)
-            return self.run(name, body, temp, vdd, params, seed)
+        """As run, and the ways back when the operating point fails.
+
+        A failed seeded point is solved unseeded, and then seeded from a
+        power-up transient. On the extracted core at ss_cold the trim point at
+        VC = 1.15 V fails from every nearby seed, even from its own solution,
+        and converges only from the power-up transient (doc/failures.md).
+        """
+        for seed in [nodeset] if nodeset is None else [nodeset, None]:
+            try:
+                return self.run(name, body, temp, vdd, params, seed)
+            except SimulationError:
+                pass
+        return self.run(name, body, temp, vdd, params, self.settled_nodeset(name, params, temp, vdd))
 
     def settled_nodeset(self, tag, params, temp=None, vdd=None):
         """'.nodeset' lines from the end of a power-up transient.
@@ -179,14 +186,14 @@ def gain_sweep(corner, tag, points, codes, temp=None, vdd=None, nodeset=None):
     """Gains in dB at 1, 5, 10 and 15 MHz over VC for one code pair.
 
     Each point is its own run, seeded with the operating point of the point
-    before, so only the first one pays for gmin stepping (see solve_point
-    for a point that fails). Returns a dict of gain arrays keyed by
-    frequency in MHz, and the folder of the last point.
+    before, so only the first one pays for gmin stepping (Corner.run_seeded
+    says what follows a point that fails). Returns a dict of gain arrays
+    keyed by frequency in MHz, and the folder of the last point.
     """
     gains = {mhz: [] for mhz in GAIN_MHZ}
     for index, point in enumerate(points):
         params = f"vcv={point:.6g} code_low={codes[0]} code_high={codes[1]}"
-        folder = solve_point(corner, f"{tag}_{index:02d}", GAIN_BODY, params, nodeset, temp, vdd)
+        folder = corner.run_seeded(f"{tag}_{index:02d}", GAIN_BODY, temp, vdd, params, nodeset)
         data = read_wrdata(folder / "gain")
         freq = np.real(data["frequency"])
         gain = measure.db(data["z"])
@@ -197,23 +204,6 @@ def gain_sweep(corner, tag, points, codes, temp=None, vdd=None, nodeset=None):
             gains[mhz].append(gain[at[0]])
         nodeset = nodeset_from(folder)
     return {mhz: np.array(values) for mhz, values in gains.items()}, folder
-
-
-def solve_point(corner, name, body, params, nodeset, temp=None, vdd=None):
-    """Run deck NAME seeded from the point before, and the ways back when its operating point fails.
-
-    A failed seeded point is solved unseeded, and then seeded from a
-    power-up transient. On the extracted core at ss_cold the trim point at
-    VC = 1.15 V fails from every nearby seed, even from its own solution,
-    and converges only from the power-up transient (doc/failures.md).
-    """
-    seeds = [nodeset] if nodeset is None else [nodeset, None]
-    for seed in seeds:
-        try:
-            return corner.run(name, body, temp, vdd, params, seed)
-        except SimulationError:
-            pass
-    return corner.run(name, body, temp, vdd, params, corner.settled_nodeset(name, params, temp, vdd))
 
 
 def trim_codes(corner):
