@@ -45,7 +45,7 @@ The codes and figures that this gives at each corner, over 121 VC points with th
 
 ## Results
 
-Figures of the sign-off run: `.ci/run` on a clean clone of commit 8c05708, empty HOME, 8 cores, 28m44.563s wall time. Rows marked own are the project's design rows beside the specification's. A row that is not met keeps its best figure and stands in signoff/pending with its reason.
+Figures of the sign-off run: `.ci/run` on a clean clone of commit 5d64f2b, empty HOME, 8 cores, 27m57.090s wall time. Rows marked own are the project's design rows beside the specification's. A row that is not met keeps its best figure and stands in signoff/pending with its reason.
 
 | row | limit | min | typical (tt) | max | from | status |
 |---|---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # Sign-off run
 
-`.ci/run` on a clean clone of commit 8c05708, empty HOME, 8 cores, 28m44.563s wall time
+`.ci/run` on a clean clone of commit 5d64f2b, empty HOME, 8 cores, 27m57.090s wall time
 
 Verdicts, one a configuration (signoff/tgc.toml, then signoff/tia.toml):
 
