@@ -112,8 +112,8 @@ class Corner:
 
         A failed seeded point is solved unseeded, and then seeded from a
         power-up transient. On the extracted core at ss_cold the trim point at
-        VC = 1.15 V fails from every nearby seed, even from its own solution,
-        and converges only from the power-up transient (doc/failures.md).
+        VC = 1.15 V fails seeded from 1.1 and 1.125 V and unseeded, and
+        converges only from the power-up transient (doc/failures.md).
         """
         for seed in [nodeset] if nodeset is None else [nodeset, None]:
             try:

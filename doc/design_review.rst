@@ -123,7 +123,7 @@ Findings R1 to R11 came from reading the plan against the requirements before an
      - The loop testbench counts the clockwise encirclements N of -1 by each return ratio over the whole frequency axis (1 Hz to 1 GHz, mirrored), so Z = N + P, with Z the right-half-plane poles of the closed channel and P those of the return ratio. The count fails rather than guesses where the curve does not close or is sampled too coarsely, and the sweep is refined there. The TIA wire gives N = -2 and every other wire N = 0 at each corner and VC. Perturbed at its operating point by a 10 nA, 10 ns input pulse, the closed channel returns to it at the same corners and points. Over the last 10 us of a 100 us window the output stays 82 dB or more and the input node 81 dB or more below its peak, and the input node settles within 60 dB of its peak 27 to 74 us after the pulse (longest at ss_cold). So Z = 0 and P = -N. The TIA return ratio has exactly the two right-half-plane poles that its phase rise shows, closing the TIA loop stabilises them, and the other loops have none. The TIA phase margins stay as figures of their crossings but do not show stability by themselves. Mismatch samples and the other ladders were not run.
      - ``loop`` testbench (figures nyq_<wire>_<vc>, gated in CI by the own rows tia_nyquist_low, tia_nyquist_mid, tia_nyquist_high at N = -2 and loops_nyquist at 0, all met in ``.ci/run`` on 8c05708) and the record ``runs/stability`` (``make records-stability``, outside CI). The figures here come from the loop testbench on commit f98fa4c (``signoff sim signoff/tgc.toml loop --samples 0`` at tt, ss_cold and ff_hot) and from ``runs/stability`` on commit 920e8e4, both with tia_core from its extraction.
    * - B8
-     - ss_cold and the crossings: a gate line of csbn_tia, csbn_ca or dynbias whose pair is steered fully away carries only leakage, so its node has almost no conductance. On the extracted core the operating point at VC = 1.15 V (ss_cold, codes 2 and 1) then fails from every nearby seed and unseeded, and at ss_passive_bcs the idle lines settle after 80 us, so the startup testbench ends with the input node 44 mV from its final value (``make crossings`` on 5930f38).
+     - ss_cold and the crossings: a gate line of csbn_tia, csbn_ca or dynbias whose pair is steered fully away carries only leakage, so its node has almost no conductance. On the extracted core the operating point at VC = 1.15 V (ss_cold, codes 2 and 1) then fails seeded from 1.1 and 1.125 V and unseeded, and at ss_passive_bcs the idle lines settle after 80 us, so the startup testbench ends with the input node 44 mV from its final value (``make crossings`` on 5930f38).
      - serious
      - Not mended. Keepers of 0.3 nA from the foot nodes hold the idle lines, and with them every ss_cold point converges from its seed, but a line then jumps by about 0.5 V within one 50 mV step of VC, so a third of the seeded points at tt need gmin stepping and the trim testbench takes three times as long (doc/failures.md). The command testbenches retry a failed point unseeded and then from a power-up transient.
      - trim testbench at ss_cold (its fallback points are in the run's folders); ``make crossings``; row crossings in ``signoff/pending``.

@@ -67,7 +67,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - Not mended then. The trim testbench had a 12 min limit, so the run went on without it. The cause was found later (the next entry), and with the run-time mend there the testbench finishes at ss_cold in CI (`.ci/run` on 4b2ff4c: 22.6 min, two points solved from a power-up transient).
 
 ## Trim at ss_cold: starved gate lines (cause found, keepers not adopted)
-- Seen: trim testbench at ss_cold on the extracted core (`signoff sim signoff/tgc.toml trim --corner ss_cold`, commit f3a1899 with the ac analysis keeping its own operating point). VC = 1.15 V, codes 2 and 1, fails seeded from 1.1, 1.125 and 1.1375 V, fails unseeded, and converges from a power-up transient only. Seeded with its own converged solution it still fails: the direct solve runs out of iterations while the idle lines vcp1, vcpa1 and vcn1 creep by 0.1 mV an iteration.
+- Seen: trim testbench at ss_cold on the extracted core (`signoff sim signoff/tgc.toml trim --corner ss_cold`, commit f3a1899 with the ac analysis keeping its own operating point). VC = 1.15 V, codes 2 and 1, fails seeded from 1.1 and 1.125 V and unseeded (gmin and source stepping included), and converges from a power-up transient only. Its direct solve (without gmin and source stepping) also fails seeded from 1.1375 V and even from its own converged solution: it runs out of iterations while the idle lines vcp1, vcpa1 and vcn1 creep by 0.1 mV an iteration.
 - Cause: in csbn_tia, csbn_ca and dynbias a line whose pair is steered fully away carries only the leakage of the pair's output, femtoamperes at -10 C, so its diode node has almost no conductance and its voltage is set by leakage. A test with 1 Gohm from every PMOS line to vfoot_p and every NMOS line to vfoot_n made the same deck converge directly from 1.1375 V and from its own solution in 2.6 s, and unseeded through gmin stepping in 23 s.
 - Attempt 1, a floor of 3.7 nA through every line diode: the idle steering devices of the TIA then conduct, because dp sits 0.33 V above vfoot_p at the high-gain end, and the 1 MHz gain at VC = 1.7 V fell by 2.7 dB (ac testbench, tt). Set aside.
 - Attempt 2, keepers of 3 nA and then 0.3 nA from the foot nodes that hold each idle line at its foot level: the gains stay within 0.03 dB (trim testbench at tt, gain error 1.142 dB against 1.146 dB) and ss_cold converges at every point without a fallback, but at tt 8 of the 25 judged points and 7 of the 13 untrimmed points then need gmin stepping from their seed, because a line now jumps by about 0.5 V between the keeper level and its active level within one 50 mV step. The trim testbench took 7.7 min against 2.6 min, which the 30 min CI budget cannot carry. Set aside.
