@@ -3,6 +3,7 @@
 import numpy as np
 
 from channel import Corner, nodeset_from, show, tag
+from loop import OP_BODY
 from tgc import measure
 from tgc.errors import DataError
 from tgc.spice import read_raw_ascii, read_wrdata
@@ -19,14 +20,6 @@ MAX_STEP = 10e-9
 EARLY = 2e-6  # after the pulse, where the peak is read
 LATE = 10e-6  # end of the window, where the envelope is read
 SETTLE_DB = 60.0
-
-OP_BODY = """.control
-option method=gear reltol=1e-4
-op
-set filetype=ascii
-write op.raw all
-.endc"""
-
 
 def impulse_body():
     rise = PULSE_START + EDGE
