@@ -74,7 +74,7 @@ Every operating point of the channel is found by ngspice without its transient f
 
 ### Run times
 
-`.ci/run` on a clean clone of commit 5d64f2b, empty HOME, 8 cores and nothing else running: 27 min 57 s wall time, 188 min of CPU time in all. Its verdicts were SIGNOFF OPEN for signoff/tgc.toml (every row not met stands in `signoff/pending`) and SIGNOFF PASS for signoff/tia.toml, the lock check passed for both, and every planted fault was caught (divider1_cout_short and model_pole_radians in tgc.toml, cin_to_neighbour in tia.toml). The run before it, on 8c05708, took 28 min 45 s with one ngspice run of a record beside it for 17 min, and gave the same figures. The commits after 5d64f2b change only docs, runs/, the README and the wording of one docstring in bench/channel.py.
+`.ci/run` on a clean clone of commit 5d64f2b, empty HOME, 8 cores and nothing else running: 27 min 57 s wall time, 188 min of CPU time in all. Its verdicts were SIGNOFF OPEN for signoff/tgc.toml (every row not met stands in `signoff/pending`) and SIGNOFF PASS for signoff/tia.toml, the lock check passed for both, and every planted fault was caught (divider1_cout_short and model_pole_radians in tgc.toml, cin_to_neighbour in tia.toml). The run before it, on 8c05708, took 28 min 45 s with one ngspice run of a record beside it for 17 min, and gave the same figures. The commits after 5d64f2b change only docs, runs/, the README, the wording of one docstring in bench/channel.py and the stability record's script (bench/stability.py, outside CI). `.ci/run` again on a clean clone of c58fb25 (that docstring) took 29 min 30 s and 196 min of CPU time, with the same verdicts and figures, so the wall time varies by about 1.5 min between runs and sits close to the 30 min aim.
 
 The run on ffc339d took 31 min 44 s. The ac analyses of the command testbenches now keep their own operating point (ngspice's keepopinfo), so a point is solved once and not by op and again by ac, which took the trim testbench from about 6,100 to 4,700 CPU s in CI. The transient operating point is switched off in those testbenches, so a point whose operating point fails ends at once and is solved again unseeded and then from a power-up transient, instead of hanging until the time limit, and the trim testbench at ss_cold now finishes within its 25 min limit. The loop testbench grew by about 10% for its Nyquist sweeps.
 
