@@ -7,7 +7,7 @@ set num_threads=1
 option method=gear reltol=1e-4
 
 * Every point starts from a fresh circuit, so no point is seeded by the one before.
-foreach point 0 0.1 0.3 0.9 1.5 1.7 2.0
+foreach point $points
   alterparam vcv=$point
   reset
   echo "op point $point"

@@ -133,12 +133,12 @@ def startup():
 
 # OPERATING POINT
 
-def op():
+def op(expected):
     """Newton iterations of each operating point, and the points that fell back on a stepping method."""
     log = (RUN / "run.log").read_text()
     points = re.split(r"^op point ", log, flags=re.M)[1:]
-    if len(points) != 7:
-        raise DataError(f"run.log holds {len(points)} operating points, expected 7")
+    if len(points) != int(expected):
+        raise DataError(f"run.log holds {len(points)} operating points, expected {expected}")
     iterations, gmin, source, transient = [], 0, 0, 0
     for text in points:
         control = text.split()[0]
@@ -160,6 +160,6 @@ def op():
 
 if __name__ == "__main__":
     steps = {"op": op, "csbn": csbn, "noise": noise, "power": power, "startup": startup}
-    if len(sys.argv) != 2 or sys.argv[1] not in steps:
-        raise SystemExit(f"usage: post.py {{{','.join(steps)}}}")
-    steps[sys.argv[1]]()
+    if len(sys.argv) < 2 or sys.argv[1] not in steps:
+        raise SystemExit(f"usage: post.py {{{','.join(steps)}}} [arguments]")
+    steps[sys.argv[1]](*sys.argv[2:])

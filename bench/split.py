@@ -1,4 +1,5 @@
-"""split: 10 MHz steering share of TIA intervals 1 and 4 and CA units 1 and 4 against the designed ramp."""
+"""split: 10 MHz steering share of TIA intervals 1 and 4 and CA units 1 and 4 against the designed ramp,
+the NMOS against the PMOS array, and the TIA share at the lowest and highest I0 plateau."""
 
 import numpy as np
 
@@ -11,6 +12,9 @@ WEIGHTS = trim.interval_weights()
 MARGIN = 0.04
 
 TIA_BRANCHES = [f"vb{k}" for k in range(1, 6)]
+PMOS_BRANCHES = [f"vp{k}" for k in range(1, 6)]
+# dynbias held at these control levels gives the lowest and highest I0 plateau
+PLATEAUS = {"lo": 0.1, "hi": 1.7}
 CA_SIDES = ["vsa1lo", "vbn1lo", "vsa4lo", "vbn4lo", "vsa1hi", "vbn1hi", "vsa4hi", "vbn4hi"]
 
 POINT_BODY = """.control
@@ -31,7 +35,7 @@ wrdata dc lo hi {dc_names}
 
 
 def point_body():
-    sources = TIA_BRANCHES + CA_SIDES
+    sources = TIA_BRANCHES + PMOS_BRANCHES + CA_SIDES
     dc = [f"dc_{name}" for name in sources]
     ss = [f"ss_{name}" for name in sources]
     return POINT_BODY.format(
@@ -54,40 +58,88 @@ def ramp_deviation(control, ladder, current_a, current_b, interval):
     return np.abs(share - ramp)[window].max(), np.where(window, share, np.nan)
 
 
+def sweep(corner, top, body, tag, points, params):
+    """DC and 10 MHz rows over VC, each point seeded from the one before."""
+    dc_rows, ss_rows = [], []
+    seed = None
+    for index, point in enumerate(points):
+        folder = corner.run(f"{tag}_{index:02d}", body, params=f"vcv={point:.6g} {params}", nodeset=seed, top=top, bare=True)
+        seed = nodeset_from(folder)
+        dc_rows.append(read_wrdata(folder / "dc"))
+        ss_rows.append(read_wrdata(folder / "ss"))
+    return dc_rows, ss_rows
+
+
+def column(rows, name):
+    return np.array([float(np.real(row[name][0])) for row in rows])
+
+
+def share(rows, prefix, branches, interval):
+    """Share of branch interval + 1 in the two branches of one interval."""
+    low = column(rows, f"{prefix}_{branches[interval - 1]}")
+    high = column(rows, f"{prefix}_{branches[interval]}")
+    return high / (low + high)
+
+
 def main():
     corner = Corner()
     top = (ROOT / "bench" / "split_circuit.spice").read_text()
     body = point_body()
-    dc_rows, ss_rows = [], []
-    seed = None
-    for index, point in enumerate(POINTS):
-        folder = corner.run(f"split_{index:02d}", body, params=f"vcv={point:.6g}", nodeset=seed, top=top, bare=True)
-        seed = nodeset_from(folder)
-        dc_rows.append(read_wrdata(folder / "dc"))
-        ss_rows.append(read_wrdata(folder / "ss"))
-
-    def column(rows, name):
-        return np.array([float(np.real(row[name][0])) for row in rows])
+    dc_rows, ss_rows = sweep(corner, top, body, "split", POINTS, "dynfollow=1 vcdyn=0")
 
     ladder = (column(dc_rows, "lo")[0], column(dc_rows, "hi")[0])
     tia_dc = [column(dc_rows, f"dc_{name}") for name in TIA_BRANCHES]
     tia_ss = [column(ss_rows, f"ss_{name}") for name in TIA_BRANCHES]
+    pmos_dc = [column(dc_rows, f"dc_{name}") for name in PMOS_BRANCHES]
     ca_dc = [column(dc_rows, f"dc_{name}") for name in CA_SIDES]
     ca_ss = [column(ss_rows, f"ss_{name}") for name in CA_SIDES]
     show("ladder_low_v", ladder[0])
     show("ladder_high_v", ladder[1])
 
     # TIA intervals, I0 from dynbias
-    figures, differences, tia_share = {}, [], {}
+    figures, differences, tia_share, windows = {}, [], {}, {}
+    np_dc, np_small = 0.0, 0.0
     for interval in range(1, 5):
         deviation, small = ramp_deviation(POINTS, ladder, tia_ss[interval - 1], tia_ss[interval], interval)
         dc_deviation, large = ramp_deviation(POINTS, ladder, tia_dc[interval - 1], tia_dc[interval], interval)
+        window = ~np.isnan(small)
+        pmos_large = share(dc_rows, "dc", PMOS_BRANCHES, interval)
+        pmos_small = share(ss_rows, "ss", PMOS_BRANCHES, interval)
+        np_dc = max(np_dc, np.abs(large - pmos_large)[window].max())
+        np_small = max(np_small, np.abs(small - pmos_small)[window].max())
         show(f"tia_split_dev_{interval}", deviation)
         show(f"tia_dc_dev_{interval}", dc_deviation)
         tia_share[interval] = small
+        windows[interval] = window
         if interval in (1, 4):
             figures[f"tia_split_dev_{'lo' if interval == 1 else 'hi'}"] = deviation
             differences.append(np.nanmax(np.abs(small - large)))
+
+    # NMOS against PMOS array, and the DC current that a branch node must absorb
+    show("np_split_dc_max", np_dc)
+    show("np_split_10m_max", np_small)
+    # each array taken against its own total, since the common-mode loop removes the difference of the totals
+    nmos, pmos = np.array(tia_dc), np.array(pmos_dc)
+    level = (nmos.sum(axis=0) + pmos.sum(axis=0)) / 2
+    imbalance = (np.abs(nmos / nmos.sum(axis=0) - pmos / pmos.sum(axis=0)) * level).max(axis=0)
+    show("branch_imbalance_ua", imbalance.max() * 1e6)
+    show("branch_imbalance_vc", POINTS[int(np.argmax(imbalance))])
+
+    # TIA share of intervals 1 and 4 with I0 held on its lowest and highest plateau
+    plateau_points = POINTS[windows[1] | windows[4]]
+    plateau_share = {}
+    for name, level in PLATEAUS.items():
+        rows = sweep(corner, top, body, f"split_{name}", plateau_points, f"dynfollow=0 vcdyn={level:g}")
+        plateau_share[name] = {(prefix, interval): share(rows[index], prefix, TIA_BRANCHES, interval)
+                               for index, prefix in enumerate(("dc", "ss")) for interval in (1, 4)}
+    shifts = {"dc": [], "ss": []}
+    for prefix, interval in plateau_share["lo"]:
+        inside = windows[interval][windows[1] | windows[4]]
+        shift = np.abs(plateau_share["hi"][prefix, interval] - plateau_share["lo"][prefix, interval])[inside].max()
+        shifts[prefix].append(shift)
+        show(f"plateau_shift_{'dc_' if prefix == 'dc' else ''}{interval}", shift)
+    show("plateau_shift_dc_max", max(shifts["dc"]))
+    show("plateau_shift_max", max(shifts["ss"]))
 
     # CA units at both ends of their own unit current
     ca_share = {}

@@ -17,29 +17,44 @@ XMload_ca ib_ca ib_ca vdd vdd sg13_hv_pmos w=10u l=2u
 XMload_out ib_outbuf ib_outbuf vdd vdd sg13_hv_pmos w=10u l=2u
 
 * TIA INTERVAL
-* I0 comes from the real dynbias through copies of the TIA's M1 replica and M1.
-* The small-signal current is injected at M1's drain and every branch drain is
-* held at the branch level.
-Xcsbn_tia vdd 0 vc vref1 vref2 vref3 vref4 ispan_tia vfoot_n vfoot_p
+* I0 comes from the real dynbias through copies of the TIA's M1 and M2
+* replicas and of M1 and M2. dynbias reads its own control input, which
+* follows vc or sits on the lowest or highest I0 plateau. The small-signal
+* current is injected at both drains, and every branch drain is held at the
+* branch level, NMOS and PMOS apart.
+vcontrol_dyn vcd_src 0 dc {dynfollow*vcv + (1 - dynfollow)*vcdyn}
+Rcontrol_dyn vcd_src vcd 1k
+Xcsbn_tia vdd 0 vc vref1 vref2 vref3 vref4 ispan_tia i0c vfoot_n vfoot_p
 + vcn1 vcn2 vcn3 vcn4 vcn5 vcp1 vcp2 vcp3 vcp4 vcp5 csbn_tia
-Xdynbias vdd 0 vc vref1 vref2 vref3 vref4 ispan_dyn ib_dynbias vfoot_p i0n i0p dynbias
-vi0p i0p_hold 0 dc 2.5
-vi0p_sense i0p i0p_hold dc 0
+Xdynbias vdd 0 vcd vref1 vref2 vref3 vref4 ispan_dyn ib_dynbias vfoot_p i0n i0p i0c dynbias
 XMi0n i0n i0n vdd vdd sg13_hv_pmos w=10u l=2u
 XMi0m g1 i0n vdd vdd sg13_hv_pmos w=10u l=2u
 XM1r g1 g1 0 0 sg13_hv_nmos w=9.6u l=0.5u
 XM1 dn g1 0 0 sg13_hv_nmos w=96u l=0.5u ng=12
+XM2r i0p i0p vdd vdd sg13_hv_pmos w=24u l=0.5u ng=3
+XM2 dp i0p vdd vdd sg13_hv_pmos w=240u l=0.5u ng=24
 iinj 0 dn dc 0 ac 1u
+iinjp dp 0 dc 0 ac 1u
 XMn1 d1 vcn1 dn 0 sg13_hv_nmos w=40u l=1u ng=4
 XMn2 d2 vcn2 dn 0 sg13_hv_nmos w=40u l=1u ng=4
 XMn3 d3 vcn3 dn 0 sg13_hv_nmos w=40u l=1u ng=4
 XMn4 d4 vcn4 dn 0 sg13_hv_nmos w=40u l=1u ng=4
 XMn5 d5 vcn5 dn 0 sg13_hv_nmos w=40u l=1u ng=4
+XMp1 e1 vcp1 dp vdd sg13_hv_pmos w=80u l=1u ng=8
+XMp2 e2 vcp2 dp vdd sg13_hv_pmos w=80u l=1u ng=8
+XMp3 e3 vcp3 dp vdd sg13_hv_pmos w=80u l=1u ng=8
+XMp4 e4 vcp4 dp vdd sg13_hv_pmos w=80u l=1u ng=8
+XMp5 e5 vcp5 dp vdd sg13_hv_pmos w=80u l=1u ng=8
 vb1 d1 0 dc 1.6
 vb2 d2 0 dc 1.6
 vb3 d3 0 dc 1.6
 vb4 d4 0 dc 1.6
 vb5 d5 0 dc 1.6
+vp1 0 e1 dc -1.6
+vp2 0 e2 dc -1.6
+vp3 0 e3 dc -1.6
+vp4 0 e4 dc -1.6
+vp5 0 e5 dc -1.6
 
 * CA INTERVAL
 * The unit current is I_cg over the number of input-side units, so unit 1

@@ -16,8 +16,8 @@ XMN_DYN    dyn_mid iref vss vss sg13_hv_nmos w=10u l=2u        ; 1:1 copy
 XMN_DYNC   ib_dynbias vcasn dyn_mid vss sg13_hv_nmos w=10u l=0.5u ; cascode
 XMN_TIA    tia_mid iref vss vss sg13_hv_nmos w=10u l=2u        ; 1:1 copy
 XMN_TIAC   ib_tia vcasn tia_mid vss sg13_hv_nmos w=10u l=0.5u  ; cascode
-XMN_CSC    csc_mid iref vss vss sg13_hv_nmos w=10u l=2u        ; 1:1 copy
-XMN_CSCC   ib_csbn_ca vcasn csc_mid vss sg13_hv_nmos w=10u l=0.5u ; cascode
+XMN_CSC    csc_mid iref vss vss sg13_hv_nmos w=2.5u l=2u       ; 2.5 uA, csbn_ca only makes its cascode bias from it
+XMN_CSCC   ib_csbn_ca vcasn csc_mid vss sg13_hv_nmos w=2.5u l=0.5u ; cascode
 XMN_CA     ca_mid iref vss vss sg13_hv_nmos w=10u l=2u         ; 1:1 copy
 XMN_CAC    ib_ca vcasn ca_mid vss sg13_hv_nmos w=10u l=0.5u    ; cascode
 XMN_OUT    out_mid iref vss vss sg13_hv_nmos w=10u l=2u        ; 1:1 copy

@@ -4,9 +4,9 @@
 
 * PAIR BIAS
 XMspan ispan ispan vdd vdd sg13_hv_pmos w=20u l=8u ng=2 ; carries I_span, each pair tail is half of it
-XMbnp vbn ispan vdd vdd sg13_hv_pmos w=20u l=8u ng=2    ; copies I_span into the fold reference
-XMbn vbn vbn vss vss sg13_hv_nmos w=10u l=2u            ; same size as the fold devices
-XMib ibias ibias vdd vdd sg13_hv_pmos w=10u l=2u        ; bias block sinks 10 uA here
+XMbnp vbn ispan vdd vdd sg13_hv_pmos w=0.5u l=8u          ; about I_span/40 into the floor reference
+XMbn vbn vbn vss vss sg13_hv_nmos w=40u l=1u ng=4      ; floor reference at low density
+XMib ibias ibias vdd vdd sg13_hv_pmos w=2.5u l=2u       ; bias block sinks 2.5 uA here
 XMcsp vcasn ibias vdd vdd sg13_hv_pmos w=0.5u l=2u      ; 0.5 uA
 XMcsn vcasn vcasn vss vss sg13_hv_nmos w=0.5u l=7u      ; strong inversion, about 1.0 V
 

@@ -1,51 +1,100 @@
-.subckt csbn_tia vdd vss vc vref1 vref2 vref3 vref4 ispan vfoot_n vfoot_p vcn1 vcn2 vcn3 vcn4 vcn5 vcp1 vcp2 vcp3 vcp4 vcp5
+.subckt csbn_tia vdd vss vc vref1 vref2 vref3 vref4 ispan i0c vfoot_n vfoot_p vcn1 vcn2 vcn3 vcn4 vcn5 vcp1 vcp2 vcp3 vcp4 vcp5
 * PAIR BIAS
 XMsp ispan ispan vdd vdd sg13_hv_pmos w=20u l=8u ng=2    ; ladder sinks I_span here, pair 1 tail is I_span
-XMsn nbias ispan vdd vdd sg13_hv_pmos w=20u l=8u ng=2
-XMnb nbias nbias vss vss sg13_hv_nmos w=10u l=2u    ; reference for the tail floors
+XMsn nbias ispan vdd vdd sg13_hv_pmos w=0.5u l=8u          ; about I_span/40 for the floor reference
+XMnb nbias nbias vss vss sg13_hv_nmos w=40u l=1u ng=4    ; floor reference at low density
 XMsc ncas ispan vdd vdd sg13_hv_pmos w=20u l=8u ng=2
 XMnc ncas ncas vss vss sg13_hv_nmos w=1u l=2u       ; cascode gate near 1.0 V
 
 * STEERING CASCADE
-* The up current of pair k is the tail of pair k+1 and its dn current is gate
-* line k, so line k carries I_t s(k-1) (1 - s(k)) with no subtraction. Each
-* tail diode also carries a floor of about 0.5% of I_span, so no pair is ever
-* left without a tail at the gain ends.
-Xp1 vdd vss vc vref1 ispan nbias ncas tail2 vcp1 csbn_pair rlen=77u
+* The up current of pair k is the tail of pair k+1 and its dn current is line
+* k, so line k carries I_t s(k-1) (1 - s(k)) with no subtraction. The pair
+* floors keep every tail and line above leakage at the gain ends.
+Xp1 vdd vss vc vref1 ispan nbias ncas tail2 q1 csbn_pair rlen=77u
 XMt2 tail2 tail2 vdd vdd sg13_hv_pmos w=20u l=8u ng=2    ; same as the two tails of the next pair
-XMf2a tail2 nbias f2 vss sg13_hv_nmos w=0.5u l=10u  ; floor, two in series for 0.5%
-XMf2b f2 nbias vss vss sg13_hv_nmos w=0.5u l=10u
-Xp2 vdd vss vc vref2 tail2 nbias ncas tail3 vcp2 csbn_pair rlen=55u
+Xp2 vdd vss vc vref2 tail2 nbias ncas tail3 q2 csbn_pair rlen=55u
 XMt3 tail3 tail3 vdd vdd sg13_hv_pmos w=20u l=8u ng=2
-XMf3a tail3 nbias f3 vss sg13_hv_nmos w=0.5u l=10u
-XMf3b f3 nbias vss vss sg13_hv_nmos w=0.5u l=10u
-Xp3 vdd vss vc vref3 tail3 nbias ncas tail4 vcp3 csbn_pair rlen=55u
+Xp3 vdd vss vc vref3 tail3 nbias ncas tail4 q3 csbn_pair rlen=55u
 XMt4 tail4 tail4 vdd vdd sg13_hv_pmos w=20u l=8u ng=2
-XMf4a tail4 nbias f4 vss sg13_hv_nmos w=0.5u l=10u
-XMf4b f4 nbias vss vss sg13_hv_nmos w=0.5u l=10u
-Xp4 vdd vss vc vref4 tail4 nbias ncas vcp5 vcp4 csbn_pair rlen=77u
+Xp4 vdd vss vc vref4 tail4 nbias ncas q5 q4 csbn_pair rlen=77u
 
-* PMOS GATE LINES
-* Diodes at the density of the PMOS steering devices at I0 = 100 uA, standing on vfoot_p.
-XMdp1 vcp1 vcp1 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMdp2 vcp2 vcp2 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMdp3 vcp3 vcp3 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMdp4 vcp4 vcp4 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMdp5 vcp5 vcp5 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+* CASCADE FRACTIONS
+* Half of each cascade line is copied into a weak-inversion diode on vfoot_n.
+XMq1 q1 q1 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMq2 q2 q2 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMq3 q3 q3 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMq4 q4 q4 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMq5 q5 q5 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMh1 w1 q1 vfoot_p vdd sg13_hv_pmos w=2u l=1u
+XMh2 w2 q2 vfoot_p vdd sg13_hv_pmos w=2u l=1u
+XMh3 w3 q3 vfoot_p vdd sg13_hv_pmos w=2u l=1u
+XMh4 w4 q4 vfoot_p vdd sg13_hv_pmos w=2u l=1u
+XMh5 w5 q5 vfoot_p vdd sg13_hv_pmos w=2u l=1u
+XMw1 w1 w1 vfoot_n vss sg13_hv_nmos w=80u l=1u ng=8   ; 0.025 uA a square at most
+XMw2 w2 w2 vfoot_n vss sg13_hv_nmos w=80u l=1u ng=8
+XMw3 w3 w3 vfoot_n vss sg13_hv_nmos w=80u l=1u ng=8
+XMw4 w4 w4 vfoot_n vss sg13_hv_nmos w=80u l=1u ng=8
+XMw5 w5 w5 vfoot_n vss sg13_hv_nmos w=80u l=1u ng=8
 
-* NMOS GATE LINES
-* Each PMOS line is copied into a diode on vfoot_n, so both arrays steer by the
-* same fractions.
-XMc1 vcn1 vcp1 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMc2 vcn2 vcp2 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMc3 vcn3 vcp3 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMc4 vcn4 vcp4 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMc5 vcn5 vcp5 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMdn1 vcn1 vcn1 vfoot_n vss sg13_hv_nmos w=2u l=1u
-XMdn2 vcn2 vcn2 vfoot_n vss sg13_hv_nmos w=2u l=1u
-XMdn3 vcn3 vcn3 vfoot_n vss sg13_hv_nmos w=2u l=1u
-XMdn4 vcn4 vcn4 vfoot_n vss sg13_hv_nmos w=2u l=1u
-XMdn5 vcn5 vcn5 vfoot_n vss sg13_hv_nmos w=2u l=1u
+* I0 ARRAY
+* Five NMOS devices share I0/40 from dynbias by the cascade's fractions. In
+* weak inversion the split does not depend on the tail, so every line below
+* scales with I0 while the pair tails, and the transition widths, stay fixed.
+* I0/40 runs from 0.54 to 1.96 times the diode current over the plateaus.
+XMa1 vpr1 w1 i0c vss sg13_hv_nmos w=80u l=1u ng=8
+XMa2 vpr2 w2 i0c vss sg13_hv_nmos w=80u l=1u ng=8
+XMa3 vpr3 w3 i0c vss sg13_hv_nmos w=80u l=1u ng=8
+XMa4 vpr4 w4 i0c vss sg13_hv_nmos w=80u l=1u ng=8
+XMa5 vpr5 w5 i0c vss sg13_hv_nmos w=80u l=1u ng=8
+
+* PMOS LINES
+* Diodes at the density of the PMOS steering devices (80 um at I0), so the
+* PMOS array divides I0 as the I0 array divides I0/40 at every plateau.
+XMdp1 vpr1 vpr1 vfoot_p vdd sg13_hv_pmos w=2u l=1u
+XMdp2 vpr2 vpr2 vfoot_p vdd sg13_hv_pmos w=2u l=1u
+XMdp3 vpr3 vpr3 vfoot_p vdd sg13_hv_pmos w=2u l=1u
+XMdp4 vpr4 vpr4 vfoot_p vdd sg13_hv_pmos w=2u l=1u
+XMdp5 vpr5 vpr5 vfoot_p vdd sg13_hv_pmos w=2u l=1u
+
+* NMOS LINES
+* Each PMOS line is copied at twice its current into a diode at the density
+* of the NMOS steering devices (40 um at I0), so both arrays steer alike.
+XMc1 vnr1 vpr1 vfoot_p vdd sg13_hv_pmos w=4u l=1u ng=2
+XMc2 vnr2 vpr2 vfoot_p vdd sg13_hv_pmos w=4u l=1u ng=2
+XMc3 vnr3 vpr3 vfoot_p vdd sg13_hv_pmos w=4u l=1u ng=2
+XMc4 vnr4 vpr4 vfoot_p vdd sg13_hv_pmos w=4u l=1u ng=2
+XMc5 vnr5 vpr5 vfoot_p vdd sg13_hv_pmos w=4u l=1u ng=2
+XMdn1 vnr1 vnr1 vfoot_n vss sg13_hv_nmos w=2u l=1u
+XMdn2 vnr2 vnr2 vfoot_n vss sg13_hv_nmos w=2u l=1u
+XMdn3 vnr3 vnr3 vfoot_n vss sg13_hv_nmos w=2u l=1u
+XMdn4 vnr4 vnr4 vfoot_n vss sg13_hv_nmos w=2u l=1u
+XMdn5 vnr5 vnr5 vfoot_n vss sg13_hv_nmos w=2u l=1u
+
+* LINE FILTERS
+* 160 kohm and 1 pF on every line, a pole near 1 MHz, keeps the line noise
+* out of the 10 MHz band. The NMOS and PMOS lines are filtered after they
+* part, with equal time constants (NMOS caps larger by the difference in
+* steering gate capacitance), so both arrays follow VC together.
+XRn1 vnr1 vcn1 vss rhigh w=0.5u l=59u
+XRn2 vnr2 vcn2 vss rhigh w=0.5u l=59u
+XRn3 vnr3 vcn3 vss rhigh w=0.5u l=59u
+XRn4 vnr4 vcn4 vss rhigh w=0.5u l=59u
+XRn5 vnr5 vcn5 vss rhigh w=0.5u l=59u
+XCn1 vcn1 vss cap_cmim w=27u l=27u      ; 80 fF above the PMOS caps, the difference in steering gate capacitance
+XCn2 vcn2 vss cap_cmim w=27u l=27u
+XCn3 vcn3 vss cap_cmim w=27u l=27u
+XCn4 vcn4 vss cap_cmim w=27u l=27u
+XCn5 vcn5 vss cap_cmim w=27u l=27u
+XRp1 vpr1 vcp1 vss rhigh w=0.5u l=59u
+XRp2 vpr2 vcp2 vss rhigh w=0.5u l=59u
+XRp3 vpr3 vcp3 vss rhigh w=0.5u l=59u
+XRp4 vpr4 vcp4 vss rhigh w=0.5u l=59u
+XRp5 vpr5 vcp5 vss rhigh w=0.5u l=59u
+XCp1 vcp1 vdd cap_cmim w=26u l=26u
+XCp2 vcp2 vdd cap_cmim w=26u l=26u
+XCp3 vcp3 vdd cap_cmim w=26u l=26u
+XCp4 vcp4 vdd cap_cmim w=26u l=26u
+XCp5 vcp5 vdd cap_cmim w=26u l=26u
 Cwire_vcn1 vcn1 vss 20f                              ; estimated gate-line wires to the TIA
 Cwire_vcn2 vcn2 vss 20f
 Cwire_vcn3 vcn3 vss 20f

@@ -1,8 +1,8 @@
-.subckt dynbias vdd vss vc vref1 vref2 vref3 vref4 ispan ibias vfoot_p i0n i0p
+.subckt dynbias vdd vss vc vref1 vref2 vref3 vref4 ispan ibias vfoot_p i0n i0p i0c
 * PAIR BIAS
 XMsp ispan ispan vdd vdd sg13_hv_pmos w=20u l=8u ng=2    ; ladder sinks I_span here
-XMsn nbias ispan vdd vdd sg13_hv_pmos w=20u l=8u ng=2
-XMnb nbias nbias vss vss sg13_hv_nmos w=10u l=2u
+XMsn nbias ispan vdd vdd sg13_hv_pmos w=0.5u l=8u          ; about I_span/40 for the floor reference
+XMnb nbias nbias vss vss sg13_hv_nmos w=40u l=1u ng=4    ; floor reference at low density
 XMsc ncas ispan vdd vdd sg13_hv_pmos w=20u l=8u ng=2
 XMnc ncas ncas vss vss sg13_hv_nmos w=1u l=2u
 
@@ -45,8 +45,10 @@ XMs4u isum up4 cs4 vdd sg13_hv_pmos w=12.8u l=2u ng=2
 XMs4d vss dn4 cs4 vdd sg13_hv_pmos w=12.8u l=2u ng=2
 
 * I0 OUTPUTS
-* Two separate mirrors feed the M1 and M2 replicas in the TIA.
+* Two separate mirrors feed the M1 and M2 replicas in the TIA, and a third
+* the I0 array of csbn_tia.
 XMsum isum isum vss vss sg13_hv_nmos w=20u l=2u ng=2
 XMo1 i0n isum vss vss sg13_hv_nmos w=20u l=2u ng=2
 XMo2 i0p isum vss vss sg13_hv_nmos w=20u l=2u ng=2
+XMo3 i0c isum vss vss sg13_hv_nmos w=5u l=2u        ; I0/40 into the I0 array of csbn_tia
 .ends dynbias

@@ -7,9 +7,9 @@ Xladder vdd vss ib_ladder triml0 triml1 triml2 triml3 trimh0 trimh1 trimh2 trimh
 + vref1 vref2 vref3 vref4 vlo vhi vlo_sense vhi_sense ispan_tia ispan_ca ispan_dyn ladder
 
 * FIRST STAGE
-Xcsbn_tia vdd vss vc vref1 vref2 vref3 vref4 ispan_tia vfoot_n vfoot_p
+Xcsbn_tia vdd vss vc vref1 vref2 vref3 vref4 ispan_tia i0c vfoot_n vfoot_p
 + vcn1 vcn2 vcn3 vcn4 vcn5 vcp1 vcp2 vcp3 vcp4 vcp5 csbn_tia
-Xdynbias vdd vss vc vref1 vref2 vref3 vref4 ispan_dyn ib_dynbias vfoot_p i0n i0p dynbias
+Xdynbias vdd vss vc vref1 vref2 vref3 vref4 ispan_dyn ib_dynbias vfoot_p i0n i0p i0c dynbias
 Xtia_core vdd vss in in_amp ca_in g1 g2 b1 b2 b3 b4 b5
 + vcn1 vcn2 vcn3 vcn4 vcn5 vcp1 vcp2 vcp3 vcp4 vcp5 tia_core
 Xtia_bias vdd vss in g1 g2 b1 b2 b3 b4 b5 i0n i0p ib_tia vcm cm_avg cm_sense tia_bias
