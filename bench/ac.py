@@ -17,6 +17,7 @@ AC_BODY = ac_body("dec 40 1e5 3e8", "ac")
 def main():
     corner = Corner()
     gain_1m, gain_10m, bandwidth = {}, {}, {}
+    peak_bandwidth, peak_over_1m = {}, {}
     seed = None
     for point in POINTS:
         # Each point is seeded from the one before. A seed can lead the solver astray where a fresh
@@ -28,12 +29,22 @@ def main():
         gain_1m[point] = measure.value_at(freq, measure.db(z), 1e6)
         gain_10m[point] = measure.value_at(freq, measure.db(z), 10e6)
         bandwidth[point] = measure.bandwidth_3db(freq, z, 1e6) / 1e6
+        peak_bandwidth[point] = measure.bandwidth_peak(freq, z) / 1e6
+        peak_over_1m[point] = np.max(measure.db(z)) - gain_1m[point]
         show(f"z_1m_dbohm_{tag(point)}", gain_1m[point])
         show(f"bw_mhz_{tag(point)}", bandwidth[point])
+        show(f"bw_peak_mhz_{tag(point)}", peak_bandwidth[point])
 
     show("bw_low_mhz", bandwidth[0.1])
     show("bw_high_mhz", bandwidth[1.7])
     show("bw_min_mhz", min(bandwidth[0.1], bandwidth[1.7]))
+
+    # against the passband peak, design figures beside the judged ones
+    show("bw_peak_low_mhz", peak_bandwidth[0.1])
+    show("bw_peak_high_mhz", peak_bandwidth[1.7])
+    show("peak_over_1m_db_low", peak_over_1m[0.1])
+    show("peak_over_1m_db_high", peak_over_1m[1.7])
+
     show("flat_low_db", abs(gain_1m[0.2] - gain_1m[0.1]))
     show("flat_high_db", abs(gain_1m[1.7] - gain_1m[1.6]))
     show("span_1m_db", gain_1m[1.7] - gain_1m[0.1])

@@ -9,6 +9,20 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# printed by the testbenches and gated by no row
+DESIGN_FIGURES = {"ac": ("bw_peak_low_mhz", "bw_peak_high_mhz", "peak_over_1m_db_low", "peak_over_1m_db_high")}
+
+
+def corner_logs(spec, bench):
+    """The log text of each corner run of BENCH, mismatch samples left out, by corner."""
+    logs = {}
+    for folder in sorted((spec / bench).glob("*")):
+        if "sample" in folder.name or not folder.is_dir():
+            continue
+        logs[folder.name] = "".join((folder / log).read_text() for log in ("command.log", "run.log")
+                                    if (folder / log).is_file())
+    return logs
+
 
 def keep_partial(clone, target):
     """Per-corner figures of rows that signoff left out of values.csv because a corner gave no value."""
@@ -21,17 +35,29 @@ def keep_partial(clone, target):
             if entry["name"] in listed:
                 continue
             bench, figure = entry["figure"].split(".", 1)
-            for folder in sorted((spec / bench).glob("*")):
-                if "sample" in folder.name or not folder.is_dir():
-                    continue
-                text = ""
-                for log in ("command.log", "run.log"):
-                    if (folder / log).is_file():
-                        text += (folder / log).read_text()
+            for corner, text in corner_logs(spec, bench).items():
                 found = re.search(rf"^{re.escape(figure)} = (\S+)$", text, re.M)
-                rows.append({"row": entry["name"], "where": folder.name, "value": found.group(1) if found else ""})
+                rows.append({"row": entry["name"], "where": corner, "value": found.group(1) if found else ""})
     with (target / "partial.csv").open("w", newline="") as handle:
         writer = csv.DictWriter(handle, ["row", "where", "value"])
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def keep_figures(clone, target):
+    """Design figures of each corner, read from the run's own logs. A corner that printed none keeps an empty value."""
+    spec = clone / "build" / "signoff" / "tgc" / "spec"
+    rows = []
+    for bench, figures in DESIGN_FIGURES.items():
+        logs = corner_logs(spec, bench)
+        if not logs:
+            raise SystemExit(f"keep_signoff: {spec / bench} holds no corner run")
+        for figure in figures:
+            for corner, text in logs.items():
+                found = re.search(rf"^{re.escape(figure)} = (\S+)$", text, re.M)
+                rows.append({"figure": f"{bench}.{figure}", "where": corner, "value": found.group(1) if found else ""})
+    with (target / "figures.csv").open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, ["figure", "where", "value"])
         writer.writeheader()
         writer.writerows(rows)
 
@@ -47,6 +73,7 @@ def main(clone, log, commit):
                 raise SystemExit(f"keep_signoff: {spec / name} is missing")
             shutil.copy(spec / name, target / f"{prefix}{name}")
     keep_partial(clone, target)
+    keep_figures(clone, target)
     text = log.read_text()
     verdicts = re.findall(r"^SIGNOFF \w+.*$", text, re.M)
     wall = re.search(r"^real\s+(\S+)$", text, re.M)
@@ -59,7 +86,8 @@ def main(clone, log, commit):
     lines += [f"- {line}" for line in verdicts]
     lines += ["", "values.csv and table.md are signoff's own outputs for signoff/tgc.toml, tia_values.csv and tia_table.md "
               "for signoff/tia.toml, copied by bench/keep_signoff.py. partial.csv holds, from each run's own log, "
-              "the figures of rows that signoff left out of values.csv because one corner gave no value.", ""]
+              "the figures of rows that signoff left out of values.csv because one corner gave no value, and figures.csv "
+              "the design figures that no row gates (bandwidth against the passband peak).", ""]
     (target / "README.md").write_text("\n".join(lines))
 
 

@@ -136,6 +136,39 @@ def results(values, specs, open_rows, own, source_of, partial=()):
     return "\n".join(lines)
 
 
+# BANDWIDTH
+
+# gain end, judged row, then the design figures against the passband peak
+BANDWIDTH_ENDS = (
+    ("low gain (VC = 0.1 V)", "bandwidth_low_gain", "ac.bw_peak_low_mhz", "ac.peak_over_1m_db_low"),
+    ("high gain (VC = 1.7 V)", "bandwidth_high_gain", "ac.bw_peak_high_mhz", "ac.peak_over_1m_db_high"),
+)
+
+
+def bandwidth(values, partial, figures):
+    """Both readings of the -3 dB bandwidth at each gain end. figures is None when the run kept no figures.csv."""
+    def row_value(name, corner):
+        found = [row["value"] for row in [*values, *partial] if row["row"] == name and row["where"] == corner]
+        return number(float(found[0])) if found and found[0] != "" else "no value"
+
+    def figure_value(name, corner):
+        found = [row["value"] for row in figures or [] if row["figure"] == name and row["where"] == corner]
+        if not found:
+            return "not in this run"
+        return number(float(found[0])) if found[0] != "" else "no value"
+
+    lines = ["| gain end | reading | unit | " + " | ".join(CORNERS) + " |", "|---|---|---|" + "---|" * len(CORNERS)]
+    for end, row, peak_bandwidth, peak_height in BANDWIDTH_ENDS:
+        readings = (
+            (f"-3 dB against the 1 MHz gain (row {row})", "MHz", [row_value(row, c) for c in CORNERS]),
+            (f"-3 dB against the passband peak ({peak_bandwidth})", "MHz", [figure_value(peak_bandwidth, c) for c in CORNERS]),
+            (f"peak over the 1 MHz gain ({peak_height})", "dB", [figure_value(peak_height, c) for c in CORNERS]),
+        )
+        for reading, unit, cells in readings:
+            lines.append("| " + " | ".join([end, reading, unit, *cells]) + " |")
+    return "\n".join(lines)
+
+
 # PLOTS
 
 def corners_with(record, name):
@@ -228,12 +261,15 @@ def main():
     extracted = rows_of(["signoff/tia.toml"])
     tia_values = read_csv(signoff / "tia_values.csv")
     tia_table = results(tia_values, extracted, pending(), set(), lambda spec: "transistors, core extracted")
+    figures = read_csv(signoff / "figures.csv") if (signoff / "figures.csv").is_file() else None
+    bandwidth_table = bandwidth(values, partial, figures)
 
     plot_gain(DOC / "datasheet_gain.png")
     plot_band(DOC / "datasheet_band.png")
     plot_echo(DOC / "datasheet_echo.png")
     text = (DOC / "datasheet.template.md").read_text()
     text = text.replace("{RUN}", run).replace("{RESULTS}", table).replace("{EXTRACTED}", tia_table)
+    text = text.replace("{BANDWIDTH}", bandwidth_table)
     for record in ("linearity", "supply_temperature", "mismatch", "echo"):
         text = text.replace("{" + record.upper() + "}", made_by(record))
         text = text.replace("{" + record.upper() + "_TABLE}", record_table(record))

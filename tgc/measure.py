@@ -96,6 +96,16 @@ def _log_frequency(freq):
     return freq
 
 
+def _first_fall(log_f, gain, target):
+    """Log frequency where the points first fall to target, interpolated in log f and dB."""
+    below = np.nonzero(gain <= target)[0]
+    if below.size == 0:
+        return None
+    k = below[0]
+    fraction = (gain[k - 1] - target) / (gain[k - 1] - gain[k])
+    return log_f[k - 1] + fraction * (log_f[k] - log_f[k - 1])
+
+
 def bandwidth_3db(freq, h, ref_freq=1e6):
     """First frequency above ref_freq where |h| is 3.0 dB below |h(ref_freq)|.
 
@@ -116,12 +126,29 @@ def bandwidth_3db(freq, h, ref_freq=1e6):
     above = np.nonzero(freq > ref_freq)[0]
     points_f = np.concatenate(([log_ref], log_f[above]))
     points_g = np.concatenate(([target + 3.0], gain[above]))
-    below = np.nonzero(points_g <= target)[0]
-    if below.size == 0:
+    crossing = _first_fall(points_f, points_g, target)
+    if crossing is None:
         raise MeasurementError(f"|h| never falls 3 dB below its {ref_freq:g} Hz value")
-    k = below[0]
-    fraction = (points_g[k - 1] - target) / (points_g[k - 1] - points_g[k])
-    return float(10 ** (points_f[k - 1] + fraction * (points_f[k] - points_f[k - 1])))
+    return float(10**crossing)
+
+
+def bandwidth_peak(freq, h):
+    """First frequency above the passband peak where |h| is 3.0 dB below the peak.
+
+    The peak is the largest sampled |h|, so a sharp resonance needs a sweep
+    dense enough to catch its top. The crossing is interpolated as in
+    bandwidth_3db, which reads high wherever |h(ref_freq)| sits below the
+    peak.
+    """
+    freq = _log_frequency(freq)
+    h = _vector("h", h, complex_ok=True)
+    _same_length(("freq", "h"), freq, h)
+    gain = db(h)
+    top = int(np.argmax(gain))
+    crossing = _first_fall(np.log10(freq[top:]), gain[top:], gain[top] - 3.0)
+    if crossing is None:
+        raise MeasurementError(f"|h| never falls 3 dB below its peak at {freq[top]:g} Hz within the sweep")
+    return float(10**crossing)
 
 
 # LOOP GAIN

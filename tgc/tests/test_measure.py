@@ -7,6 +7,7 @@ from scipy.optimize import brentq
 from tgc import DataError, MeasurementError
 from tgc.measure import (
     bandwidth_3db,
+    bandwidth_peak,
     db,
     encirclements,
     envelope,
@@ -112,6 +113,97 @@ def test_bandwidth_bad_input_raises():
         bandwidth_3db(freq, one_pole(freq, 12e6)[:-1])
     with pytest.raises(DataError):
         bandwidth_3db([], [])
+
+
+def band_pass(freq, f_high_pass, f_low_pass):
+    return (1j * freq / f_high_pass) / (1 + 1j * freq / f_high_pass) / (1 + 1j * freq / f_low_pass)
+
+
+def crossing_below_peak(response, peak_db, start, stop):
+    return brentq(lambda f: 20 * math.log10(abs(response(f))) - peak_db + 3.0, start, stop, xtol=1.0)
+
+
+def test_bandwidth_peak_band_pass():
+    freq = sweep(1e3, 1e10, 100)
+    h = band_pass(freq, 10e3, 20e6)
+    # peak near sqrt(10 kHz x 20 MHz), 0.0043 dB below unity
+    peak_db = float(np.max(20 * np.log10(np.abs(h))))
+    expected = crossing_below_peak(lambda f: band_pass(f, 10e3, 20e6), peak_db, 1e6, 1e9)
+    result = bandwidth_peak(freq, h)
+    assert result == pytest.approx(expected, rel=2e-3)
+    assert result == pytest.approx(20e6, rel=1e-2)
+
+
+def test_bandwidth_peak_at_lowest_frequency():
+    freq = sweep(1e5, 1e9, 50)
+    result = bandwidth_peak(freq, one_pole(freq, 12e6))
+    expected = 12e6 * math.sqrt(10**0.3 * (1 + (1e5 / 12e6) ** 2) - 1)
+    assert result == pytest.approx(expected, rel=2e-3)
+
+
+def resonant(freq, f_high_pass, f_natural, quality):
+    s = 1j * freq / f_natural
+    return band_pass(freq, f_high_pass, 1e12) / (1 + s / quality + s**2)
+
+
+def test_bandwidth_peak_below_reference_figure_when_1mhz_droops():
+    # high-pass droop at 1 MHz and a resonant roll-off: the 1 MHz level sits under the peak
+    freq = sweep(1e4, 1e10, 100)
+    h = resonant(freq, 300e3, 25e6, 0.85)
+    gain = 20 * np.log10(np.abs(h))
+    peak_db = float(np.max(gain))
+    droop = peak_db - value_at(freq, gain, 1e6)
+    assert 0.7 < droop < 0.9
+
+    expected = crossing_below_peak(lambda f: resonant(f, 300e3, 25e6, 0.85), peak_db,
+                                   float(freq[np.argmax(gain)]), 1e9)
+    against_peak = bandwidth_peak(freq, h)
+    against_1mhz = bandwidth_3db(freq, h, 1e6)
+    assert against_peak == pytest.approx(expected, rel=2e-3)
+    assert against_peak < against_1mhz
+    assert against_1mhz / against_peak == pytest.approx(1.068, abs=0.01)
+
+
+def two_bumps(freq, first_db, second_db):
+    """Gaussian bumps in log frequency at 1 and 10 MHz, 0.1 decade wide, on a flat 0 dB."""
+    log_f = np.log10(freq)
+    bumps = 1.0
+    for centre, height_db in ((6.0, first_db), (7.0, second_db)):
+        bumps = bumps + (10 ** (height_db / 20) - 1) * np.exp(-(((log_f - centre) / 0.1) ** 2))
+    return bumps * one_pole(freq, 1e9, gain=1.0)
+
+
+@pytest.mark.parametrize("first_db, second_db, centre", [(4.0, 2.0, 1e6), (2.0, 4.0, 10e6)])
+def test_bandwidth_peak_takes_the_larger_bump_in_either_order(first_db, second_db, centre):
+    freq = sweep(1e5, 1e10, 100)
+    h = two_bumps(freq, first_db, second_db)
+    peak_db = float(np.max(20 * np.log10(np.abs(h))))
+    assert peak_db == pytest.approx(4.0, abs=0.01)
+    expected = crossing_below_peak(lambda f: two_bumps(np.array([f]), first_db, second_db)[0], peak_db,
+                                   centre, centre * 10**0.3)
+    assert bandwidth_peak(freq, h) == pytest.approx(expected, rel=2e-3)
+
+
+def test_bandwidth_peak_bad_input_raises():
+    freq = sweep(1e5, 1e9)
+    h = band_pass(freq, 10e3, 20e6)
+    with pytest.raises(MeasurementError, match="never falls"):
+        bandwidth_peak(freq, one_pole(freq, 10e9))
+    with pytest.raises(MeasurementError, match="never falls"):
+        bandwidth_peak(freq, band_pass(freq, 10e9, 1e12))
+    for bad_freq, bad_h in [
+        (None, h),
+        (freq, None),
+        ([], []),
+        (freq, h[:-1]),
+        (freq[::-1], h),
+        (-freq, h),
+        (freq, np.where(freq > 1e7, np.nan, h)),
+        (freq.astype(str), h),
+        (freq, np.zeros_like(freq)),
+    ]:
+        with pytest.raises((DataError, MeasurementError)):
+            bandwidth_peak(bad_freq, bad_h)
 
 
 # TIAN PROBE

@@ -91,6 +91,19 @@ Drawn TIA core, signoff/tia.toml of the same run:
 |---|---|---|---|---|---|---|
 | bandwidth_extracted | at least 15 MHz | 28.9 | 31.9 | 37.5 | transistors, core extracted | met |
 
+### Bandwidth
+
+The bandwidth rows read the -3 dB frequency against the 1 MHz transimpedance, as the specification judges it. Where the 1 MHz gain sits below the top of the passband, that reading comes out high. The ac testbench therefore also prints the -3 dB frequency against the largest transimpedance of its sweep (100 kHz to 300 MHz) and the height of that peak above the 1 MHz gain, as design figures that no row gates. All of them come from the ac testbench of the same sign-off run (whole channel, narrowest ladder, transistors with the TIA core extracted). A figure that the kept run does not hold reads "not in this run".
+
+| gain end | reading | unit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| low gain (VC = 0.1 V) | -3 dB against the 1 MHz gain (row bandwidth_low_gain) | MHz | 107 | 111 | 95.9 |
+| low gain (VC = 0.1 V) | -3 dB against the passband peak (ac.bw_peak_low_mhz) | MHz | not in this run | not in this run | not in this run |
+| low gain (VC = 0.1 V) | peak over the 1 MHz gain (ac.peak_over_1m_db_low) | dB | not in this run | not in this run | not in this run |
+| high gain (VC = 1.7 V) | -3 dB against the 1 MHz gain (row bandwidth_high_gain) | MHz | 31.9 | 28.9 | 37.5 |
+| high gain (VC = 1.7 V) | -3 dB against the passband peak (ac.bw_peak_high_mhz) | MHz | not in this run | not in this run | not in this run |
+| high gain (VC = 1.7 V) | peak over the 1 MHz gain (ac.peak_over_1m_db_high) | dB | not in this run | not in this run | not in this run |
+
 ## Records
 
 | record | made by | netlist | result |

@@ -48,6 +48,12 @@ Drawn TIA core, signoff/tia.toml of the same run:
 
 {EXTRACTED}
 
+### Bandwidth
+
+The bandwidth rows read the -3 dB frequency against the 1 MHz transimpedance, as the specification judges it. Where the 1 MHz gain sits below the top of the passband, that reading comes out high. The ac testbench therefore also prints the -3 dB frequency against the largest transimpedance of its sweep (100 kHz to 300 MHz) and the height of that peak above the 1 MHz gain, as design figures that no row gates. All of them come from the ac testbench of the same sign-off run (whole channel, narrowest ladder, transistors with the TIA core extracted). A figure that the kept run does not hold reads "not in this run".
+
+{BANDWIDTH}
+
 ## Records
 
 | record | made by | netlist | result |

@@ -39,6 +39,7 @@ T is positive real at low frequency for a negative-feedback loop with DC gain, a
 | function | definition |
 | --- | --- |
 | `bandwidth_3db(freq, h, ref_freq=1e6)` | first frequency above ref_freq where \|h\| is 3.0 dB below \|h(ref_freq)\|, interpolated in log f and dB |
+| `bandwidth_peak(freq, h)` | first frequency above the largest sampled \|h\| where \|h\| is 3.0 dB below it, interpolated in log f and dB |
 | `envelope(t, v, f0, periods=1)` | I/Q demodulation on a cubic-spline resample of 64 points a period, averaged over whole periods; each point is placed at its window centre |
 | `line_error_db(x, g_db)` | deviation from the line through the first and last points (at least 3 points) |
 | `settle_time(t, x, tol, t_start, final=None)` | time after t_start at which x last enters the band; raises if x ends outside the band or never leaves it (unless `allow_zero=True`) |
