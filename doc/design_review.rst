@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R11 came from reading the plan against the requirements before any circuit existed, cases C1 to C4 from a second reading of the plan, B1 to B7 from a reading of the second step against the first-cut netlists, and B8 from the trim runs on the extracted core. Each row names the failing case, its severity, the fix or the reason for none, and the testbench or run that covers it. A row whose testbench does not pass yet stands in ``signoff/pending``.
+Findings R1 to R11 came from reading the plan against the requirements before any circuit existed, cases C1 to C4 from a second reading of the plan, B1 to B7 from a reading of the second step against the first-cut netlists, B8 from the trim runs on the extracted core, and D1 to D6 from a reading of the third step (staggered stages and complementary gate lines) before it was built. Each row names the failing case, its severity, the fix or the reason for none, and the testbench or run that covers it. A row whose testbench does not pass yet stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +25,8 @@ Findings R1 to R11 came from reading the plan against the requirements before an
    * - R3
      - Gate-bias high-pass gives a second TIA unity crossing at low frequency that a margin read near 20 MHz misses.
      - serious
-     - Margins are taken over every crossing from 1 kHz. The input resistor is 1 Mohm, which moves the input-node corner to 40 kHz, below the common-mode loop's crossing.
-     - rows phase_margin_low_gain, phase_margin_mid_gain, phase_margin_high_gain, startup_settle.
+     - Margins are taken over every crossing of a sweep from 1 Hz. The gate RC, the input resistor and the common-mode loop are sized together (netlist/tia_bias.spice): Rin is 500 kohm, Rg1 1 Mohm (Rg1 C1 = 2 us), Rg2 250 kohm (its pole with C2 near 0.3 MHz, above the common-mode crossing), and the common-mode amplifier has 6.2 kohm of degeneration, which moves its crossing up to 55 to 270 kHz. The kept sign-off run (``.ci/run`` on 5d64f2b, core extracted) gives 62.6 degrees at low gain and 68.1 degrees in the common-mode loop at ss_cold. The 1 MHz gain at high gain sits below the passband, so the bandwidth read against it comes out high: at tt the passband peaks near 3 MHz, 2.0 dB above the 1 MHz gain at VC = 1.7 V, and the bandwidth is 24.8 MHz against the peak and 31.9 MHz against the 1 MHz gain (``signoff sim signoff/tgc.toml ac --corner tt --samples 0`` on 3781caa, core extracted).
+     - ``loop`` testbench: rows phase_margin_low_gain, phase_margin_mid_gain, phase_margin_high_gain and cm_phase_margin, and the encirclement rows tia_nyquist_low, tia_nyquist_mid, tia_nyquist_high (B7). ``startup`` testbench: rows startup_settle and startup_branch_state. ``ac`` testbench: design figures bw_peak_low_mhz, bw_peak_high_mhz, peak_over_1m_db_low and peak_over_1m_db_high beside rows bandwidth_low_gain and bandwidth_high_gain.
    * - R4
      - ff_hot: at mid-scale codes the ladder top is below 1.5 V, so a one-point trim reads the flat top.
      - serious
@@ -55,12 +55,12 @@ Findings R1 to R11 came from reading the plan against the requirements before an
    * - R9
      - ss_cold, VC = 0.1 V: PMOS pairs cannot drive raised diodes, so they cut off below 0.4 V.
      - serious
-     - The pair outputs are folded (NMOS sinks and cascodes at about 0.3 V) before they reach the raised diodes.
-     - ``op`` bench (margins of every pair device, tail and fold).
+     - csbn_pair is unfolded (netlist/csbn_pair.spice). Each pair device drains into its own NMOS diode on vss (40 um by 8 um, low Vgs for the pair's headroom), and matched mirrors with NMOS cascodes give up and dn, so the pair drains sit one NMOS Vgs above vss and only the cascode drains meet the raised diodes. csbn_tia, csbn_ca and dynbias use this one cell (B2).
+     - ``op_widest``, ``op_mid`` and ``op_narrowest`` testbenches: Vds - Vdsat of both pair devices, a tail and a diode in each of csbn_tia's four pairs (``margin_pair<k>_*``) at VC = 0 to 2.0 V and every corner, and rows op_converges_widest, op_converges_mid, op_converges_narrowest. ``split`` testbench: rows split_linearity and csbn_fraction_match.
    * - R10
      - tt, 10 MHz, most gain: the resistors alone take more than their share of the noise budget.
      - minor
-     - Gate resistors of 500 kohm on 2 pF and a 1 Mohm input resistor; the noise bench prints contributions by group.
+     - Rg1 is 1 Mohm and Rg2 250 kohm, whose noise stays close to that of two 500 kohm gate resistors, and the input resistor is 500 kohm (R3). The noise testbench prints the contributions by group.
      - row noise; ``noise`` bench groups.
    * - R11
      - The CI time estimate counted half the trim points and a short start-up.
@@ -127,3 +127,33 @@ Findings R1 to R11 came from reading the plan against the requirements before an
      - serious
      - Not mended. Keepers of 0.3 nA from the foot nodes hold the idle lines, and with them every ss_cold point converges from its seed, but a line then jumps by about 0.5 V within one 50 mV step of VC, so a third of the seeded points at tt need gmin stepping and the trim testbench takes three times as long (doc/failures.md). The command testbenches retry a failed point unseeded and then from a power-up transient.
      - trim testbench at ss_cold (its fallback points are in the run's folders); ``make crossings``; row crossings in ``signoff/pending``.
+   * - D1
+     - Narrowest ladder (triml = 15, trimh = 0), rppd +10%, CA staggered upward: the ladder ends at 1.595 V but the last CA transition reaches 1.767 V, so the gain still rises 1.53 dB from VC = 1.6 to 1.7 V, and the raw span G(1.7 V) / G(0.1 V) moves 1.1 dB, more than a missing Cout unit moves it. Staggered downward, the first CA transition reaches 0.144 V and the gain rises 1.01 dB from 0.1 to 0.2 V.
+     - serious
+     - The trimmed ladder ends are the outer edges of both stages. The TIA's intervals stop half an interval short of the high end, and the CA's start half an interval above the low end. The staggered law is not built yet.
+     - rows ladder_end_flat_low and ladder_end_flat_high at every corner, with span_window and mid_window (``ac`` testbench).
+   * - D2
+     - rppd +10%, CA staggered upward: the lowest reachable low end is 0.11 V, so the CA is flat at VC = 0.3 V for every code pair, and the best ladder (0.06 to 1.61 V) pins triml at 0. rppd -10%, CA staggered downward: the best high end is 1.74 V, but trimh = 15 reaches 1.665 V. With the codes pinned, the ideal law and shape give 0.49 to 0.69 dB against the 0.45 dB of the budget.
+     - serious
+     - The end strings are re-ranged for the staggered law, so that the best codes lie at least two codes inside each range at rppd -10% and +10%, and a chosen code of 0 or 15 fails an own row. The staggered law and the re-ranged strings are not built yet.
+     - own row on the codes that the ``trim`` testbench chooses (code_low, code_high), at every corner and mismatch sample.
+   * - D3
+     - ss_cold, control sweep at 0.12 V/us, last interval (I0 88 to 147 uA): with a 1 MHz filter on every line and the PMOS lines made from filtered NMOS lines, the PMOS split trails the NMOS split by about 0.05. That leaves 4.4 to 7.4 uA of opposite sign in the two conducting branch nodes, which the common-mode loop cannot remove because it senses their sum, and at about 170 kohm a node moves 0.7 to 1.2 V against about 0.4 V of room.
+     - serious
+     - The filter sits once, ahead of the point where the NMOS and PMOS lines part (the replica of the NMOS array reads the same filtered lines), or the two sides get time constants matched within 15 ns, steering gate capacitance included. The gate lines of netlist/csbn_tia.spice have no filter yet, and each NMOS line still copies its PMOS line.
+     - ``sweep`` testbench: figure branch_excursion_mv, the largest branch-node excursion during the sweep, gated at ss_cold by own row branch_excursion; row function.
+   * - D4
+     - VC = 0.9 V on a 0.2 to 1.6 V ladder, stages staggered: the TIA sits on its 7/7 step while the CA is halfway through its second transition (-2.18 dB), so a model with one y for both stages misses the transistors by about 2.2 dB against the 0.5 dB of model_gain.
+     - serious
+     - The model keeps separate y for the TIA and the CA, each with its own transition offsets, as model/tgc.va has them now. The staggered law that the CA offsets must follow is not built yet.
+     - row model_gain at every corner (``model`` testbench).
+   * - D5
+     - The budget's TIA-against-CA line would be read by csbn_fraction_match, which compares TIA interval k with CA unit k, half an interval apart once the stages are staggered. The NMOS-against-PMOS line has no testbench, because the split testbench held only the NMOS pair.
+     - minor
+     - The split testbench holds the PMOS side and prints the NMOS split less the PMOS split at DC and 10 MHz with the branch-node DC levels. csbn_fraction_match compares the CA fraction with the TIA fraction shifted by the designed half interval, which waits for the staggered law (not built yet).
+     - ``split`` testbench: figures np_split_dc_max and np_split_10m_max; row csbn_fraction_match.
+   * - D6
+     - rppd +10%, mid-scale codes: the control range covers 74% of a 0.213 to 1.830 V ladder, at most 30.9 dB, and 29.1 dB with the stagger (28.8 dB at 85 C), so a 32 dB check before trim fails by construction.
+     - minor
+     - The span is checked with the codes that the trim picks, at every corner, against 30 dB plus the loss from 27 to 85 C plus one code step. gain_span already uses the trimmed codes. The trim's span target for the staggered law is not built yet.
+     - row gain_span at every corner (``trim`` testbench); record ``runs/supply_temperature`` (``make records-supply_temperature``, span at -10 to 85 C and 3.0 to 3.6 V).
