@@ -8,31 +8,45 @@ All three networks (csbn_tia, csbn_ca, dynbias) use the one csbn_pair cell:
 
 - The pair is the degenerated weak-inversion pair of the first cut (80 um by 0.5 um, eight fingers, rppd of 77 um on the outer and 55 um on the inner intervals), so its DC fraction is close to linear in VC and its width follows IREF times rppd.
 - The pair is no longer folded. Each pair device drains into its own NMOS diode (40 um by 8 um, four fingers), and matched mirrors with cascodes give up and dn. No output is the difference of two currents, so none can clip, and the 3% clip that csbn_tia had and csbn_ca did not is gone. The mirrors have 320 um2 each, about 0.5% current matching at 1 sigma.
-- csbn_tia keeps its cascade (the up current of pair k is the tail of pair k+1). Each cascade tail diode carries a floor of about 0.5% of the span current, so no pair is ever left without a tail. This was the cause of the missing operating points at ss_cold (see doc/failures.md).
+- csbn_tia keeps its cascade (the up current of pair k is the tail of pair k+1), with the pair tails fixed, so each transition width follows its trimmed interval.
+- Every pair output carries a floor of about 0.025% of I_span (a 0.5 um by 10 um sink from a weak-inversion reference fed with about I_span/40). A fully steered line or cascade tail therefore always carries a defined current, and no gate-line node is set by leakage. The first floors were about 0.4% and cost 5.5 dB of 1 MHz gain at the high-gain end (doc/failures.md), so the floor is kept well under the share that an idle branch may take.
 
-The pair drains carry no floor of their own. A floor there is copied into every idle gate line, and at 1% of I_t it made each idle TIA steering device carry about 5 uA at VC = 1.7 V, which cost 9 dB of raw span (`ac` testbench, tt).
+## Gate lines that follow I0
+
+The TIA's gate lines no longer come from diodes at a fixed current. They follow I0, as the reference design's lines do (Guo et al., Section IV-A), in four steps inside csbn_tia:
+
+1. The cascade's five line currents (fractions of I_span) run into PMOS diodes, and half of each is copied into an NMOS diode in weak inversion (80 um by 1 um).
+2. Five NMOS devices of the same size read those diodes and share a copy of I0/40 from dynbias (port i0c). In weak inversion the split does not depend on the tail, so the five drain currents are the cascade's fractions of I0/40 at every I0 plateau. I0/40 runs from 0.54 to 1.96 times the diode current over the plateaus, which keeps the moderate-inversion error of this array under about 0.01.
+3. The drains feed PMOS diodes at the density of the PMOS steering devices (2 um for 80 um), which give the PMOS lines. This array takes the place of the reference design's replica: a scaled NMOS array with an I0 tail into PMOS diodes at the PMOS steering density.
+4. Each PMOS line is copied at twice its current into an NMOS diode at the density of the NMOS steering devices (2 um for 40 um), which gives the NMOS lines.
+
+Both steering arrays then run at the density of their own diodes at every I0, so M1's and M2's drains sit on vfoot_n and vfoot_p over the whole control range (dn 0.357 to 0.362 V and dp 2.954 V, against 0.297 to 0.408 V and 2.898 to 3.023 V with the fixed line current, in single operating points of the whole channel at tt with the schematic core at VC = 0.1, 0.3, 1.5 and 1.7 V, run by hand outside the testbenches), and the two arrays divide I0 by the same fractions.
+
+Each line reaches its steering gates through 160 kohm of rhigh with 1 pF of cmim (a pole near 1 MHz), which keeps the lines' noise out of the 10 MHz band. The NMOS and PMOS lines are filtered after they part. Their capacitors differ by 80 fF, the difference between the PMOS and NMOS steering gate capacitance (about 140 fF against 60 fF), so the two time constants stay within a few ns of each other and the arrays follow VC together. The lines cost I0/40 plus I0/20 (up to 12 uA at the high-gain end), paid for by the floor references (each had taken a full I_span) and by a 2.5 uA bias input in csbn_ca, which had burnt 10 uA to make a 0.5 uA cascode bias.
 
 ## Split testbench
 
 bench/split.py runs one operating point and one 10 MHz AC point for each VC from 0.2 to 1.6 V in 20 mV steps, each seeded from the point before. Its circuit (bench/split_circuit.spice) holds the real bias block and ladder on the narrowest codes, so every corner sees its own references, and:
 
-- the real csbn_tia and dynbias, with I0 from dynbias through copies of the M1 replica and M1, and the five NMOS steering devices on M1's drain with their drains held at 1.6 V;
+- the real csbn_tia and dynbias, with I0 from dynbias through copies of the M1 and M2 replicas and of M1 and M2, the five NMOS steering devices on M1's drain and the five PMOS steering devices on M2's drain, every drain held at 1.6 V;
 - the real csbn_ca with CA unit 1 at 3.0 and 3.6 uA and unit 4 at 6 and 9 uA (its own range in each case), both steering devices of each unit, the input side held at the mirror gate level.
 
-A transition's figure is the largest distance of its 10 MHz share from the designed ramp of its own interval, taken over the interval and 40 mV on each side. split_dev_max is the largest over TIA intervals 1 and 4 and CA units 1 and 4, and stage_diff_max is the largest difference between the TIA and CA shares in the same windows.
+A transition's figure is the largest distance of its 10 MHz share from the designed ramp of its own interval, taken over the interval and 40 mV on each side. split_dev_max is the largest over TIA intervals 1 and 4 and CA units 1 and 4, and stage_diff_max is the largest difference between the TIA and CA shares in the same windows. np_split_dc_max and np_split_10m_max are the largest differences between the NMOS and PMOS shares in the four TIA windows, and branch_imbalance_ua is the largest DC current that a branch node would have to absorb from that difference. The intervals 1 and 4 are swept again with dynbias held at VC = 0.1 V and 1.7 V, its lowest and highest I0 plateau, and plateau_shift_max is the largest change of the 10 MHz share between the two (plateau_shift_dc_max for the DC share).
 
 ## Results
 
-Schematic, `signoff sim signoff/tgc.toml split --corner tt --samples 0` on this law.
+Split testbench at tt (`signoff sim signoff/tgc.toml split --corner tt --samples 0`, commit 6b41329 with the line filters of 26 um on both sides), against the fixed line current of the previous network (commit 52764a4):
 
-| figure | tt |
-|---|---|
-| tia_split_dev_1 / 2 / 3 / 4 | 0.168 / 0.200 / 0.234 / 0.244 |
-| tia_dc_dev_1 / 2 / 3 / 4 | 0.105 / 0.133 / 0.168 / 0.183 |
-| ca_split_dev_lo / hi | 0.123 / 0.191 |
-| split_dev_max | 0.244 |
+| figure | fixed line current | lines that follow I0 |
+|---|---|---|
+| tia_split_dev_1 / 2 / 3 / 4 | 0.168 / 0.200 / 0.234 / 0.244 | 0.231 / 0.245 / 0.257 / 0.243 |
+| tia_dc_dev_1 / 2 / 3 / 4 | 0.105 / 0.133 / 0.168 / 0.183 | 0.141 / 0.149 / 0.155 / 0.136 |
+| TIA share shift between the lowest and highest I0 plateau | 0.10 to 0.15 | 0.036 (interval 4), 0.033 (interval 1) |
+| np_split_dc_max / np_split_10m_max | not measured | 0.0045 / 0.012 |
+| stage_diff_max (TIA against CA) | 0.071 | 0.134 |
+| split_dev_max | 0.244 | 0.243 |
 
-The row split_linearity (0.03) is missed by eight times. The DC fraction itself is 0.10 to 0.18 from the ramp, so most of the distance is width and tail, and the share leads the DC fraction by up to a further 0.06.
+The plateau shift fell by a factor of three to four but is still above the 0.03 aimed at. The DC fractions are the cascade's own now, which are wider than the old lines made them at the low-gain plateau, so interval 1 and the difference to the CA moved away from the ramp. Both are shapes of the transitions, which the staggered stages and the trim that follows the circuit address next.
 
 ## Laws tried and set aside
 
@@ -47,7 +61,6 @@ The two middle rows were cut on branches of this work and are not in the netlist
 
 ## Open points
 
-- A share that follows a ramp with sharp corners within 0.03 needs transitions whose tails end within about 20 mV of the interval ends. A degenerated pair has tails of about 3 n UT, and the first cut cut them with its clip.
-- With line diodes at a fixed current while I0 moves 3.67 times, the TIA share changes with the I0 plateau by 0.10 to 0.15 at one diode split. A copy of I0 in the line diodes needs a port on csbn_tia that it does not have.
-- In the cascade the tail of pair k+1 is the up current of pair k, which is only about 65% of its final value where interval k+1 starts, so each TIA transition is narrow while it turns on and wide while it finishes. The channel's 10 MHz gain follows a soft ramp (softness 0.13) with the share s^0.74 / (s^0.74 + (1 - s)^0.74) within 0.10 dB rms at tt. A trim law built on that fit did not lower the error (doc/failures.md, attempt 3), and a chain in which adjacent gate differences follow each pair's own current ratio is the next step.
-
+- A share that follows a ramp with sharp corners within 0.03 needs transitions whose tails end within about 20 mV of the interval ends. A degenerated pair has tails of about 3 n UT.
+- In the cascade the tail of pair k+1 is the up current of pair k, which is only about 65% of its final value where interval k+1 starts, so each TIA transition is narrow while it turns on and wide while it finishes.
+- The 10 MHz share still moves by about 0.035 between the I0 plateaus although the DC fractions follow I0. The steering devices sit in moderate inversion, and their gm/Id at a given fraction changes with I0.
