@@ -133,13 +133,39 @@ def startup():
 
 # OPERATING POINT
 
+# A branch conducts when it carries at least this share of the array's current.
+# Idle branches carry under 1% and a branch in a transition well over 10%.
+CONDUCTING_SHARE = 0.05
+
+
+def point_value(text, control, name):
+    """The value that the deck printed as NAME_<tag> for one operating point."""
+    found = re.findall(rf"^{name}_\w+ = (\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise DataError(f"{len(found)} values of {name} for the point at {control} V, expected 1")
+    try:
+        value = float(found[0])
+    except ValueError:
+        value = np.nan
+    if not np.isfinite(value):
+        raise DataError(f"{name} at {control} V is not a number: {found[0]!r}")
+    return value
+
+
 def op():
-    """Newton iterations of each operating point, and the points that fell back on a stepping method."""
+    """Newton iterations of each operating point, the points that fell back on a stepping method,
+    and the room of the conducting branch nodes.
+
+    A branch node's room is how far it can move from its operating level
+    before a steering device of its branch reaches Vds = Vdsat, up for the
+    PMOS and down for the NMOS.
+    """
     log = (RUN / "run.log").read_text()
     points = re.split(r"^op point ", log, flags=re.M)[1:]
     if len(points) != 7:
         raise DataError(f"run.log holds {len(points)} operating points, expected 7")
     iterations, gmin, source, transient = [], 0, 0, 0
+    room = {"up": [], "down": []}
     for text in points:
         control = text.split()[0]
         found = re.search(r"^Total iterations = (\d+)", text, re.M)
@@ -152,10 +178,23 @@ def op():
         gmin += "gmin stepping" in text
         source += "source stepping" in text
         transient += "Transient op" in text
+
+        current = [point_value(text, control, f"steer_ua{k}") for k in range(1, 6)]
+        if min(current) < 0 or sum(current) <= 0:
+            raise DataError(f"steering currents {current} uA at {control} V")
+        for k, branch_current in enumerate(current, 1):
+            if branch_current >= CONDUCTING_SHARE * sum(current):
+                room["up"].append((point_value(text, control, f"margin_steer_p{k}"), float(control), k))
+                room["down"].append((point_value(text, control, f"margin_steer_n{k}"), float(control), k))
     show("iterations_max", max(iterations))
     show("gmin_points", gmin)
     show("source_points", source)
     show("transient_points", transient)
+    for direction, found in room.items():
+        least, control, branch = min(found)
+        show(f"branch_room_{direction}_mv", least * 1e3)
+        show(f"branch_room_{direction}_vc", control)
+        show(f"branch_room_{direction}_branch", branch)
 
 
 if __name__ == "__main__":

@@ -40,14 +40,14 @@ def main():
     show("code_low", codes[0])
     show("code_high", codes[1])
     if "ramp" in waves:
-        time, out, start, stop = waves["ramp"]
-        env_t, env = measure.envelope(time, out, TONE_HZ)
+        data, start, stop = waves["ramp"]
+        env_t, env = measure.envelope(data["time"], data["v(out)"], TONE_HZ)
         before = level_db(env_t, env, start - 1.5e-6, start - 0.3e-6)
         after = level_db(env_t, env, stop + 1.5e-6, stop + 2.7e-6)
         show("rise_db", after - before)
 
-    time, out, start, stop = waves["envelope"]
-    env_t, env = measure.envelope(time, out, TONE_HZ)
+    data, start, stop = waves["envelope"]
+    env_t, env = measure.envelope(data["time"], data["v(out)"], TONE_HZ)
     inside = (env_t >= start + 0.5e-6) & (env_t <= stop - 0.5e-6)
     level = 20 * np.log10(env[inside])
     show("envelope_db", np.max(np.abs(level - np.mean(level))))

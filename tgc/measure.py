@@ -316,6 +316,19 @@ def envelope(t, v, f0, periods=1, points_per_period=64):
     _same_length(("t", "v"), t, v)
     _increasing("t", t)
     f0 = _scalar("f0", f0, positive=True)
+    grid, samples, window = _periodic_samples(t, v, f0, periods, points_per_period)
+
+    # demodulate
+    phase = 2 * np.pi * f0 * (grid - t[0])
+    centres, mean = _sliding_mean(grid, samples * np.exp(-1j * phase), window)
+    return centres, 2 * np.abs(mean)
+
+
+def _periodic_samples(t, v, f0, periods, points_per_period):
+    """v resampled by a cubic spline onto points_per_period samples a period of f0.
+
+    Returns the grid, the samples and the number of samples in `periods` periods.
+    """
     if int(periods) != periods or periods < 1:
         raise DataError(f"periods must be a whole number of at least 1, got {periods!r}")
     if int(points_per_period) != points_per_period or points_per_period < 8:
@@ -330,18 +343,15 @@ def envelope(t, v, f0, periods=1, points_per_period=64):
         raise MeasurementError(f"data spans less than {periods} period(s) of {f0:g} Hz")
     grid = t[0] + dt * np.arange(count)
     grid[-1] = min(grid[-1], t[-1])
-    samples = CubicSpline(t, v)(grid)
+    return grid, CubicSpline(t, v)(grid), window
 
-    # demodulate
-    phase = 2 * np.pi * f0 * (grid - t[0])
-    mixed = samples * np.exp(-1j * phase)
 
-    # sliding mean over whole periods
-    cumulative = np.concatenate(([0], np.cumsum(mixed)))
+def _sliding_mean(grid, samples, window):
+    """Mean over every run of `window` samples, placed at the centre of its run."""
+    cumulative = np.concatenate(([0], np.cumsum(samples)))
     mean = (cumulative[window:] - cumulative[:-window]) / window
-    amplitude = 2 * np.abs(mean)
-    centres = grid[: amplitude.size] + (window - 1) * dt / 2
-    return centres, amplitude
+    centres = grid[: mean.size] + (window - 1) * (grid[1] - grid[0]) / 2
+    return centres, mean
 
 
 # LINE ERROR AND SETTLING
@@ -355,6 +365,44 @@ def line_error_db(x, g_db):
     _increasing("x", x)
     line = g_db[0] + (g_db[-1] - g_db[0]) * (x - x[0]) / (x[-1] - x[0])
     return g_db - line
+
+
+def cycle_mean(t, v, f0, points_per_period=64):
+    """Mean of v over a sliding window of exactly one period of f0; returns (t_mean, mean).
+
+    v is resampled as in envelope, and each mean is placed at the centre of
+    its window, so a steady tone at f0 leaves only the level it rides on.
+    """
+    t = _vector("t", t)
+    v = _vector("v", v)
+    _same_length(("t", "v"), t, v)
+    _increasing("t", t)
+    f0 = _scalar("f0", f0, positive=True)
+    grid, samples, window = _periodic_samples(t, v, f0, 1, points_per_period)
+    return _sliding_mean(grid, samples, window)
+
+
+def largest_offset(t, signals, reference, f0):
+    """The largest distance of any signal from reference, both taken as cycle means at f0.
+
+    signals maps names to waveforms on the time points t. Returns the
+    signed offset (signal less reference) of largest magnitude, the time
+    of its window centre and the name of its signal.
+    """
+    if not isinstance(signals, dict) or not signals:
+        raise DataError("signals must be a non-empty dict of waveforms")
+    t = _vector("t", t)
+    reference = _vector("reference", reference)
+    _same_length(("t", "reference"), t, reference)
+    worst = None
+    for name, values in signals.items():
+        values = _vector(f"signal {name}", values)
+        _same_length(("t", f"signal {name}"), t, values)
+        centres, offset = cycle_mean(t, values - reference, f0)
+        k = int(np.argmax(np.abs(offset)))
+        if worst is None or abs(offset[k]) > abs(worst[0]):
+            worst = (float(offset[k]), float(centres[k]), name)
+    return worst
 
 
 def max_abs(err):

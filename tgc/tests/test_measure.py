@@ -7,9 +7,11 @@ from scipy.optimize import brentq
 from tgc import DataError, MeasurementError
 from tgc.measure import (
     bandwidth_3db,
+    cycle_mean,
     db,
     encirclements,
     envelope,
+    largest_offset,
     least_margin,
     line_error_db,
     max_abs,
@@ -496,6 +498,72 @@ def test_line_error_bad_input_raises():
         max_abs([])
     with pytest.raises(DataError):
         max_abs([1.0, float("inf")])
+
+
+# CYCLE MEAN AND OFFSET
+
+
+def test_cycle_mean_removes_the_tone():
+    f0 = 10e6
+    t = np.linspace(0, 2e-6, 801)
+    level = 0.8 + 1e5 * t
+    centres, mean = cycle_mean(t, level + 0.3 * np.sin(2 * np.pi * f0 * t + 0.4), f0)
+    assert centres[0] == pytest.approx(0.5 / f0, rel=0.02)
+    assert mean == pytest.approx(0.8 + 1e5 * centres, abs=1e-6)
+
+
+def bump(t, centre, height, width=0.4e-6):
+    return height * np.exp(-(((t - centre) / width) ** 2))
+
+
+@pytest.mark.parametrize("first, second", [(0.5, -0.3), (0.3, -0.5), (-0.3, 0.5), (-0.5, 0.3)])
+def test_largest_offset_picks_the_larger_of_either_sign(first, second):
+    f0 = 10e6
+    t = np.linspace(0, 6e-6, 2401)
+    reference = 1.5 + 0.05 * np.sin(2 * np.pi * f0 * t)
+    swing = 0.2 * np.sin(2 * np.pi * f0 * t + 1.0)
+    signals = {
+        "b1": reference + swing + bump(t, 2e-6, first),
+        "b2": reference - swing + bump(t, 4e-6, second),
+    }
+    expected = ("b1", first, 2e-6) if abs(first) > abs(second) else ("b2", second, 4e-6)
+    for order in (signals, dict(reversed(list(signals.items())))):
+        offset, when, name = largest_offset(t, order, reference, f0)
+        assert name == expected[0]
+        assert offset == pytest.approx(expected[1], rel=0.01)
+        assert when == pytest.approx(expected[2], abs=0.5 / f0)
+
+
+def test_largest_offset_is_signal_less_reference():
+    f0 = 10e6
+    t = np.linspace(0, 2e-6, 801)
+    offset, _, name = largest_offset(t, {"low": np.full(t.size, 1.2)}, np.full(t.size, 1.5), f0)
+    assert name == "low"
+    assert offset == pytest.approx(-0.3)
+
+
+def test_cycle_mean_and_offset_bad_input_raise():
+    f0 = 10e6
+    t = np.linspace(0, 2e-6, 801)
+    level = np.ones(t.size)
+    with pytest.raises(MeasurementError, match="less than"):
+        cycle_mean(t[:20], level[:20], f0)
+    with pytest.raises(DataError):
+        cycle_mean(t, level[:-1], f0)
+    with pytest.raises(DataError):
+        cycle_mean(t, level, 0.0)
+    with pytest.raises(DataError):
+        largest_offset(t, {}, level, f0)
+    with pytest.raises(DataError):
+        largest_offset(t, [level], level, f0)
+    with pytest.raises(DataError):
+        largest_offset(t, {"b1": level[:-1]}, level, f0)
+    with pytest.raises(DataError):
+        largest_offset(t, {"b1": np.where(t > 1e-6, np.nan, 1.0)}, level, f0)
+    with pytest.raises(DataError):
+        largest_offset(t, {"b1": level}, None, f0)
+    with pytest.raises(DataError):
+        largest_offset(t, {"b1": ["a"] * t.size}, level, f0)
 
 
 # SETTLING
