@@ -10,9 +10,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from channel import show, tag  # noqa: E402
+from noise_groups import noise_by_group  # noqa: E402
 from tgc import measure  # noqa: E402
 from tgc.errors import DataError  # noqa: E402
-from tgc.spice import read_raw_ascii_items, read_wrdata  # noqa: E402
+from tgc.spice import read_wrdata  # noqa: E402
 
 RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
 
@@ -47,38 +48,12 @@ def csbn():
 
 # NOISE
 
-NOISE_GROUPS = (
-    ("inverter", (".xtia_core.xm1.", ".xtia_core.xm2.")),
-    ("tia_resistors", (".xtia_bias.xrin.", ".xtia_bias.xrg1.", ".xtia_bias.xrg2.", ".xtia_bias.xrs")),
-    ("steering_cm", (".xtia_core.", ".xtia_bias.", ".xcsbn_tia.")),
-    ("second_stage", (".xca.", ".xcsbn_ca.", ".xoutbuf.")),
-    ("bias_refs", (".xdynbias.", ".xbias.", ".xladder.")),
-)
-
-
 def noise():
     data = vectors("noise_total")
     freq = np.real(data["frequency"])
     density = measure.value_at(freq, np.abs(data["in_density"]), 10e6)
     show("in_pa", density * 1e12)
-
-    # contributions by group, referred to the input through the transimpedance
-    items = read_raw_ascii_items(RUN / "noise_devices.raw")
-    devices = dict(items)
-    gain = np.abs(devices["onoise_spectrum"]) / np.abs(devices["inoise_spectrum"])
-    raw_freq = np.real(devices["frequency"])
-    power = {name: 0.0 for name, _ in NOISE_GROUPS}
-    power["other"] = 0.0
-    # each device lists its total and then its terms (name_flicker, name_body ...)
-    names = {name for name, _ in items}
-    for name, values in items:
-        if not name.startswith("onoise_") or name in ("onoise_spectrum", "onoise_total"):
-            continue
-        if name.rsplit("_", 1)[0] in names:
-            continue
-        share = measure.value_at(raw_freq, np.abs(values) / gain, 10e6) ** 2
-        group = next((g for g, keys in NOISE_GROUPS if any(k in name for k in keys)), "other")
-        power[group] += share
+    power = noise_by_group(RUN / "noise_devices.raw", RUN / "cells.spice")
     for group, value in power.items():
         show(f"in_{group}_pa", np.sqrt(value) * 1e12)
     show("in_groups_pa", np.sqrt(sum(power.values())) * 1e12)

@@ -6,6 +6,7 @@ compares both on those 13 points."""
 import numpy as np
 
 from channel import MID_CODES, Corner, gain_sweep, nodeset_from, show, trim_codes
+from noise_groups import noise_by_group
 from tgc import measure
 from tgc.spice import read_wrdata
 
@@ -20,6 +21,8 @@ noise v(out) iin lin 3 9.9e6 10.1e6 1
 setplot noise1
 let in_density = inoise_spectrum
 wrdata noise_trimmed in_density
+set filetype=ascii
+write noise_devices.raw
 .endc"""
 
 
@@ -65,6 +68,10 @@ def main():
     show("trim_benefit_db", measure.max_abs(measure.line_error_db(UNTRIMMED_POINTS, untrimmed))
          - measure.max_abs(measure.line_error_db(UNTRIMMED_POINTS, gain_10m[::2])))
     show("noise_trim_pa", density * 1e12)
+    power = noise_by_group(folder / "noise_devices.raw", corner.netlist)
+    for group, value in power.items():
+        show(f"noise_trim_{group}_pa", np.sqrt(value) * 1e12)
+    show("noise_trim_groups_pa", np.sqrt(sum(power.values())) * 1e12)
 
 
 if __name__ == "__main__":

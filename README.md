@@ -114,7 +114,7 @@ The project needs these tools on the PATH: ngspice (45), Python 3.11, make, Open
 | folder | contents |
 |---|---|
 | `netlist/` | one subcircuit a file; `tgc_core.spice` joins the blocks with every loop wire as a port pair, `tgc_afe.spice` closes the wires |
-| `bench/` | plain ngspice testbenches (op_*, csbn, noise, power, startup, devices) with their `post.py`, the command testbenches `trim.py`, `ac.py`, `loop.py`, `split.py`, `sweep.py`, `ramp.py`, `model.py` (shared code in `channel.py`), the record testbenches `linearity.py` and `echo.py` with `records.py` and `records.toml`, and `crossings.py` with its configuration |
+| `bench/` | plain ngspice testbenches (op_*, csbn, noise, power, startup, devices) with their `post.py`, the command testbenches `trim.py`, `ac.py`, `loop.py`, `split.py`, `sweep.py`, `ramp.py`, `model.py` (shared code in `channel.py`, noise groups in `noise_groups.py`), the record testbenches `linearity.py` and `echo.py` with `records.py` and `records.toml`, and `crossings.py` with its configuration |
 | `layout/` | `tia_core.py`, which draws the TIA core with klayout.db and the kit's PCells, and `plot.py` for its picture |
 | `model/` | `tgc.va`, the Verilog-A model of the channel |
 | `tgc/` | measurement, production-trim and model-fit code with its tests |
