@@ -10,9 +10,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from channel import show, tag  # noqa: E402
+from noise_groups import noise_by_group  # noqa: E402
 from tgc import measure  # noqa: E402
 from tgc.errors import DataError  # noqa: E402
-from tgc.spice import read_raw_ascii_items, read_wrdata  # noqa: E402
+from tgc.spice import read_wrdata  # noqa: E402
 
 RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
 
@@ -47,38 +48,12 @@ def csbn():
 
 # NOISE
 
-NOISE_GROUPS = (
-    ("inverter", (".xtia_core.xm1.", ".xtia_core.xm2.")),
-    ("tia_resistors", (".xtia_bias.xrin.", ".xtia_bias.xrg1.", ".xtia_bias.xrg2.", ".xtia_bias.xrs")),
-    ("steering_cm", (".xtia_core.", ".xtia_bias.", ".xcsbn_tia.")),
-    ("second_stage", (".xca.", ".xcsbn_ca.", ".xoutbuf.")),
-    ("bias_refs", (".xdynbias.", ".xbias.", ".xladder.")),
-)
-
-
 def noise():
     data = vectors("noise_total")
     freq = np.real(data["frequency"])
     density = measure.value_at(freq, np.abs(data["in_density"]), 10e6)
     show("in_pa", density * 1e12)
-
-    # contributions by group, referred to the input through the transimpedance
-    items = read_raw_ascii_items(RUN / "noise_devices.raw")
-    devices = dict(items)
-    gain = np.abs(devices["onoise_spectrum"]) / np.abs(devices["inoise_spectrum"])
-    raw_freq = np.real(devices["frequency"])
-    power = {name: 0.0 for name, _ in NOISE_GROUPS}
-    power["other"] = 0.0
-    # each device lists its total and then its terms (name_flicker, name_body ...)
-    names = {name for name, _ in items}
-    for name, values in items:
-        if not name.startswith("onoise_") or name in ("onoise_spectrum", "onoise_total"):
-            continue
-        if name.rsplit("_", 1)[0] in names:
-            continue
-        share = measure.value_at(raw_freq, np.abs(values) / gain, 10e6) ** 2
-        group = next((g for g, keys in NOISE_GROUPS if any(k in name for k in keys)), "other")
-        power[group] += share
+    power = noise_by_group(RUN / "noise_devices.raw", RUN / "cells.spice")
     for group, value in power.items():
         show(f"in_{group}_pa", np.sqrt(value) * 1e12)
     show("in_groups_pa", np.sqrt(sum(power.values())) * 1e12)
@@ -133,13 +108,39 @@ def startup():
 
 # OPERATING POINT
 
+# A branch conducts when it carries at least this share of the array's current.
+# Idle branches carry under 1% and a branch in a transition well over 10%.
+CONDUCTING_SHARE = 0.05
+
+
+def point_value(text, control, name):
+    """The value that the deck printed as NAME_<tag> for one operating point."""
+    found = re.findall(rf"^{name}_\w+ = (\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise DataError(f"{len(found)} values of {name} for the point at {control} V, expected 1")
+    try:
+        value = float(found[0])
+    except ValueError:
+        value = np.nan
+    if not np.isfinite(value):
+        raise DataError(f"{name} at {control} V is not a number: {found[0]!r}")
+    return value
+
+
 def op(expected):
-    """Newton iterations of each operating point, and the points that fell back on a stepping method."""
+    """Newton iterations of each operating point, the points that fell back on a stepping method,
+    and the room of the conducting branch nodes.
+
+    A branch node's room is how far it can move from its operating level
+    before a steering device of its branch reaches Vds = Vdsat, up for the
+    PMOS and down for the NMOS.
+    """
     log = (RUN / "run.log").read_text()
     points = re.split(r"^op point ", log, flags=re.M)[1:]
     if len(points) != int(expected):
         raise DataError(f"run.log holds {len(points)} operating points, expected {expected}")
     iterations, gmin, source, transient = [], 0, 0, 0
+    room = {"up": [], "down": []}
     for text in points:
         control = text.split()[0]
         found = re.search(r"^Total iterations = (\d+)", text, re.M)
@@ -152,10 +153,23 @@ def op(expected):
         gmin += "gmin stepping" in text
         source += "source stepping" in text
         transient += "Transient op" in text
+
+        current = [point_value(text, control, f"steer_ua{k}") for k in range(1, 6)]
+        if min(current) < 0 or sum(current) <= 0:
+            raise DataError(f"steering currents {current} uA at {control} V")
+        for k, branch_current in enumerate(current, 1):
+            if branch_current >= CONDUCTING_SHARE * sum(current):
+                room["up"].append((point_value(text, control, f"margin_steer_p{k}"), float(control), k))
+                room["down"].append((point_value(text, control, f"margin_steer_n{k}"), float(control), k))
     show("iterations_max", max(iterations))
     show("gmin_points", gmin)
     show("source_points", source)
     show("transient_points", transient)
+    for direction, found in room.items():
+        least, control, branch = min(found)
+        show(f"branch_room_{direction}_mv", least * 1e3)
+        show(f"branch_room_{direction}_vc", control)
+        show(f"branch_room_{direction}_branch", branch)
 
 
 if __name__ == "__main__":
