@@ -53,6 +53,12 @@ def main():
     show("envelope_db", np.max(np.abs(level - np.mean(level))))
     show("vc_decay_end", vc_high)
 
+    # baseline steps over the ramp
+    judged = (time >= start + 0.5e-6) & (time <= stop)
+    at, step = measure.baseline_step(time[judged], out[judged], TONE_HZ)
+    show("handover_step_mv", abs(step) * 1e3)
+    show("handover_step_vc", 0.3 + (vc_high - 0.3) * (at - start) / (stop - start))
+
 
 if __name__ == "__main__":
     main()

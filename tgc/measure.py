@@ -381,6 +381,49 @@ def _sliding_mean(grid, samples, window):
     return centres, mean
 
 
+def baseline_step(t, v, f0, cycles=20):
+    """Largest step in the baseline under a tone at f0; returns (t_step, step).
+
+    The baseline is the mean of v over each whole period from t[0], taken
+    from the integral of a cubic spline through the samples. Each period's
+    mean is compared with the median of the `cycles` periods before it, and
+    the difference of largest magnitude is returned with its sign, together
+    with the middle of its period. The median looks back rather than around
+    the period, because a centred median follows a lasting step and would
+    read it as zero. A lasting step reads the same for about cycles / 2
+    periods, so the time is that of the first period of the run that reaches
+    half the largest difference. A steady drift at rate r reads as
+    r (cycles + 1) / (2 f0). The first `cycles` periods only serve as reference.
+    """
+    t = _vector("t", t)
+    v = _vector("v", v)
+    _same_length(("t", "v"), t, v)
+    _increasing("t", t)
+    f0 = _scalar("f0", f0, positive=True)
+    if isinstance(cycles, (bool, np.bool_)) or int(cycles) != cycles or cycles < 1:
+        raise DataError(f"cycles must be a whole number of at least 1, got {cycles!r}")
+    cycles = int(cycles)
+
+    period = 1.0 / f0
+    count = int(math.floor((t[-1] - t[0]) / period * (1 + 1e-12)))
+    if count < cycles + 1:
+        raise DataError(f"data spans {count} whole period(s) of {f0:g} Hz, "
+                        f"fewer than the {cycles + 1} that one comparison needs")
+    edges = t[0] + period * np.arange(count + 1)
+    edges[-1] = min(edges[-1], t[-1])
+    integral = CubicSpline(t, v).antiderivative()(edges)
+    means = np.diff(integral) / np.diff(edges)
+
+    # each period against the periods before it
+    history = np.lib.stride_tricks.sliding_window_view(means[:-1], cycles)
+    steps = means[cycles:] - np.median(history, axis=1)
+    k = int(np.argmax(np.abs(steps)))
+    first = k
+    while first > 0 and steps[first - 1] * steps[k] > 0 and abs(steps[first - 1]) >= abs(steps[k]) / 2:
+        first -= 1
+    return float(edges[cycles + first] + period / 2), float(steps[k])
+
+
 # LINE ERROR AND SETTLING
 
 

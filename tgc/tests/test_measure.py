@@ -8,6 +8,7 @@ from tgc import DataError, MeasurementError
 from tgc.measure import (
     bandwidth_3db,
     bandwidth_peak,
+    baseline_step,
     cycle_mean,
     db,
     encirclements,
@@ -546,6 +547,58 @@ def test_envelope_bad_input_raises():
         envelope(t, np.sin(t), 10e6, periods=1.5)
     with pytest.raises(DataError):
         envelope(t, np.sin(t)[:-1], 10e6)
+
+
+def stepped_tone(t, steps, f0=10e6, amplitude=0.3, rise=5e-9):
+    """A tone on a baseline of 1.2 V with smooth steps given as (time, size) pairs."""
+    baseline = 1.2 + sum(size * 0.5 * (1 + np.tanh((t - at) / rise)) for at, size in steps)
+    return baseline + amplitude * np.sin(2 * np.pi * f0 * t + 0.7)
+
+
+def test_baseline_step_reads_a_known_step():
+    t = jittered_time(8e-6, 1e-9, 5e-9)
+    at, step = baseline_step(t, stepped_tone(t, [(5.03e-6, -0.036)]), 10e6)
+    assert step == pytest.approx(-0.036, rel=0.03)
+    assert at == pytest.approx(5.03e-6, abs=1.5e-7)
+
+
+def test_baseline_step_of_a_steady_tone_and_a_drift():
+    t = jittered_time(8e-6, 1e-9, 5e-9)
+    assert abs(baseline_step(t, stepped_tone(t, []), 10e6)[1]) < 1e-5
+    rate = 0.01 / 8e-6
+    step = baseline_step(t, stepped_tone(t, []) - rate * t, 10e6)[1]
+    assert step == pytest.approx(-rate * 21 / 2 / 10e6, rel=0.03)
+
+
+@pytest.mark.parametrize("first, second", [(0.004, -0.012), (-0.012, 0.004), (0.012, 0.005)])
+def test_baseline_step_picks_the_larger_of_two(first, second):
+    t = jittered_time(12e-6, 1e-9, 5e-9)
+    at, step = baseline_step(t, stepped_tone(t, [(4.02e-6, first), (8.05e-6, second)]), 10e6)
+    larger = first if abs(first) > abs(second) else second
+    assert step == pytest.approx(larger, rel=0.03)
+    assert at == pytest.approx(4.02e-6 if larger == first else 8.05e-6, abs=1.5e-7)
+
+
+def test_baseline_step_bad_input_raises():
+    t = jittered_time(8e-6, 1e-9, 5e-9)
+    out = stepped_tone(t, [(5e-6, 0.01)])
+    short = t <= 2.05e-6
+    with pytest.raises(DataError, match="fewer than"):
+        baseline_step(t[short], out[short], 10e6)
+    with pytest.raises(DataError):
+        baseline_step([], [], 10e6)
+    with pytest.raises(DataError):
+        baseline_step(None, out, 10e6)
+    with pytest.raises(DataError):
+        baseline_step(t, np.where(t > 3e-6, np.nan, out), 10e6)
+    with pytest.raises(DataError):
+        baseline_step(t, out[:-1], 10e6)
+    with pytest.raises(DataError):
+        baseline_step(t[::-1], out, 10e6)
+    with pytest.raises(DataError):
+        baseline_step(t, out, 0.0)
+    with pytest.raises(DataError):
+        baseline_step(t, out, 10e6, cycles=2.5)
 
 
 # LINE ERROR

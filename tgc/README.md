@@ -41,8 +41,11 @@ T is positive real at low frequency for a negative-feedback loop with DC gain, a
 | `bandwidth_3db(freq, h, ref_freq=1e6)` | first frequency above ref_freq where \|h\| is 3.0 dB below \|h(ref_freq)\|, interpolated in log f and dB |
 | `bandwidth_peak(freq, h)` | first frequency above the largest sampled \|h\| where \|h\| is 3.0 dB below it, interpolated in log f and dB |
 | `envelope(t, v, f0, periods=1)` | I/Q demodulation on a cubic-spline resample of 64 points a period, averaged over whole periods; each point is placed at its window centre |
+| `baseline_step(t, v, f0, cycles=20)` | mean of v over each whole period (integral of a cubic spline) less the median of the `cycles` periods before it; the largest difference with its sign, and the middle of the first period that reads at least half of it |
 | `line_error_db(x, g_db)` | deviation from the line through the first and last points (at least 3 points) |
 | `settle_time(t, x, tol, t_start, final=None)` | time after t_start at which x last enters the band; raises if x ends outside the band or never leaves it (unless `allow_zero=True`) |
+
+The median in `baseline_step` looks back, because a median centred on the period follows a lasting step and reads it as zero. A steady drift of rate r reads as r (cycles + 1) / (2 f0), 0.26 mV for 0.25 mV/us over 20 periods of 10 MHz.
 
 The envelope reacts to a change half a window after it happens. On a decay of rate a it reads high by sinh(x)/x with x = a periods / (2 f0), which is far below 0.01 dB for a 30 dB decay over 40 us.
 
