@@ -54,6 +54,7 @@ def main():
     show("vc_decay_end", vc_high)
 
     # baseline steps over the ramp
+    time, out = data["time"], data["v(out)"]
     judged = (time >= start + 0.5e-6) & (time <= stop)
     at, step = measure.baseline_step(time[judged], out[judged], TONE_HZ)
     show("handover_step_mv", abs(step) * 1e3)
