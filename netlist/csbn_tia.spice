@@ -57,18 +57,20 @@ XMdp4 vpr4 vpr4 vfoot_p vdd sg13_hv_pmos w=2u l=1u
 XMdp5 vpr5 vpr5 vfoot_p vdd sg13_hv_pmos w=2u l=1u
 
 * NMOS LINES
-* Each PMOS line is copied at twice its current into a diode at the density
-* of the NMOS steering devices (40 um at I0), so both arrays steer alike.
-XMc1 vnr1 vpr1 vfoot_p vdd sg13_hv_pmos w=4u l=1u ng=2
-XMc2 vnr2 vpr2 vfoot_p vdd sg13_hv_pmos w=4u l=1u ng=2
-XMc3 vnr3 vpr3 vfoot_p vdd sg13_hv_pmos w=4u l=1u ng=2
-XMc4 vnr4 vpr4 vfoot_p vdd sg13_hv_pmos w=4u l=1u ng=2
-XMc5 vnr5 vpr5 vfoot_p vdd sg13_hv_pmos w=4u l=1u ng=2
-XMdn1 vnr1 vnr1 vfoot_n vss sg13_hv_nmos w=2u l=1u
-XMdn2 vnr2 vnr2 vfoot_n vss sg13_hv_nmos w=2u l=1u
-XMdn3 vnr3 vnr3 vfoot_n vss sg13_hv_nmos w=2u l=1u
-XMdn4 vnr4 vnr4 vfoot_n vss sg13_hv_nmos w=2u l=1u
-XMdn5 vnr5 vnr5 vfoot_n vss sg13_hv_nmos w=2u l=1u
+* Each PMOS line is copied into a diode at the density of the NMOS steering
+* devices (40 um at I0), so both arrays steer alike. The NMOS and PMOS diodes
+* carry the same current, so their 1/gm, which adds to the filter resistor
+* while a line is turning on, is nearly the same on both sides.
+XMc1 vnr1 vpr1 vfoot_p vdd sg13_hv_pmos w=2u l=1u
+XMc2 vnr2 vpr2 vfoot_p vdd sg13_hv_pmos w=2u l=1u
+XMc3 vnr3 vpr3 vfoot_p vdd sg13_hv_pmos w=2u l=1u
+XMc4 vnr4 vpr4 vfoot_p vdd sg13_hv_pmos w=2u l=1u
+XMc5 vnr5 vpr5 vfoot_p vdd sg13_hv_pmos w=2u l=1u
+XMdn1 vnr1 vnr1 vfoot_n vss sg13_hv_nmos w=1u l=1u
+XMdn2 vnr2 vnr2 vfoot_n vss sg13_hv_nmos w=1u l=1u
+XMdn3 vnr3 vnr3 vfoot_n vss sg13_hv_nmos w=1u l=1u
+XMdn4 vnr4 vnr4 vfoot_n vss sg13_hv_nmos w=1u l=1u
+XMdn5 vnr5 vnr5 vfoot_n vss sg13_hv_nmos w=1u l=1u
 
 * LINE FILTERS
 * 160 kohm and 1 pF on every line, a pole near 1 MHz, keeps the line noise

@@ -18,11 +18,11 @@ The TIA's gate lines no longer come from diodes at a fixed current. They follow 
 1. The cascade's five line currents (fractions of I_span) run into PMOS diodes, and half of each is copied into an NMOS diode in weak inversion (80 um by 1 um).
 2. Five NMOS devices of the same size read those diodes and share a copy of I0/40 from dynbias (port i0c). In weak inversion the split does not depend on the tail, so the five drain currents are the cascade's fractions of I0/40 at every I0 plateau. I0/40 runs from 0.54 to 1.96 times the diode current over the plateaus, which keeps the moderate-inversion error of this array under about 0.01.
 3. The drains feed PMOS diodes at the density of the PMOS steering devices (2 um for 80 um), which give the PMOS lines. This array takes the place of the reference design's replica: a scaled NMOS array with an I0 tail into PMOS diodes at the PMOS steering density.
-4. Each PMOS line is copied at twice its current into an NMOS diode at the density of the NMOS steering devices (2 um for 40 um), which gives the NMOS lines.
+4. Each PMOS line is copied into an NMOS diode at the density of the NMOS steering devices (1 um for 40 um), which gives the NMOS lines.
 
 Both steering arrays then run at the density of their own diodes at every I0, so M1's and M2's drains sit on vfoot_n and vfoot_p over the whole control range (dn 0.357 to 0.362 V and dp 2.954 V, against 0.297 to 0.408 V and 2.898 to 3.023 V with the fixed line current, in single operating points of the whole channel at tt with the schematic core at VC = 0.1, 0.3, 1.5 and 1.7 V, run by hand outside the testbenches), and the two arrays divide I0 by the same fractions.
 
-Each line reaches its steering gates through 160 kohm of rhigh with 1 pF of cmim (a pole near 1 MHz), which keeps the lines' noise out of the 10 MHz band. The NMOS and PMOS lines are filtered after they part. Their capacitors differ by 80 fF, the difference between the PMOS and NMOS steering gate capacitance (about 140 fF against 60 fF), so the two time constants stay within a few ns of each other and the arrays follow VC together. The lines cost I0/40 plus I0/20 (up to 12 uA at the high-gain end), paid for by the floor references (each had taken a full I_span) and by a 2.5 uA bias input in csbn_ca, which had burnt 10 uA to make a 0.5 uA cascode bias.
+Each line reaches its steering gates through 160 kohm of rhigh with 1 pF of cmim (a pole near 1 MHz), which keeps the lines' noise out of the 10 MHz band. The NMOS and PMOS lines are filtered after they part. Their capacitors differ by 80 fF, the difference between the PMOS and NMOS steering gate capacitance (about 140 fF against 60 fF), so the two time constants stay within a few ns of each other and the arrays follow VC together. The lines cost twice I0/40 (up to 8 uA at the high-gain end), paid for by the floor references (each had taken a full I_span) and by a 2.5 uA bias input in csbn_ca, which had burnt 10 uA to make a 0.5 uA cascode bias.
 
 ## Split testbench
 
