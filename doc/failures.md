@@ -111,3 +111,11 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - The startup testbench takes the last point of its 100 us run as the final value, so a node still moving at 100 us reads as settled. That is why ff_hot_low reads 12.3 us.
 - Next: more floor current in the idle gate lines of csbn_tia, or a start-up pull on them, and a startup run long enough to see them settle.
 
+
+## Output step where branch 5 turns on
+- Seen: the ramp testbench at tt (decaying tone, codes 3 and 8, commit 2e7e28b, extracted core) gives handover_step_mv = 38.3 at handover_step_vc = 1.259 V, where VC enters interval 4. The baseline of out falls 38.3 mV in one tone period and rises 32.8 mV two periods later, against at most 7.7 mV (near 0.89 V) elsewhere on the ramp. Probe: a transient of VC alone from 1.0 to 1.5 V at the ramp testbench's slope (27.9 mV/us), from the operating point at 1.0 V, with the codes that the trim picks (3 and 8 at tt, 2 and 1 at ss_cold), beside operating points at the same VC (extracted core, commit 52764a4). At tt out moves -31 mV at VC = 1.247 V and then +20 mV, and stays more than 2 mV from its operating points for 0.8 us. In the operating points out moves smoothly, by at most 0.8 mV for 10 mV of VC. The ramp testbench starts at VC = 0.3 V, so its step comes 13 mV of VC later than in the probe.
+- Cause: gate line 5 is the up output of the last pair of the csbn_tia cascade. It is the only TIA line that does not carry the tail floor before its interval, so it sits at leakage (13 pA, vcp5 at 2.53 V), and so does the mirror input of that pair (xp4.fb, two 40 um by 8 um gates, 0.82 pF from the charge the transient moved onto it). The pair's b device follows VC (1.4 nA at 1.10 V, 12.7 nA at 1.15 V, 91 nA at 1.20 V, the same in the transient as in the operating points), but to follow the ramp fb must rise about 40 mV/us, which takes about 33 nA. Below that the current only charges fb. At 1.20 V the mirror passes 0.2 nA where the operating point has 91 nA (fb at 0.26 V against 0.48 V), the cascode source of the up output floats up to 0.73 V, and vcp5 stays 0.34 V above its operating point.
+- Order at tt, once fb has caught up: the cascode source falls from 0.69 to 0.45 V between 1.225 and 1.232 V (0.27 us), vcp5 falls 0.40 V between 1.231 and 1.250 V (about 0.2 uA into 0.18 pF), and vcn5, copied from vcp5 into an NMOS diode that still carries 14 pA, follows 0.35 us later (0.75 to 1.08 V between 1.241 and 1.250 V). While the PMOS device of branch 5 conducts and its NMOS device does not, b5 rises from 1.71 to 2.17 V, b4 falls 0.17 V and cm_avg rises 47 mV, which reaches out through divider 5 and the CA.
+- At ss_cold the same order comes earlier. At 1.18 V the mirror passes 1.8 nA against 121 nA in the b device, vcp5 starts to fall at 1.195 V, vcn5 rises from 0.88 to 1.15 V between 1.206 and 1.214 V, b5 rises 0.40 V and out moves -32 mV and then +20 mV.
+- Not the cause: I0 (the i0n mirror, 10.3 to 10.8 uA from 1.22 to 1.26 V at tt), the up and dn lines of dynbias and the CA lines move smoothly through the boundary. Their copies of pair 4 lag as well, but they start from 1 nA with a full I_span tail, catch up between 1.15 and 1.19 V, and move out by less than 1 mV. The lines that turn off at the high end (vcp1 at 2 pA) also sit at leakage but give no step, because a line that turns off is discharged by its own diode.
+- Fix: every gate line, and every mirror node that feeds one, must carry a defined current at every VC that scales with I0 and is large enough to follow the ramp (tens of nA for the 0.8 pF mirror input at 40 mV/us). The NMOS and PMOS lines of one branch must also be set together rather than copied in series through a second starved diode, so that neither device of a branch turns on alone. That is a gate-line network in which each line carries such a current and the PMOS lines come from a replica of the NMOS array.
