@@ -31,18 +31,33 @@ let lo = v(ladder_low)
 let hi = v(ladder_high)
 {dc_lets}
 wrdata dc lo hi {dc_names}
+{quiet}
+alter @vcontrol[acmag] = 1
+ac lin 1 {lag_hz} {lag_hz}
+{lag_lets}
+wrdata lag {lag_names}
 .endc"""
+INJECTIONS = ["iinj", "iinjp", "iinj1lo", "iinj4lo", "iinj1hi", "iinj4hi"]
+# The lines follow VC through their filters, and the NMOS and PMOS arrays
+# must lag it alike. The lag is read at a frequency well under the filter pole.
+LAG_HZ = 100e3
+SWEEP_RATE = 0.12e6
 
 
 def point_body():
     sources = TIA_BRANCHES + PMOS_BRANCHES + CA_SIDES
     dc = [f"dc_{name}" for name in sources]
     ss = [f"ss_{name}" for name in sources]
+    arrays = TIA_BRANCHES + PMOS_BRANCHES
     return POINT_BODY.format(
         dc_lets="\n".join(f"let dc_{name} = -i({name})" for name in sources),
         dc_names=" ".join(dc),
         ss_lets="\n".join(f"let ss_{name} = abs(i({name}))" for name in sources),
         ss_names=" ".join(ss),
+        quiet="\n".join(f"alter @{name}[acmag] = 0" for name in INJECTIONS),
+        lag_hz=f"{LAG_HZ:g}",
+        lag_lets="\n".join(f"let lag_re_{name} = -real(i({name}))\nlet lag_im_{name} = -imag(i({name}))" for name in arrays),
+        lag_names=" ".join(f"lag_re_{name} lag_im_{name}" for name in arrays),
     )
 
 
@@ -59,15 +74,20 @@ def ramp_deviation(control, ladder, current_a, current_b, interval):
 
 
 def sweep(corner, top, body, tag, points, params):
-    """DC and 10 MHz rows over VC, each point seeded from the one before."""
-    dc_rows, ss_rows = [], []
+    """DC, 10 MHz and VC-response rows over VC, each point seeded from the one before."""
+    dc_rows, ss_rows, lag_rows = [], [], []
     seed = None
     for index, point in enumerate(points):
         folder = corner.run(f"{tag}_{index:02d}", body, params=f"vcv={point:.6g} {params}", nodeset=seed, top=top, bare=True)
         seed = nodeset_from(folder)
         dc_rows.append(read_wrdata(folder / "dc"))
         ss_rows.append(read_wrdata(folder / "ss"))
-    return dc_rows, ss_rows
+        lag_rows.append(read_wrdata(folder / "lag"))
+    return dc_rows, ss_rows, lag_rows
+
+
+def response(rows, name):
+    return np.array([complex(float(np.real(row[f"lag_re_{name}"][0])), float(np.real(row[f"lag_im_{name}"][0]))) for row in rows])
 
 
 def column(rows, name):
@@ -85,7 +105,7 @@ def main():
     corner = Corner()
     top = (ROOT / "bench" / "split_circuit.spice").read_text()
     body = point_body()
-    dc_rows, ss_rows = sweep(corner, top, body, "split", POINTS, "dynfollow=1 vcdyn=0")
+    dc_rows, ss_rows, lag_rows = sweep(corner, top, body, "split", POINTS, "dynfollow=1 vcdyn=0")
 
     ladder = (column(dc_rows, "lo")[0], column(dc_rows, "hi")[0])
     tia_dc = [column(dc_rows, f"dc_{name}") for name in TIA_BRANCHES]
@@ -124,6 +144,19 @@ def main():
     imbalance = (np.abs(nmos / nmos.sum(axis=0) - pmos / pmos.sum(axis=0)) * level).max(axis=0)
     show("branch_imbalance_ua", imbalance.max() * 1e6)
     show("branch_imbalance_vc", POINTS[int(np.argmax(imbalance))])
+
+    # lag of the NMOS against the PMOS array behind VC, and the current it leaves in a branch node at the sweep's rate
+    lag, lag_current = 0.0, 0.0
+    omega = 2 * np.pi * LAG_HZ
+    for k in range(1, 6):
+        nmos, pmos = response(lag_rows, TIA_BRANCHES[k - 1]), response(lag_rows, PMOS_BRANCHES[k - 1])
+        moving = np.abs(nmos) > 0.05 * np.abs(nmos).max()
+        delay = np.abs(np.angle(nmos / pmos))[moving] / omega
+        slope = np.abs(np.gradient(tia_dc[k - 1], POINTS))[moving]
+        lag = max(lag, delay.max())
+        lag_current = max(lag_current, (delay * slope).max() * SWEEP_RATE)
+    show("np_lag_ns_max", lag * 1e9)
+    show("np_lag_imbalance_ua", lag_current * 1e6)
 
     # TIA share of intervals 1 and 4 with I0 held on its lowest and highest plateau
     plateau_points = POINTS[windows[1] | windows[4]]

@@ -2,7 +2,7 @@
 * The real bias block and ladder (narrowest codes) give every level, so each
 * corner sees its own references.
 vsupply vdd 0 dc {vdd}
-vcontrol vc_src 0 dc {vcv}
+vcontrol vc_src 0 dc {vcv} ac 0
 Rcontrol vc_src vc 1k
 iref_src 0 iref 10u
 Riref iref 0 20meg

@@ -19,28 +19,28 @@ XMt4 tail4 tail4 vdd vdd sg13_hv_pmos w=20u l=8u ng=2
 Xp4 vdd vss vc vref4 tail4 nbias ncas q5 q4 csbn_pair rlen=77u
 
 * CASCADE FRACTIONS
-* Half of each cascade line is copied into a weak-inversion diode on vfoot_n.
+* Each cascade line is copied into a weak-inversion diode on vfoot_n.
 XMq1 q1 q1 vfoot_p vdd sg13_hv_pmos w=4u l=1u
 XMq2 q2 q2 vfoot_p vdd sg13_hv_pmos w=4u l=1u
 XMq3 q3 q3 vfoot_p vdd sg13_hv_pmos w=4u l=1u
 XMq4 q4 q4 vfoot_p vdd sg13_hv_pmos w=4u l=1u
 XMq5 q5 q5 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMh1 w1 q1 vfoot_p vdd sg13_hv_pmos w=2u l=1u
-XMh2 w2 q2 vfoot_p vdd sg13_hv_pmos w=2u l=1u
-XMh3 w3 q3 vfoot_p vdd sg13_hv_pmos w=2u l=1u
-XMh4 w4 q4 vfoot_p vdd sg13_hv_pmos w=2u l=1u
-XMh5 w5 q5 vfoot_p vdd sg13_hv_pmos w=2u l=1u
-XMw1 w1 w1 vfoot_n vss sg13_hv_nmos w=80u l=1u ng=8   ; 0.025 uA a square at most
+XMh1 w1 q1 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMh2 w2 q2 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMh3 w3 q3 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMh4 w4 q4 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMh5 w5 q5 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMw1 w1 w1 vfoot_n vss sg13_hv_nmos w=80u l=1u ng=8   ; 0.05 uA a square at most
 XMw2 w2 w2 vfoot_n vss sg13_hv_nmos w=80u l=1u ng=8
 XMw3 w3 w3 vfoot_n vss sg13_hv_nmos w=80u l=1u ng=8
 XMw4 w4 w4 vfoot_n vss sg13_hv_nmos w=80u l=1u ng=8
 XMw5 w5 w5 vfoot_n vss sg13_hv_nmos w=80u l=1u ng=8
 
 * I0 ARRAY
-* Five NMOS devices share I0/40 from dynbias by the cascade's fractions. In
+* Five NMOS devices share I0/20 from dynbias by the cascade's fractions. In
 * weak inversion the split does not depend on the tail, so every line below
 * scales with I0 while the pair tails, and the transition widths, stay fixed.
-* I0/40 runs from 0.54 to 1.96 times the diode current over the plateaus.
+* I0/20 runs from 0.54 to 1.96 times the diode current over the plateaus.
 XMa1 vpr1 w1 i0c vss sg13_hv_nmos w=80u l=1u ng=8
 XMa2 vpr2 w2 i0c vss sg13_hv_nmos w=80u l=1u ng=8
 XMa3 vpr3 w3 i0c vss sg13_hv_nmos w=80u l=1u ng=8
@@ -49,54 +49,55 @@ XMa5 vpr5 w5 i0c vss sg13_hv_nmos w=80u l=1u ng=8
 
 * PMOS LINES
 * Diodes at the density of the PMOS steering devices (80 um at I0), so the
-* PMOS array divides I0 as the I0 array divides I0/40 at every plateau.
-XMdp1 vpr1 vpr1 vfoot_p vdd sg13_hv_pmos w=2u l=1u
-XMdp2 vpr2 vpr2 vfoot_p vdd sg13_hv_pmos w=2u l=1u
-XMdp3 vpr3 vpr3 vfoot_p vdd sg13_hv_pmos w=2u l=1u
-XMdp4 vpr4 vpr4 vfoot_p vdd sg13_hv_pmos w=2u l=1u
-XMdp5 vpr5 vpr5 vfoot_p vdd sg13_hv_pmos w=2u l=1u
+* PMOS array divides I0 as the I0 array divides I0/20 at every plateau.
+XMdp1 vpr1 vpr1 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMdp2 vpr2 vpr2 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMdp3 vpr3 vpr3 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMdp4 vpr4 vpr4 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMdp5 vpr5 vpr5 vfoot_p vdd sg13_hv_pmos w=4u l=1u
 
 * NMOS LINES
 * Each PMOS line is copied into a diode at the density of the NMOS steering
 * devices (40 um at I0), so both arrays steer alike. The NMOS and PMOS diodes
 * carry the same current, so their 1/gm, which adds to the filter resistor
 * while a line is turning on, is nearly the same on both sides.
-XMc1 vnr1 vpr1 vfoot_p vdd sg13_hv_pmos w=2u l=1u
-XMc2 vnr2 vpr2 vfoot_p vdd sg13_hv_pmos w=2u l=1u
-XMc3 vnr3 vpr3 vfoot_p vdd sg13_hv_pmos w=2u l=1u
-XMc4 vnr4 vpr4 vfoot_p vdd sg13_hv_pmos w=2u l=1u
-XMc5 vnr5 vpr5 vfoot_p vdd sg13_hv_pmos w=2u l=1u
-XMdn1 vnr1 vnr1 vfoot_n vss sg13_hv_nmos w=1u l=1u
-XMdn2 vnr2 vnr2 vfoot_n vss sg13_hv_nmos w=1u l=1u
-XMdn3 vnr3 vnr3 vfoot_n vss sg13_hv_nmos w=1u l=1u
-XMdn4 vnr4 vnr4 vfoot_n vss sg13_hv_nmos w=1u l=1u
-XMdn5 vnr5 vnr5 vfoot_n vss sg13_hv_nmos w=1u l=1u
+XMc1 vnr1 vpr1 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMc2 vnr2 vpr2 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMc3 vnr3 vpr3 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMc4 vnr4 vpr4 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMc5 vnr5 vpr5 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMdn1 vnr1 vnr1 vfoot_n vss sg13_hv_nmos w=2u l=1u
+XMdn2 vnr2 vnr2 vfoot_n vss sg13_hv_nmos w=2u l=1u
+XMdn3 vnr3 vnr3 vfoot_n vss sg13_hv_nmos w=2u l=1u
+XMdn4 vnr4 vnr4 vfoot_n vss sg13_hv_nmos w=2u l=1u
+XMdn5 vnr5 vnr5 vfoot_n vss sg13_hv_nmos w=2u l=1u
 
 * LINE FILTERS
-* 160 kohm and 1 pF on every line, a pole near 1 MHz, keeps the line noise
-* out of the 10 MHz band. The NMOS and PMOS lines are filtered after they
+* 330 kohm and 0.4 pF with the gate on every line, a pole near 1.2 MHz,
+* keeps the line noise out of the 10 MHz band. A larger capacitor would slow
+* a line that is turning off, whose diode carries little current. The NMOS and PMOS lines are filtered after they
 * part, with equal time constants (NMOS caps larger by the difference in
 * steering gate capacitance), so both arrays follow VC together.
-XRn1 vnr1 vcn1 vss rhigh w=0.5u l=59u
-XRn2 vnr2 vcn2 vss rhigh w=0.5u l=59u
-XRn3 vnr3 vcn3 vss rhigh w=0.5u l=59u
-XRn4 vnr4 vcn4 vss rhigh w=0.5u l=59u
-XRn5 vnr5 vcn5 vss rhigh w=0.5u l=59u
-XCn1 vcn1 vss cap_cmim w=27u l=27u      ; 80 fF above the PMOS caps, the difference in steering gate capacitance
-XCn2 vcn2 vss cap_cmim w=27u l=27u
-XCn3 vcn3 vss cap_cmim w=27u l=27u
-XCn4 vcn4 vss cap_cmim w=27u l=27u
-XCn5 vcn5 vss cap_cmim w=27u l=27u
-XRp1 vpr1 vcp1 vss rhigh w=0.5u l=59u
-XRp2 vpr2 vcp2 vss rhigh w=0.5u l=59u
-XRp3 vpr3 vcp3 vss rhigh w=0.5u l=59u
-XRp4 vpr4 vcp4 vss rhigh w=0.5u l=59u
-XRp5 vpr5 vcp5 vss rhigh w=0.5u l=59u
-XCp1 vcp1 vdd cap_cmim w=26u l=26u
-XCp2 vcp2 vdd cap_cmim w=26u l=26u
-XCp3 vcp3 vdd cap_cmim w=26u l=26u
-XCp4 vcp4 vdd cap_cmim w=26u l=26u
-XCp5 vcp5 vdd cap_cmim w=26u l=26u
+XRn1 vnr1 vcn1 vss rhigh w=0.5u l=121u
+XRn2 vnr2 vcn2 vss rhigh w=0.5u l=121u
+XRn3 vnr3 vcn3 vss rhigh w=0.5u l=121u
+XRn4 vnr4 vcn4 vss rhigh w=0.5u l=121u
+XRn5 vnr5 vcn5 vss rhigh w=0.5u l=121u
+XCn1 vcn1 vss cap_cmim w=14.8u l=14.8u   ; 80 fF above the PMOS caps, the difference in steering gate capacitance
+XCn2 vcn2 vss cap_cmim w=14.8u l=14.8u
+XCn3 vcn3 vss cap_cmim w=14.8u l=14.8u
+XCn4 vcn4 vss cap_cmim w=14.8u l=14.8u
+XCn5 vcn5 vss cap_cmim w=14.8u l=14.8u
+XRp1 vpr1 vcp1 vss rhigh w=0.5u l=121u
+XRp2 vpr2 vcp2 vss rhigh w=0.5u l=121u
+XRp3 vpr3 vcp3 vss rhigh w=0.5u l=121u
+XRp4 vpr4 vcp4 vss rhigh w=0.5u l=121u
+XRp5 vpr5 vcp5 vss rhigh w=0.5u l=121u
+XCp1 vcp1 vdd cap_cmim w=12.9u l=12.9u
+XCp2 vcp2 vdd cap_cmim w=12.9u l=12.9u
+XCp3 vcp3 vdd cap_cmim w=12.9u l=12.9u
+XCp4 vcp4 vdd cap_cmim w=12.9u l=12.9u
+XCp5 vcp5 vdd cap_cmim w=12.9u l=12.9u
 Cwire_vcn1 vcn1 vss 20f                              ; estimated gate-line wires to the TIA
 Cwire_vcn2 vcn2 vss 20f
 Cwire_vcn3 vcn3 vss 20f

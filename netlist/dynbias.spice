@@ -50,5 +50,5 @@ XMs4d vss dn4 cs4 vdd sg13_hv_pmos w=12.8u l=2u ng=2
 XMsum isum isum vss vss sg13_hv_nmos w=20u l=2u ng=2
 XMo1 i0n isum vss vss sg13_hv_nmos w=20u l=2u ng=2
 XMo2 i0p isum vss vss sg13_hv_nmos w=20u l=2u ng=2
-XMo3 i0c isum vss vss sg13_hv_nmos w=5u l=2u        ; I0/40 into the I0 array of csbn_tia
+XMo3 i0c isum vss vss sg13_hv_nmos w=10u l=2u       ; I0/20 into the I0 array of csbn_tia, one finger of the diode's two
 .ends dynbias
