@@ -36,20 +36,28 @@ XMw3 w3 w3 vfoot_n vss sg13_hv_nmos w=80u l=1u ng=8
 XMw4 w4 w4 vfoot_n vss sg13_hv_nmos w=80u l=1u ng=8
 XMw5 w5 w5 vfoot_n vss sg13_hv_nmos w=80u l=1u ng=8
 
-* I0 ARRAY
-* Five NMOS devices share I0/20 from dynbias by the cascade's fractions. In
-* weak inversion the split does not depend on the tail, so every line below
-* scales with I0 while the pair tails, and the transition widths, stay fixed.
-* I0/20 runs from 0.54 to 1.96 times the diode current over the plateaus.
+* I0 ARRAYS
+* Two equal arrays of five NMOS devices share I0/10 from dynbias by the
+* cascade's fractions. In weak inversion the split does not depend on the
+* tail, so every line below scales with I0 while the pair tails, and the
+* transition widths, stay fixed. Each array's I0/20 runs from 0.54 to 1.96
+* times the diode current over the plateaus. Array a makes the PMOS lines and
+* array b the NMOS lines, side by side, so neither line is copied from the
+* other after its filter.
 XMa1 vpr1 w1 i0c vss sg13_hv_nmos w=80u l=1u ng=8
 XMa2 vpr2 w2 i0c vss sg13_hv_nmos w=80u l=1u ng=8
 XMa3 vpr3 w3 i0c vss sg13_hv_nmos w=80u l=1u ng=8
 XMa4 vpr4 w4 i0c vss sg13_hv_nmos w=80u l=1u ng=8
 XMa5 vpr5 w5 i0c vss sg13_hv_nmos w=80u l=1u ng=8
+XMb1 vps1 w1 i0c vss sg13_hv_nmos w=80u l=1u ng=8
+XMb2 vps2 w2 i0c vss sg13_hv_nmos w=80u l=1u ng=8
+XMb3 vps3 w3 i0c vss sg13_hv_nmos w=80u l=1u ng=8
+XMb4 vps4 w4 i0c vss sg13_hv_nmos w=80u l=1u ng=8
+XMb5 vps5 w5 i0c vss sg13_hv_nmos w=80u l=1u ng=8
 
 * PMOS LINES
 * Diodes at the density of the PMOS steering devices (80 um at I0), so the
-* PMOS array divides I0 as the I0 array divides I0/20 at every plateau.
+* PMOS array divides I0 as the I0 arrays divide I0/10 at every plateau.
 XMdp1 vpr1 vpr1 vfoot_p vdd sg13_hv_pmos w=4u l=1u
 XMdp2 vpr2 vpr2 vfoot_p vdd sg13_hv_pmos w=4u l=1u
 XMdp3 vpr3 vpr3 vfoot_p vdd sg13_hv_pmos w=4u l=1u
@@ -57,15 +65,18 @@ XMdp4 vpr4 vpr4 vfoot_p vdd sg13_hv_pmos w=4u l=1u
 XMdp5 vpr5 vpr5 vfoot_p vdd sg13_hv_pmos w=4u l=1u
 
 * NMOS LINES
-* Each PMOS line is copied into a diode at the density of the NMOS steering
-* devices (40 um at I0), so both arrays steer alike. The NMOS and PMOS diodes
-* carry the same current, so their 1/gm, which adds to the filter resistor
-* while a line is turning on, is nearly the same on both sides.
-XMc1 vnr1 vpr1 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMc2 vnr2 vpr2 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMc3 vnr3 vpr3 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMc4 vnr4 vpr4 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMc5 vnr5 vpr5 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+* Array b's currents are turned by diodes and copies into diodes at the
+* density of the NMOS steering devices (40 um at I0).
+XMds1 vps1 vps1 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMds2 vps2 vps2 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMds3 vps3 vps3 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMds4 vps4 vps4 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMds5 vps5 vps5 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMc1 vnr1 vps1 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMc2 vnr2 vps2 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMc3 vnr3 vps3 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMc4 vnr4 vps4 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMc5 vnr5 vps5 vfoot_p vdd sg13_hv_pmos w=4u l=1u
 XMdn1 vnr1 vnr1 vfoot_n vss sg13_hv_nmos w=2u l=1u
 XMdn2 vnr2 vnr2 vfoot_n vss sg13_hv_nmos w=2u l=1u
 XMdn3 vnr3 vnr3 vfoot_n vss sg13_hv_nmos w=2u l=1u
@@ -73,11 +84,12 @@ XMdn4 vnr4 vnr4 vfoot_n vss sg13_hv_nmos w=2u l=1u
 XMdn5 vnr5 vnr5 vfoot_n vss sg13_hv_nmos w=2u l=1u
 
 * LINE FILTERS
-* 330 kohm and 0.4 pF with the gate on every line, a pole near 1.2 MHz,
-* keeps the line noise out of the 10 MHz band. A larger capacitor would slow
-* a line that is turning off, whose diode carries little current. The NMOS and PMOS lines are filtered after they
-* part, with equal time constants (NMOS caps larger by the difference in
-* steering gate capacitance), so both arrays follow VC together.
+* 330 kohm and about 0.4 pF with the gates on every line, a pole near
+* 1.2 MHz, keep the line noise out of the 10 MHz band. A larger capacitor
+* would slow a line that is turning off, whose diode carries little current.
+* The NMOS and PMOS lines are filtered after they part, with equal time
+* constants (NMOS caps larger by the difference in steering gate capacitance),
+* so both arrays follow VC together.
 XRn1 vnr1 vcn1 vss rhigh w=0.5u l=121u
 XRn2 vnr2 vcn2 vss rhigh w=0.5u l=121u
 XRn3 vnr3 vcn3 vss rhigh w=0.5u l=121u

@@ -46,9 +46,9 @@ XMs4d vss dn4 cs4 vdd sg13_hv_pmos w=12.8u l=2u ng=2
 
 * I0 OUTPUTS
 * Two separate mirrors feed the M1 and M2 replicas in the TIA, and a third
-* the I0 array of csbn_tia.
+* the I0 arrays of csbn_tia.
 XMsum isum isum vss vss sg13_hv_nmos w=20u l=2u ng=2
 XMo1 i0n isum vss vss sg13_hv_nmos w=20u l=2u ng=2
 XMo2 i0p isum vss vss sg13_hv_nmos w=20u l=2u ng=2
-XMo3 i0c isum vss vss sg13_hv_nmos w=10u l=2u       ; I0/20 into the I0 array of csbn_tia, one finger of the diode's two
+XMo3 i0c isum vss vss sg13_hv_nmos w=20u l=2u ng=2  ; I0/10 into the I0 arrays of csbn_tia
 .ends dynbias
