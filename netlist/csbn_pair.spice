@@ -12,10 +12,10 @@ XRdeg sa sb vss rppd w=0.5u l={rlen}              ; sets the interval width with
 
 * OUTPUT MIRRORS
 * Unfolded, so no output is a difference of two currents and none can clip.
-XMda fa fa vss vss sg13_hv_nmos w=40u l=8u ng=4   ; 320 um2 for about 0.5% mirror matching, low Vgs for the pair's headroom
-XMdb fb fb vss vss sg13_hv_nmos w=40u l=8u ng=4
-XMoa na fa vss vss sg13_hv_nmos w=40u l=8u ng=4
-XMob nb fb vss vss sg13_hv_nmos w=40u l=8u ng=4
+XMda fa fa vss vss sg13_hv_nmos w=20u l=4u ng=2   ; 80 um2 for about 1% matching, small enough for an idle side to follow a ramp
+XMdb fb fb vss vss sg13_hv_nmos w=20u l=4u ng=2
+XMoa na fa vss vss sg13_hv_nmos w=20u l=4u ng=2
+XMob nb fb vss vss sg13_hv_nmos w=20u l=4u ng=2
 XMca dn vcasn na vss sg13_hv_nmos w=10u l=1u      ; dn carries I_t (1 - s), falls with vc
 XMcb up vcasn nb vss sg13_hv_nmos w=10u l=1u      ; up carries I_t s, rises with vc
 

@@ -95,11 +95,11 @@ XRn2 vnr2 vcn2 vss rhigh w=0.5u l=121u
 XRn3 vnr3 vcn3 vss rhigh w=0.5u l=121u
 XRn4 vnr4 vcn4 vss rhigh w=0.5u l=121u
 XRn5 vnr5 vcn5 vss rhigh w=0.5u l=121u
-XCn1 vcn1 vss cap_cmim w=14.8u l=14.8u   ; 80 fF above the PMOS caps, the difference in steering gate capacitance
-XCn2 vcn2 vss cap_cmim w=14.8u l=14.8u
-XCn3 vcn3 vss cap_cmim w=14.8u l=14.8u
-XCn4 vcn4 vss cap_cmim w=14.8u l=14.8u
-XCn5 vcn5 vss cap_cmim w=14.8u l=14.8u
+XCn1 vcn1 vss cap_cmim w=15.6u l=15.6u   ; 115 fF above the PMOS caps, the steering gate and wiring difference
+XCn2 vcn2 vss cap_cmim w=15.6u l=15.6u
+XCn3 vcn3 vss cap_cmim w=15.6u l=15.6u
+XCn4 vcn4 vss cap_cmim w=15.6u l=15.6u
+XCn5 vcn5 vss cap_cmim w=15.6u l=15.6u
 XRp1 vpr1 vcp1 vss rhigh w=0.5u l=121u
 XRp2 vpr2 vcp2 vss rhigh w=0.5u l=121u
 XRp3 vpr3 vcp3 vss rhigh w=0.5u l=121u

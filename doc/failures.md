@@ -119,3 +119,19 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - At ss_cold the same order comes earlier. At 1.18 V the mirror passes 1.8 nA against 121 nA in the b device, vcp5 starts to fall at 1.195 V, vcn5 rises from 0.88 to 1.15 V between 1.206 and 1.214 V, b5 rises 0.40 V and out moves -32 mV and then +20 mV.
 - Not the cause: I0 (the i0n mirror, 10.3 to 10.8 uA from 1.22 to 1.26 V at tt), the up and dn lines of dynbias and the CA lines move smoothly through the boundary. Their copies of pair 4 lag as well, but they start from 1 nA with a full I_span tail, catch up between 1.15 and 1.19 V, and move out by less than 1 mV. The lines that turn off at the high end (vcp1 at 2 pA) also sit at leakage but give no step, because a line that turns off is discharged by its own diode.
 - Fix: every gate line, and every mirror node that feeds one, must carry a defined current at every VC that scales with I0 and is large enough to follow the ramp (tens of nA for the 0.8 pF mirror input at 40 mV/us). The NMOS and PMOS lines of one branch must also be set together rather than copied in series through a second starved diode, so that neither device of a branch turns on alone. That is a gate-line network in which each line carries such a current and the PMOS lines come from a replica of the NMOS array.
+
+## Pair floors of 0.4% of I_span
+- Seen: the first floors on every pair output (a 0.5 um by 10 um sink from a 40 um by 1 um reference carrying I_span) with the gate lines that follow I0. In operating points and 1 and 10 MHz gains of the whole channel at tt with the schematic core (run by hand, VC = 0.1, 0.3, 1.5 and 1.7 V), each idle branch carried 0.42% of I0, and the gain at VC = 1.7 V fell from 106.3 to 100.9 dBohm at 1 MHz and from 107.3 to 105.9 dBohm at 10 MHz, while the gain at 0.1 V rose 1.6 dB at 1 MHz.
+- Cause: the narrow, long floor device carries about 3.4 times its W/L ratio of the reference current, about 17 nA. With lines at the steering density an idle line's share reaches its steering device in full, and four idle branches in weak inversion take several percent of the signal.
+- Fix: each floor reference is fed with about I_span/40 instead of I_span, so a floor is about 0.025% of I_span. The gains then lie within 0.4 dB at 1 MHz and 0.1 dB at 10 MHz of the same network without floors.
+
+## Gate-line filters of 1 pF slow the lines that turn off
+- Seen: sweep testbench at ss_cold (`signoff sim signoff/tgc.toml sweep --corner ss_cold`, extracted core) with 160 kohm and 1 pF on every gate line and both line diodes at I0/40: row function 28.07 dB against 30 dB, and the branch nodes 0.5 to 1.1 V from cm_avg, still moving 3 us after the ramp had ended (branch_excursion 1116 mV).
+- Cause: a line that turns off is pulled only by its own diode, whose current falls as the line moves, so the line approaches its idle level along a logarithm with the time constant of the capacitor over a current of a few nA. Meanwhile the idle steering devices keep conducting, the NMOS and PMOS devices unequally, and each branch node takes the difference through its 1 Mohm sense resistor.
+- Fix: 330 kohm with 0.25 and 0.33 pF (about 0.4 pF with the gates) and both line diodes at I0/20. The same sweep then gives 30.56 dB and 468 mV (next entries), and noise_trimmed 2.76 pA/rtHz at tt.
+
+## Output step where the lines hand over (attempts 1 to 3)
+- Attempt 1, the gate lines that follow I0 with the NMOS lines copied from the PMOS lines and 160 kohm and 1 pF on both: ramp testbench at tt (`signoff sim signoff/tgc.toml ramp --corner tt`, extracted core) handover_step 21.0 mV at VC = 1.29 V, envelope 1.46 dB (3.53 dB on the previous network).
+- Attempt 2, 330 kohm and about 0.4 pF, both diodes at I0/20: 17.4 mV at VC = 1.27 V, envelope 1.21 dB. A probe of VC alone at the ramp's slope (1.0 to 1.5 V, tt, run by hand with bench/channel.py) showed the NMOS line 5 moving 100 to 300 ns after the PMOS line. The NMOS line was copied from the PMOS diode, whose current lags while it charges its own filter, and then lagged again behind its own filter. A filter placed once ahead of the split (the NMOS lines copied from the filtered PMOS lines) still left the NMOS diode node charging behind it, gave about 12 mV in the probe, and lifted noise_trimmed to 3.13 pA/rtHz, so it was set aside.
+- Attempt 3, two equal I0 arrays, one for each polarity, each line filtered after the split: 8.9 mV at VC = 1.215 V in the ramp testbench at tt, envelope 1.20 dB. The probe showed both lines moving together, and the step left was the snap of the last cascade line: the diode of the up side of the last pair (xp4.fb, 0.82 pF of 40 um by 8 um gates) starts from the floor and cannot follow the ramp until the pair passes about 33 nA (entry above).
+- Fix, kept: the pair mirrors are 20 um by 4 um (two fingers) instead of 40 um by 8 um (four fingers), a quarter of the capacitance at the same density, and the NMOS filter capacitors are 115 fF larger than the PMOS ones (a copy of the ramp testbench run by hand on these cells: 3.50 mV at VC = 1.243 V, envelope 1.07 dB, against 8.9 mV with the large mirrors and the same capacitors). The mirrors now match to about 1% instead of 0.5%, which is paid in gain_error_mismatch.

@@ -7,7 +7,7 @@ The signal current of an interval divides between its two conducting steering de
 All three networks (csbn_tia, csbn_ca, dynbias) use the one csbn_pair cell:
 
 - The pair is the degenerated weak-inversion pair of the first cut (80 um by 0.5 um, eight fingers, rppd of 77 um on the outer and 55 um on the inner intervals), so its DC fraction is close to linear in VC and its width follows IREF times rppd.
-- The pair is no longer folded. Each pair device drains into its own NMOS diode (40 um by 8 um, four fingers), and matched mirrors with cascodes give up and dn. No output is the difference of two currents, so none can clip, and the 3% clip that csbn_tia had and csbn_ca did not is gone. The mirrors have 320 um2 each, about 0.5% current matching at 1 sigma.
+- The pair is no longer folded. Each pair device drains into its own NMOS diode (20 um by 4 um, two fingers), and matched mirrors with cascodes give up and dn. No output is the difference of two currents, so none can clip, and the 3% clip that csbn_tia had and csbn_ca did not is gone. The mirrors have 80 um2 each, about 1% current matching at 1 sigma. They had 320 um2, but then the diode of a side that is turning on (0.82 pF) could not follow a receive ramp until its pair passed about 33 nA, and the last TIA line then snapped on (doc/failures.md).
 - csbn_tia keeps its cascade (the up current of pair k is the tail of pair k+1), with the pair tails fixed, so each transition width follows its trimmed interval.
 - Every pair output carries a floor of about 0.025% of I_span (a 0.5 um by 10 um sink from a weak-inversion reference fed with about I_span/40). A fully steered line or cascade tail therefore always carries a defined current, and no gate-line node is set by leakage. The first floors were about 0.4% and cost 5.5 dB of 1 MHz gain at the high-gain end (doc/failures.md), so the floor is kept well under the share that an idle branch may take.
 
@@ -15,14 +15,16 @@ All three networks (csbn_tia, csbn_ca, dynbias) use the one csbn_pair cell:
 
 The TIA's gate lines no longer come from diodes at a fixed current. They follow I0, as the reference design's lines do (Guo et al., Section IV-A), in four steps inside csbn_tia:
 
-1. The cascade's five line currents (fractions of I_span) run into PMOS diodes, and half of each is copied into an NMOS diode in weak inversion (80 um by 1 um).
-2. Five NMOS devices of the same size read those diodes and share a copy of I0/40 from dynbias (port i0c). In weak inversion the split does not depend on the tail, so the five drain currents are the cascade's fractions of I0/40 at every I0 plateau. I0/40 runs from 0.54 to 1.96 times the diode current over the plateaus, which keeps the moderate-inversion error of this array under about 0.01.
-3. The drains feed PMOS diodes at the density of the PMOS steering devices (2 um for 80 um), which give the PMOS lines. This array takes the place of the reference design's replica: a scaled NMOS array with an I0 tail into PMOS diodes at the PMOS steering density.
-4. Each PMOS line is copied into an NMOS diode at the density of the NMOS steering devices (1 um for 40 um), which gives the NMOS lines.
+1. The cascade's five line currents (fractions of I_span) run into PMOS diodes, and each is copied into an NMOS diode in weak inversion (80 um by 1 um).
+2. Two equal arrays of five NMOS devices of the same size read those diodes and share a copy of I0/10 from dynbias (port i0c). In weak inversion the split does not depend on the tail, so each array's drain currents are the cascade's fractions of I0/20 at every I0 plateau. I0/20 runs from 0.54 to 1.96 times the diode current over the plateaus, which keeps the moderate-inversion error of the arrays under about 0.01.
+3. Array a feeds PMOS diodes at the density of the PMOS steering devices (4 um for 80 um), which give the PMOS lines. This array takes the place of the reference design's replica: a scaled NMOS array with an I0 tail into PMOS diodes at the PMOS steering density.
+4. Array b feeds equal PMOS diodes whose copies run into NMOS diodes at the density of the NMOS steering devices (2 um for 40 um), which give the NMOS lines.
 
-Both steering arrays then run at the density of their own diodes at every I0, so M1's and M2's drains sit on vfoot_n and vfoot_p over the whole control range (dn 0.357 to 0.362 V and dp 2.954 V, against 0.297 to 0.408 V and 2.898 to 3.023 V with the fixed line current, in single operating points of the whole channel at tt with the schematic core at VC = 0.1, 0.3, 1.5 and 1.7 V, run by hand outside the testbenches), and the two arrays divide I0 by the same fractions.
+Both steering arrays then run at the density of their own diodes at every I0, so M1's and M2's drains stay on vfoot_n and vfoot_p over the whole control range, and the two arrays divide I0 by the same fractions.
 
-Each line reaches its steering gates through 160 kohm of rhigh with 1 pF of cmim (a pole near 1 MHz), which keeps the lines' noise out of the 10 MHz band. The NMOS and PMOS lines are filtered after they part. Their capacitors differ by 80 fF, the difference between the PMOS and NMOS steering gate capacitance (about 140 fF against 60 fF), so the two time constants stay within a few ns of each other and the arrays follow VC together. The lines cost twice I0/40 (up to 8 uA at the high-gain end), paid for by the floor references (each had taken a full I_span) and by a 2.5 uA bias input in csbn_ca, which had burnt 10 uA to make a 0.5 uA cascode bias.
+Each line reaches its steering gates through 330 kohm of rhigh with about 0.4 pF of cmim and gate (a pole near 1.2 MHz), which keeps the lines' noise out of the 10 MHz band. The NMOS and PMOS lines are filtered after they part, and each is made from its own I0 array, so neither line is a copy of the other taken behind a filter. The NMOS capacitors are 80 fF larger than the PMOS ones, the difference between the PMOS and NMOS steering gate capacitance (about 140 fF against 60 fF), so the two time constants stay together and the arrays follow VC together. The filter capacitance is kept small on purpose. A line that is turning off is pulled only by its own diode, whose current falls as the line moves, so a 1 pF capacitor left the idle lines and the branch nodes moving for microseconds after a sweep (doc/failures.md).
+
+The lines cost I0/10 in the arrays and I0/20 in the copies (up to 24 uA at the high-gain end), paid for by the floor references (each had taken a full I_span) and by a 2.5 uA bias input in csbn_ca, which had burnt 10 uA to make a 0.5 uA cascode bias. The power testbench gives 2.379 mW at tt (`signoff sim signoff/tgc.toml power --corner tt`, commit of this network).
 
 ## Split testbench
 
