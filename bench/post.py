@@ -115,7 +115,7 @@ CONDUCTING_SHARE = 0.05
 
 def point_value(text, control, name):
     """The value that the deck printed as NAME_<tag> for one operating point."""
-    found = re.findall(rf"^{name}_\w+ = (\S+)\s*$", text, re.M)
+    found = re.findall(rf"^{name}_[\w.]+ = (\S+)\s*$", text, re.M)
     if len(found) != 1:
         raise DataError(f"{len(found)} values of {name} for the point at {control} V, expected 1")
     try:
