@@ -15,8 +15,8 @@ Findings R1 to R11 came from reading the plan against the requirements before an
    * - R1
      - tt, VC = 0.1 V: CSBN diodes on vss put M1's drain near 60 mV, so M1 and the CA units lose their Vds and both bandwidth rows fail.
      - serious
-     - Every CSBN gate-line diode stands on a buffered foot level (vfoot_n, vfoot_p from bias), sized at the density of the steering devices at I0 = 100 uA.
-     - ``op`` bench (Vds - Vdsat of M1, M2 and the on steering devices at VC = 0.1, 0.9, 1.7 V); rows bandwidth_low_gain, bandwidth_high_gain.
+     - Every CSBN gate-line diode stands on a buffered foot level (vfoot_n, vfoot_p from bias), sized at the density of its steering devices (for the TIA at every I0, since its lines follow I0).
+     - ``op`` testbenches (Vds - Vdsat of the conducting steering devices, through copies driven at their terminal voltages because the extracted core renumbers its devices, and every branch node, at VC = 0 to 2.0 V); rows bandwidth_low_gain, bandwidth_high_gain.
    * - R2
      - tt, VC = 1.7 V: M1 and M2 come from separate mirrors, so the one active branch node runs to a rail.
      - serious
@@ -123,10 +123,10 @@ Findings R1 to R11 came from reading the plan against the requirements before an
      - The loop testbench counts the clockwise encirclements N of -1 by each return ratio over the whole frequency axis (1 Hz to 1 GHz, mirrored), so Z = N + P, with Z the right-half-plane poles of the closed channel and P those of the return ratio. The count fails rather than guesses where the curve does not close or is sampled too coarsely, and the sweep is refined there. The TIA wire gives N = -2 and every other wire N = 0 at each corner and VC. Perturbed at its operating point by a 10 nA, 10 ns input pulse, the closed channel returns to it at the same corners and points. Over the last 10 us of a 100 us window the output stays 82 dB or more and the input node 81 dB or more below its peak, and the input node settles within 60 dB of its peak 27 to 74 us after the pulse (longest at ss_cold). So Z = 0 and P = -N. The TIA return ratio has exactly the two right-half-plane poles that its phase rise shows, closing the TIA loop stabilises them, and the other loops have none. The TIA phase margins stay as figures of their crossings but do not show stability by themselves. Mismatch samples and the other ladders were not run.
      - ``loop`` testbench (figures nyq_<wire>_<vc>, gated in CI by the own rows tia_nyquist_low, tia_nyquist_mid, tia_nyquist_high at N = -2 and loops_nyquist at 0, all met in ``.ci/run`` on 8c05708) and the record ``runs/stability`` (``make records-stability``, outside CI). The figures here come from the loop testbench on commit f98fa4c (``signoff sim signoff/tgc.toml loop --samples 0`` at tt, ss_cold and ff_hot) and from ``runs/stability`` on commit 920e8e4, both with tia_core from its extraction.
    * - B8
-     - ss_cold and the crossings: a gate line of csbn_tia, csbn_ca or dynbias whose pair is steered fully away carries only leakage, so its node has almost no conductance. On the extracted core the operating point at VC = 1.15 V (ss_cold, codes 2 and 1) then fails seeded from 1.1 and 1.125 V and unseeded, and at ss_passive_bcs the idle lines settle after 80 us, so the startup testbench ends with the input node 44 mV from its final value (``make crossings`` on 5930f38).
+     - ss_cold and the crossings: a gate line of csbn_tia, csbn_ca or dynbias whose pair is steered fully away carries only leakage, so its node has almost no conductance. On the extracted core the operating point at VC = 1.15 V (ss_cold, codes 2 and 1) then fails seeded from 1.1 and 1.125 V and unseeded, and at ss_passive_bcs the idle lines settle after 80 us, so the startup testbench ends with the input node 44 mV from its final value (``make crossings`` on 5930f38). The last TIA line, which no floor reached, also snapped on during a receive ramp and stepped the output by 36 mV (doc/failures.md).
      - serious
-     - Not mended. Keepers of 0.3 nA from the foot nodes hold the idle lines, and with them every ss_cold point converges from its seed, but a line then jumps by about 0.5 V within one 50 mV step of VC, so a third of the seeded points at tt need gmin stepping and the trim testbench takes three times as long (doc/failures.md). The command testbenches retry a failed point unseeded and then from a power-up transient.
-     - trim testbench at ss_cold (its fallback points are in the run's folders); ``make crossings``; row crossings in ``signoff/pending``.
+     - Every output of every CSBN pair sinks a floor of about 0.025% of I_span, so every gate line and cascade tail carries a defined current at every VC. The TIA lines follow I0 from two I0 arrays, and the pair mirrors are small enough for an idle side to follow a ramp. The operating point at ss_cold, codes 1 and 3, VC = 0.75 V converges from a fresh circuit.
+     - op_trim_codes testbench, row op_converges_trim_codes; ramp testbench, own row handover_step; ``make crossings``.
    * - D1
      - Narrowest ladder (triml = 15, trimh = 0), rppd +10%, CA staggered upward: the ladder ends at 1.595 V but the last CA transition reaches 1.767 V, so the gain still rises 1.53 dB from VC = 1.6 to 1.7 V, and the raw span G(1.7 V) / G(0.1 V) moves 1.1 dB, more than a missing Cout unit moves it. Staggered downward, the first CA transition reaches 0.144 V and the gain rises 1.01 dB from 0.1 to 0.2 V.
      - serious
@@ -140,8 +140,8 @@ Findings R1 to R11 came from reading the plan against the requirements before an
    * - D3
      - ss_cold, control sweep at 0.12 V/us, last interval (I0 88 to 147 uA): with a 1 MHz filter on every line and the PMOS lines made from filtered NMOS lines, the PMOS split trails the NMOS split by about 0.05. That leaves 4.4 to 7.4 uA of opposite sign in the two conducting branch nodes, which the common-mode loop cannot remove because it senses their sum, and at about 170 kohm a node moves 0.7 to 1.2 V against about 0.4 V of room.
      - serious
-     - The filter sits once, ahead of the point where the NMOS and PMOS lines part (the replica of the NMOS array reads the same filtered lines), or the two sides get time constants matched within 15 ns, steering gate capacitance included. The gate lines of netlist/csbn_tia.spice have no filter yet, and each NMOS line still copies its PMOS line.
-     - ``sweep`` testbench: figure branch_excursion_mv, the largest branch-node excursion during the sweep, gated at ss_cold by own row branch_excursion; row function.
+     - The two sides get equal time constants with the steering gate capacitance included: each line is filtered after the split by 330 kohm and about 0.4 pF, the NMOS capacitors are 115 fF larger than the PMOS ones, and the NMOS and PMOS lines come from two equal I0 arrays side by side, so neither is copied from the other behind a filter. A filter once ahead of the split was tried and set aside, because the NMOS diode node still charged behind it and the unfiltered NMOS lines lifted noise_trimmed to 3.13 pA/rtHz (doc/failures.md).
+     - ``sweep`` testbench: figure branch_excursion_mv, the largest branch-node excursion during the sweep, gated at ss_cold by own row branch_excursion against the room that op_mid prints there; ``split`` testbench: np_lag_ns_max and np_lag_imbalance_ua, the lag of the NMOS against the PMOS array behind VC at 100 kHz and the current it leaves in a branch node at the sweep's rate; row function.
    * - D4
      - VC = 0.9 V on a 0.2 to 1.6 V ladder, stages staggered: the TIA sits on its 7/7 step while the CA is halfway through its second transition (-2.18 dB), so a model with one y for both stages misses the transistors by about 2.2 dB against the 0.5 dB of model_gain.
      - serious
@@ -150,8 +150,8 @@ Findings R1 to R11 came from reading the plan against the requirements before an
    * - D5
      - The budget's TIA-against-CA line would be read by csbn_fraction_match, which compares TIA interval k with CA unit k, half an interval apart once the stages are staggered. The NMOS-against-PMOS line has no testbench, because the split testbench held only the NMOS pair.
      - minor
-     - The split testbench holds the PMOS side and prints the NMOS split less the PMOS split at DC and 10 MHz with the branch-node DC levels. csbn_fraction_match compares the CA fraction with the TIA fraction shifted by the designed half interval, which waits for the staggered law (not built yet).
-     - ``split`` testbench: figures np_split_dc_max and np_split_10m_max; row csbn_fraction_match.
+     - The split testbench holds the PMOS side and prints the NMOS split less the PMOS split at DC and 10 MHz and the DC current that the difference leaves in a branch node (its drains are held, so it prints that current in place of a level; the op testbenches print the branch-node levels of the whole channel). csbn_fraction_match compares the CA fraction with the TIA fraction shifted by the designed half interval, which waits for the staggered law (not built yet).
+     - ``split`` testbench: figures np_split_dc_max, np_split_10m_max and branch_imbalance_ua (the DC current that the NMOS-against-PMOS difference leaves in a branch node), the TIA share at the lowest and highest I0 plateau (own row plateau_shift); row csbn_fraction_match.
    * - D6
      - rppd +10%, mid-scale codes: the control range covers 74% of a 0.213 to 1.830 V ladder, at most 30.9 dB, and 29.1 dB with the stagger (28.8 dB at 85 C), so a 32 dB check before trim fails by construction.
      - minor

@@ -135,3 +135,18 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - Attempt 2, 330 kohm and about 0.4 pF, both diodes at I0/20: 17.4 mV at VC = 1.27 V, envelope 1.21 dB. A probe of VC alone at the ramp's slope (1.0 to 1.5 V, tt, run by hand with bench/channel.py) showed the NMOS line 5 moving 100 to 300 ns after the PMOS line. The NMOS line was copied from the PMOS diode, whose current lags while it charges its own filter, and then lagged again behind its own filter. A filter placed once ahead of the split (the NMOS lines copied from the filtered PMOS lines) still left the NMOS diode node charging behind it, gave about 12 mV in the probe, and lifted noise_trimmed to 3.13 pA/rtHz, so it was set aside.
 - Attempt 3, two equal I0 arrays, one for each polarity, each line filtered after the split: 8.9 mV at VC = 1.215 V in the ramp testbench at tt, envelope 1.20 dB. The probe showed both lines moving together, and the step left was the snap of the last cascade line: the diode of the up side of the last pair (xp4.fb, 0.82 pF of 40 um by 8 um gates) starts from the floor and cannot follow the ramp until the pair passes about 33 nA (entry above).
 - Fix, kept: the pair mirrors are 20 um by 4 um (two fingers) instead of 40 um by 8 um (four fingers), a quarter of the capacitance at the same density, and the NMOS filter capacitors are 115 fF larger than the PMOS ones (a copy of the ramp testbench run by hand on these cells: 3.50 mV at VC = 1.243 V, envelope 1.07 dB, against 8.9 mV with the large mirrors and the same capacitors). The mirrors now match to about 1% instead of 0.5%, which is paid in gain_error_mismatch.
+
+## TIA share still moves with the I0 plateau (attempt 1 of 3)
+- Seen: split testbench at tt (`signoff sim signoff/tgc.toml split --corner tt`) on the gate lines that follow I0, with dynbias held on its lowest and highest I0 plateau: the 10 MHz share of TIA intervals 1 and 4 moves by 0.040 and 0.042 between them (plateau_shift_max, own row plateau_shift at 0.03), the DC share by 0.019. With the fixed line current it moved by 0.10 to 0.15.
+- Cause: the DC part is the moderate-inversion error of the I0 arrays (I0/20 runs from 0.54 to 1.96 times their diode current) and the difference between the line diodes' Vds and the steering devices'. The larger part is the steering devices themselves. They sit in moderate inversion in the drawn core, so at one DC fraction their gm ratio, which sets the 10 MHz share, changes as I0 moves 3.67 times.
+- Next: wider I0 arrays for the DC part, and steering devices nearer weak inversion (wider, which adds gate capacitance to every line and branch and changes the drawn core), or a line law that carries the gm ratio.
+
+## TIA Nyquist count at ff_hot, VC = 0.1 V
+- Seen: loop testbench at ff_hot (`signoff sim signoff/tgc.toml loop --corner ff_hot`) on this network: nyq_tia_0p1 = 0 against the -2 that own row tia_nyquist_low holds. Every margin is met (81.7 degrees at VC = 0.1 V), and tt and ss_cold still count -2.
+- Cause: the TIA return ratio has a lightly damped pole pair near 2 MHz (a 44 dB peak at tt, 69 dB at ff_hot, 56 dB at ff_hot on the previous network). At tt and ss_cold arg T rises by 180 degrees through the peak, a pair in the right half-plane (P = 2), and the count is -2, so Z = N + P = 0. At ff_hot on this network arg T falls by 180 degrees through the peak, so the pair now lies just in the left half-plane, P = 0, N = 0 and Z = 0 again. The row counts N with P = 2 assumed, so it fails where the pair crosses the axis although the closed loop keeps no right-half-plane pole.
+- Not mended. The closed loop is shown directly by the stability record (`make records-stability`), and the row stays in signoff/pending until it counts P as well as N.
+
+## Branch nodes during the sweep at ss_cold
+- Seen: sweep testbench at ss_cold, largest distance of a branch node from cm_avg during the 10 us sweep: 702 mV on the previous network against 440 mV of room, 930 and 1116 mV on the first two cuts of this one (lines copied in series through their filters, 1 pF filters), 488 mV as built against the 547.8 mV of room that op_mid now prints at ss_cold (b4 up at VC = 1.5 V).
+- Cause: a part is static. With VC held, the conducting branch node sits several hundred mV from cm_avg, because the idle branch nodes sit below it and the common-mode loop holds only the average. The rest is the lag of the NMOS against the PMOS array in the tails of each transition, where the line currents are tens of nA and the diode's 1/gm, not the filter resistor, sets the lag (np_lag_ns_max in the split testbench).
+- Fix: the two I0 arrays and the filters after the split (entries above). The own row branch_excursion is met at ss_cold.
