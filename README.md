@@ -70,7 +70,7 @@ Drawn TIA core (signoff/tia.toml):
 
 ### Operating point
 
-Every operating point of the channel is found by ngspice without its transient fallback, at every corner, for VC = 0, 0.1, 0.3, 0.9, 1.5, 1.7 and 2.0 V and the codes (0, 15), (8, 8) and (15, 0) (testbenches op_widest, op_mid, op_narrowest, own rows op_converges_*). Each point starts from a fresh circuit, and each still needs dynamic gmin stepping (1,600 to 3,500 Newton iterations). The kit's MOS model is compiled Verilog-A with no Newton voltage limiting, so even a single current source into one MOS diode needs more than ngspice's default 100 direct iterations. doc/failures.md records the bisection that found the circuit causes (a self-biased cascode bias in bias, starved pairs in the csbn_tia cascade, outputs at the edge of clipping in the steering pairs) and their fixes, and one point that is still not found (ss_cold, codes 1 and 3, VC = 0.75 V), which stands in `signoff/pending`.
+Every operating point of the channel is found by ngspice without its transient fallback, at every corner, for VC = 0, 0.1, 0.3, 0.9, 1.5, 1.7 and 2.0 V and the codes (0, 15), (8, 8) and (15, 0), and at VC = 0.75 V with the codes (1, 3), where the starved gate lines of the previous network once defeated every method at ss_cold (testbenches op_widest, op_mid, op_narrowest, op_trim_codes, own rows op_converges_*). Each point starts from a fresh circuit, and each still needs dynamic gmin stepping (about 2,100 to 3,400 Newton iterations at ss_cold). The kit's MOS model is compiled Verilog-A with no Newton voltage limiting, so even a single current source into one MOS diode needs more than ngspice's default 100 direct iterations. doc/failures.md records the bisection that found the circuit causes (a self-biased cascode bias in bias, starved pairs in the csbn_tia cascade, outputs at the edge of clipping in the steering pairs, gate lines that carried only leakage) and their fixes.
 
 ### Run times
 
