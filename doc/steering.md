@@ -37,18 +37,20 @@ A transition's figure is the largest distance of its 10 MHz share from the desig
 
 ## Results
 
-Split testbench at tt (`signoff sim signoff/tgc.toml split --corner tt --samples 0`, commit 6b41329 with the line filters of 26 um on both sides), against the fixed line current of the previous network (commit 52764a4):
+Split testbench at tt (`signoff sim signoff/tgc.toml split --corner tt --samples 0`) on this network (commit 9b6b3e5), against the fixed line current of the previous network (commit 52764a4):
 
 | figure | fixed line current | lines that follow I0 |
 |---|---|---|
-| tia_split_dev_1 / 2 / 3 / 4 | 0.168 / 0.200 / 0.234 / 0.244 | 0.231 / 0.245 / 0.257 / 0.243 |
-| tia_dc_dev_1 / 2 / 3 / 4 | 0.105 / 0.133 / 0.168 / 0.183 | 0.141 / 0.149 / 0.155 / 0.136 |
-| TIA share shift between the lowest and highest I0 plateau | 0.10 to 0.15 | 0.036 (interval 4), 0.033 (interval 1) |
-| np_split_dc_max / np_split_10m_max | not measured | 0.0045 / 0.012 |
-| stage_diff_max (TIA against CA) | 0.071 | 0.134 |
-| split_dev_max | 0.244 | 0.243 |
+| tia_split_dev_1 / 2 / 3 / 4 | 0.168 / 0.200 / 0.234 / 0.244 | 0.236 / 0.249 / 0.261 / 0.248 |
+| tia_dc_dev_1 / 2 / 3 / 4 | 0.105 / 0.133 / 0.168 / 0.183 | 0.138 / 0.148 / 0.156 / 0.141 |
+| plateau_shift_max (10 MHz share) / plateau_shift_dc_max | 0.10 to 0.15 / not measured | 0.042 / 0.019 |
+| np_split_dc_max / np_split_10m_max | not measured | 0.0067 / 0.012 |
+| branch_imbalance_ua | not measured | 0.94 |
+| np_lag_ns_max / np_lag_imbalance_ua (at 0.12 V/us) | not measured | 140 ns / 0.86 uA |
+| stage_diff_max (TIA against CA) | 0.071 | 0.137 |
+| split_dev_max | 0.244 | 0.248 |
 
-The plateau shift fell by a factor of three to four but is still above the 0.03 aimed at. The DC fractions are the cascade's own now, which are wider than the old lines made them at the low-gain plateau, so interval 1 and the difference to the CA moved away from the ramp. Both are shapes of the transitions, which the staggered stages and the trim that follows the circuit address next.
+The plateau shift fell by a factor of three but is still above the 0.03 of the own row plateau_shift. The lag figure is largest in the tails of a transition, where the line current is tens of nA and the line diode's 1/gm, not the filter resistor, sets the lag. In the middle of a transition the two arrays lag VC by 300 to 400 ns and differ by about 10 ns. The DC fractions are now the cascade's own at every I0, which are wider than the old lines made them at the low-gain plateau, so interval 1 and the difference to the CA moved away from the ramp. Both are shapes of the transitions, which the staggered stages and the trim that follows the circuit address next.
 
 ## Laws tried and set aside
 
