@@ -110,6 +110,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - Cause: 200 us runs show idle csbn_tia gate lines that carry only nanoamperes. At ss_passive_bcs vcn5 rises from 0.30 to 0.96 V between 80 and 105 us and vcp5 falls from 2.66 to 2.28 V, and at ff_hot_low vcn1 rises from 0.29 to 0.75 V between 50 and 130 us, while the input node has settled by 40 us. Their true settle times are 83.7 and 95.8 us.
 - The startup testbench takes the last point of its 100 us run as the final value, so a node still moving at 100 us reads as settled. That is why ff_hot_low reads 12.3 us.
 - Next: more floor current in the idle gate lines of csbn_tia, or a start-up pull on them, and a startup run long enough to see them settle.
+- On the gate lines that follow I0 (every line with a floor, `make crossings` on commit 30bb652), ss_passive_bcs still ends with a branch node 40 mV from its operating point after 100 us, so the idle lines' leakage was not the whole cause. The node that is still moving was not analysed, and the case stays listed in signoff/pending.
 
 
 ## Output step where branch 5 turns on
