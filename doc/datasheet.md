@@ -9,7 +9,7 @@ siaramp is one receive channel for an element of a wearable 3-D ultrasound probe
 |---|---|---|
 | vdd | supply | 3.0 to 3.6 V |
 | vss | supply | ground |
-| in | input | transducer electrode; DC return to vss through 1 Mohm inside the channel |
+| in | input | transducer electrode; DC return to vss through 500 kohm inside the channel |
 | out | output | source-follower output into the ADC (2 pF), near 0.8 V DC |
 | vc | input | gain control, 0.3 to 1.5 V, gain rises with VC |
 | iref | input | 10 uA reference current into the chip |
@@ -45,51 +45,55 @@ The codes and figures that this gives at each corner, over 121 VC points with th
 
 ## Results
 
-Figures of the sign-off run: `.ci/run` on a clean clone of commit 5d64f2b, empty HOME, 8 cores, 27m57.090s wall time. Rows marked own are the project's design rows beside the specification's. A row that is not met keeps its best figure and stands in signoff/pending with its reason.
+Figures of the sign-off run: `.ci/run` on a clean clone of commit 4c460d8, empty HOME, 8 cores, 27m3.736s wall time. Rows marked own are the project's design rows beside the specification's. A row that is not met keeps its best figure and stands in signoff/pending with its reason.
 
 | row | limit | min | typical (tt) | max | from | status |
 |---|---|---|---|---|---|---|
-| gain_span | at least 30 dB | 30.7 | 30.7 | 31.3 | transistors, core extracted | met |
-| gain_error | at most 1 dB | 1.15 | 1.15 | 1.62 | transistors, core extracted | not met |
-| gain_error_mismatch (20 samples) | at most 1 dB | 0.946 |  | 1.33 | transistors, core extracted | not met |
-| bandwidth_low_gain | at least 15 MHz | 95.9 | 107 | 111 | transistors, core extracted | met |
-| bandwidth_high_gain | at least 15 MHz | 28.9 | 31.9 | 37.5 | transistors, core extracted | met |
-| noise | at most 3 pA/rtHz | 2.00 | 2.00 | 2.00 | transistors, core extracted | met |
-| phase_margin_low_gain | at least 50 deg | 62.6 | 70.8 | 76.9 | transistors, core extracted | met |
-| phase_margin_mid_gain | at least 50 deg | 89.7 | 94.3 | 95.3 | transistors, core extracted | met |
+| gain_span | at least 30 dB | 30.6 | 30.6 | 31.0 | transistors, core extracted | met |
+| gain_error | at most 1 dB | 1.28 | 1.28 | 1.79 | transistors, core extracted | not met |
+| gain_error_mismatch (20 samples) | at most 1 dB | 1.13 |  | 1.50 | transistors, core extracted | not met |
+| bandwidth_low_gain | at least 15 MHz | 92.9 | 105 | 109 | transistors, core extracted | met |
+| bandwidth_high_gain | at least 15 MHz | 33.4 | 33.4 | 38.5 | transistors, core extracted | met |
+| noise | at most 3 pA/rtHz | 1.98 | 1.98 | 1.98 | transistors, core extracted | met |
+| phase_margin_low_gain | at least 50 deg | 81.3 | 81.6 | 81.7 | transistors, core extracted | met |
+| phase_margin_mid_gain | at least 50 deg | 93.8 | 94.9 | 95.6 | transistors, core extracted | met |
 | phase_margin_high_gain | at least 50 deg | 102 | 104 | 104 | transistors, core extracted | met |
-| ca_phase_margin | at least 45 deg | 72.5 | 73.5 | 73.8 | transistors, core extracted | met |
-| cm_phase_margin | at least 45 deg | 68.1 | 74.3 | 77.4 | transistors, core extracted | met |
-| power | at most 2.4 mW | 2.36 | 2.36 | 2.36 | transistors, core extracted | met |
-| startup_settle | at most 50 us | 10.5 | 17.0 | 34.4 | transistors, core extracted | met |
-| startup_state | at most 20 mV | 0.00127 | 0.00127 | 0.0110 | transistors, core extracted | met |
-| function_typical | at least 30 dB | 30.5 | 30.5 | 30.5 | transistors, core extracted | met |
-| function | at least 30 dB | 30.3 | 30.3 | 30.8 | transistors, core extracted | met |
-| envelope | at most 1 dB | 1.18 | 3.53 | 4.08 | transistors, core extracted | stretch, printed only |
-| model_gain | at most 0.5 dB | 0.0614 | 0.0614 | 0.273 | model against transistors, core extracted | met |
+| ca_phase_margin | at least 45 deg | 71.6 | 72.9 | 73.4 | transistors, core extracted | met |
+| cm_phase_margin | at least 45 deg | 80.7 | 82.1 | 84.2 | transistors, core extracted | met |
+| power | at most 2.4 mW | 2.38 | 2.38 | 2.38 | transistors, core extracted | met |
+| startup_settle | at most 50 us | 6.75 | 17.5 | 33.8 | transistors, core extracted | met |
+| startup_state | at most 20 mV | 0.00457 | 0.0264 | 0.0264 | transistors, core extracted | met |
+| function_typical | at least 30 dB | 30.4 | 30.4 | 30.4 | transistors, core extracted | met |
+| function | at least 30 dB | 30.3 | 30.3 | 30.7 | transistors, core extracted | met |
+| envelope | at most 1 dB | 1.07 | 1.07 | 1.24 | transistors, core extracted | stretch, printed only |
+| model_gain | at most 0.5 dB | 0.0158 | 0.0158 | 0.271 | model against transistors, core extracted | met |
 | buffer_phase_margin (own) | at least 45 deg | 53.8 | 55.5 | 59.0 | transistors, core extracted | met |
-| ladder_end_flat_low (own) | at most 0.1 dB | 0.0377 | 0.187 | 0.667 | transistors, core extracted | not met |
-| ladder_end_flat_high (own) | at most 0.1 dB | 0.0953 | 0.454 | 2.60 | transistors, core extracted | not met |
-| csbn_fraction_match (own) | at most 0.03 | 0.0703 | 0.0714 | 0.0757 | transistors, core extracted | not met |
-| startup_branch_state (own) | at most 20 mV | 1.49 | 1.49 | 4.23 | transistors, core extracted | met |
-| noise_trimmed (own) | at most 3 pA/rtHz | 3.19 | 3.19 | 3.19 | transistors, core extracted | not met |
+| ladder_end_flat_low (own) | at most 0.1 dB | 0.183 | 0.667 | 1.28 | transistors, core extracted | not met |
+| ladder_end_flat_high (own) | at most 0.1 dB | 0.0917 | 0.907 | 2.16 | transistors, core extracted | not met |
+| csbn_fraction_match (own) | at most 0.03 | 0.137 | 0.137 | 0.141 | transistors, core extracted | not met |
+| startup_branch_state (own) | at most 20 mV | 2.59 | 4.46 | 10.7 | transistors, core extracted | met |
+| branch_excursion (own) | at most 540 mV | 488 |  | 488 | transistors, core extracted | met |
+| noise_trimmed (own) | at most 3 pA/rtHz | 2.76 | 2.76 | 2.76 | transistors, core extracted | met |
 | op_converges_widest (own) | at most 0 | 0.00 | 0.00 | 0.00 | transistors, core extracted | met |
 | op_converges_mid (own) | at most 0 | 0.00 | 0.00 | 0.00 | transistors, core extracted | met |
 | op_converges_narrowest (own) | at most 0 | 0.00 | 0.00 | 0.00 | transistors, core extracted | met |
-| trim_benefit (own) | at least 0 dB | -0.491 | -0.141 | 0.720 | transistors, core extracted | not met |
-| split_linearity (own) | at most 0.03 | 0.242 | 0.244 | 0.269 | transistors, core extracted | not met |
-| tia_nyquist_low (own) | at least -2 and at most -2 | -2.00 | -2.00 | -2.00 | transistors, core extracted | met |
+| op_converges_trim_codes (own) | at most 0 | 0.00 | 0.00 | 0.00 | transistors, core extracted | met |
+| trim_benefit (own) | at least 0 dB | -0.201 | 0.226 | 0.556 | transistors, core extracted | not met |
+| split_linearity (own) | at most 0.03 | 0.242 | 0.248 | 0.281 | transistors, core extracted | not met |
+| plateau_shift (own) | at most 0.03 | 0.0404 | 0.0416 | 0.0440 | transistors, core extracted | not met |
+| tia_nyquist_low (own) | at least -2 and at most -2 | -2.00 | -2.00 | 0.00 | transistors, core extracted | not met |
 | tia_nyquist_mid (own) | at least -2 and at most -2 | -2.00 | -2.00 | -2.00 | transistors, core extracted | met |
 | tia_nyquist_high (own) | at least -2 and at most -2 | -2.00 | -2.00 | -2.00 | transistors, core extracted | met |
 | loops_nyquist (own) | at most 0 | 0.00 | 0.00 | 0.00 | transistors, core extracted | met |
-| span_window (own) | at least -2.3 and at most 0 dB | -1.79 | -1.13 | -1.12 | transistors, core extracted | met |
-| mid_window (own) | at least -4 and at most 4.5 dB | -2.89 | 0.357 | 3.00 | transistors, core extracted | met |
+| span_window (own) | at least -2.3 and at most 0 dB | -1.43 | -1.09 | -1.09 | transistors, core extracted | met |
+| mid_window (own) | at least -4 and at most 4.5 dB | -2.91 | 0.433 | 3.01 | transistors, core extracted | met |
+| handover_step (own) | at most 5 mV | 2.01 | 3.50 | 4.95 | transistors, core extracted | met |
 
 Drawn TIA core, signoff/tia.toml of the same run:
 
 | row | limit | min | typical (tt) | max | from | status |
 |---|---|---|---|---|---|---|
-| bandwidth_extracted | at least 15 MHz | 28.9 | 31.9 | 37.5 | transistors, core extracted | met |
+| bandwidth_extracted | at least 15 MHz | 33.4 | 33.4 | 38.5 | transistors, core extracted | met |
 
 ### Bandwidth
 
@@ -97,14 +101,16 @@ The bandwidth rows read the -3 dB frequency against the 1 MHz transimpedance, as
 
 | gain end | reading | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| low gain (VC = 0.1 V) | -3 dB against the 1 MHz gain (row bandwidth_low_gain) | MHz | 107 | 111 | 95.9 |
-| low gain (VC = 0.1 V) | -3 dB against the passband peak (ac.bw_peak_low_mhz) | MHz | not in this run | not in this run | not in this run |
-| low gain (VC = 0.1 V) | peak over the 1 MHz gain (ac.peak_over_1m_db_low) | dB | not in this run | not in this run | not in this run |
-| high gain (VC = 1.7 V) | -3 dB against the 1 MHz gain (row bandwidth_high_gain) | MHz | 31.9 | 28.9 | 37.5 |
-| high gain (VC = 1.7 V) | -3 dB against the passband peak (ac.bw_peak_high_mhz) | MHz | not in this run | not in this run | not in this run |
-| high gain (VC = 1.7 V) | peak over the 1 MHz gain (ac.peak_over_1m_db_high) | dB | not in this run | not in this run | not in this run |
+| low gain (VC = 0.1 V) | -3 dB against the 1 MHz gain (row bandwidth_low_gain) | MHz | 105 | 109 | 92.9 |
+| low gain (VC = 0.1 V) | -3 dB against the passband peak (ac.bw_peak_low_mhz) | MHz | 91.3 | 93.2 | 83.7 |
+| low gain (VC = 0.1 V) | peak over the 1 MHz gain (ac.peak_over_1m_db_low) | dB | 1.58 | 1.79 | 1.13 |
+| high gain (VC = 1.7 V) | -3 dB against the 1 MHz gain (row bandwidth_high_gain) | MHz | 33.4 | 33.5 | 38.5 |
+| high gain (VC = 1.7 V) | -3 dB against the passband peak (ac.bw_peak_high_mhz) | MHz | 25.5 | 26.6 | 24.3 |
+| high gain (VC = 1.7 V) | peak over the 1 MHz gain (ac.peak_over_1m_db_high) | dB | 2.29 | 2.03 | 4.36 |
 
 ## Records
+
+The linearity, supply and temperature, mismatch and echo records were made on the previous steering network, whose gate lines ran at a fixed current, and were not made again for the gate lines that follow I0. The stability record and the crossings (runs/crossings) were made on this network. Each names its commit.
 
 | record | made by | netlist | result |
 |---|---|---|---|
@@ -112,7 +118,7 @@ The bandwidth rows read the -3 dB frequency against the 1 MHz transimpedance, as
 | runs/supply_temperature | `make records-supply_temperature` on 8bc8f99 | transistors, core extracted | codes trimmed at 27 C and 3.3 V, judged at -10, 27 and 85 C and 3.0, 3.3 and 3.6 V |
 | runs/mismatch | `make records-mismatch` on e45c589 | transistors, core extracted | Gain-error yield: 7 of 100 samples within 1.0 dB (0 without a figure count as failed); least 0.890 dB, greatest 1.519 dB. |
 | runs/echo | `make records-echo` on 8b8a0eb | Verilog-A model | echo train under the 40 us ramp |
-| runs/stability | `make records-stability` on 920e8e4 | transistors, core extracted | the closed channel returns to its operating point after a 10 nA, 10 ns input pulse at VC = 0.1, 0.9 and 1.7 V and every corner, so no closed-loop pole lies in the right half-plane; the TIA return ratio encircles -1 twice counter-clockwise (rows tia_nyquist_*) and has two right-half-plane poles |
+| runs/stability | `make records-stability` on d12ac11 | transistors, core extracted | the closed channel returns to its operating point after a 10 nA, 10 ns input pulse at VC = 0.1, 0.9 and 1.7 V and every corner, so no closed-loop pole lies in the right half-plane; the TIA return ratio encircles -1 twice counter-clockwise (rows tia_nyquist_*) where its lightly damped pair near 2 MHz lies in the right half-plane, and not at all at ff_hot, VC = 0.1 V, where that pair now lies just in the left half-plane |
 
 Gain against supply and temperature, tt, codes held:
 

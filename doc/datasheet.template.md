@@ -8,7 +8,7 @@ siaramp is one receive channel for an element of a wearable 3-D ultrasound probe
 |---|---|---|
 | vdd | supply | 3.0 to 3.6 V |
 | vss | supply | ground |
-| in | input | transducer electrode; DC return to vss through 1 Mohm inside the channel |
+| in | input | transducer electrode; DC return to vss through 500 kohm inside the channel |
 | out | output | source-follower output into the ADC (2 pF), near 0.8 V DC |
 | vc | input | gain control, 0.3 to 1.5 V, gain rises with VC |
 | iref | input | 10 uA reference current into the chip |
@@ -56,13 +56,15 @@ The bandwidth rows read the -3 dB frequency against the 1 MHz transimpedance, as
 
 ## Records
 
+The linearity, supply and temperature, mismatch and echo records were made on the previous steering network, whose gate lines ran at a fixed current, and were not made again for the gate lines that follow I0. The stability record and the crossings (runs/crossings) were made on this network. Each names its commit.
+
 | record | made by | netlist | result |
 |---|---|---|---|
 | runs/linearity | `make records-linearity` on {LINEARITY} | transistors, core extracted | table above |
 | runs/supply_temperature | `make records-supply_temperature` on {SUPPLY_TEMPERATURE} | transistors, core extracted | codes trimmed at 27 C and 3.3 V, judged at -10, 27 and 85 C and 3.0, 3.3 and 3.6 V |
 | runs/mismatch | `make records-mismatch` on {MISMATCH} | transistors, core extracted | {YIELD} |
 | runs/echo | `make records-echo` on {ECHO} | Verilog-A model | echo train under the 40 us ramp |
-| runs/stability | `make records-stability` on {STABILITY} | transistors, core extracted | the closed channel returns to its operating point after a 10 nA, 10 ns input pulse at VC = 0.1, 0.9 and 1.7 V and every corner, so no closed-loop pole lies in the right half-plane; the TIA return ratio encircles -1 twice counter-clockwise (rows tia_nyquist_*) and has two right-half-plane poles |
+| runs/stability | `make records-stability` on {STABILITY} | transistors, core extracted | the closed channel returns to its operating point after a 10 nA, 10 ns input pulse at VC = 0.1, 0.9 and 1.7 V and every corner, so no closed-loop pole lies in the right half-plane; the TIA return ratio encircles -1 twice counter-clockwise (rows tia_nyquist_*) where its lightly damped pair near 2 MHz lies in the right half-plane, and not at all at ff_hot, VC = 0.1 V, where that pair now lies just in the left half-plane |
 
 Gain against supply and temperature, tt, codes held:
 
