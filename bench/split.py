@@ -165,6 +165,11 @@ def main():
         rows = sweep(corner, top, body, f"split_{name}", plateau_points, f"dynfollow=0 vcdyn={level:g}")
         plateau_share[name] = {(prefix, interval): share(rows[index], prefix, TIA_BRANCHES, interval)
                                for index, prefix in enumerate(("dc", "ss")) for interval in (1, 4)}
+        for index, prefix in enumerate(("dc", "ss")):
+            difference = max(np.abs(plateau_share[name][prefix, interval]
+                                    - share(rows[index], prefix, PMOS_BRANCHES, interval))[windows[interval][windows[1] | windows[4]]].max()
+                             for interval in (1, 4))
+            show(f"np_split_{'dc' if prefix == 'dc' else '10m'}_{name}", difference)
     shifts = {"dc": [], "ss": []}
     for prefix, interval in plateau_share["lo"]:
         inside = windows[interval][windows[1] | windows[4]]

@@ -151,7 +151,7 @@ Findings R1 to R11 came from reading the plan against the requirements before an
      - The budget's TIA-against-CA line would be read by csbn_fraction_match, which compares TIA interval k with CA unit k, half an interval apart once the stages are staggered. The NMOS-against-PMOS line has no testbench, because the split testbench held only the NMOS pair.
      - minor
      - The split testbench holds the PMOS side and prints the NMOS split less the PMOS split at DC and 10 MHz and the DC current that the difference leaves in a branch node (its drains are held, so it prints that current in place of a level; the op testbenches print the branch-node levels of the whole channel). csbn_fraction_match compares the CA fraction with the TIA fraction shifted by the designed half interval, which waits for the staggered law (not built yet).
-     - ``split`` testbench: figures np_split_dc_max, np_split_10m_max and branch_imbalance_ua (the DC current that the NMOS-against-PMOS difference leaves in a branch node), the TIA share at the lowest and highest I0 plateau (own row plateau_shift); row csbn_fraction_match.
+     - ``split`` testbench: figures np_split_dc_max, np_split_10m_max and branch_imbalance_ua (the DC current that the NMOS-against-PMOS difference leaves in a branch node), the same difference on the lowest and highest I0 plateau (np_split_dc_lo, np_split_10m_lo, np_split_dc_hi, np_split_10m_hi) and the TIA share's shift between them (own row plateau_shift); row csbn_fraction_match.
    * - D6
      - rppd +10%, mid-scale codes: the control range covers 74% of a 0.213 to 1.830 V ladder, at most 30.9 dB, and 29.1 dB with the stagger (28.8 dB at 85 C), so a 32 dB check before trim fails by construction.
      - minor

@@ -145,6 +145,7 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 ## TIA Nyquist count at ff_hot, VC = 0.1 V
 - Seen: loop testbench at ff_hot (`signoff sim signoff/tgc.toml loop --corner ff_hot`) on this network: nyq_tia_0p1 = 0 against the -2 that own row tia_nyquist_low holds. Every margin is met (81.7 degrees at VC = 0.1 V), and tt and ss_cold still count -2.
 - Cause: the TIA return ratio has a lightly damped pole pair near 2 MHz (a 44 dB peak at tt, 69 dB at ff_hot, 56 dB at ff_hot on the previous network). At tt and ss_cold arg T rises by 180 degrees through the peak, a pair in the right half-plane (P = 2), and the count is -2, so Z = N + P = 0. At ff_hot on this network arg T falls by 180 degrees through the peak, so the pair now lies just in the left half-plane, P = 0, N = 0 and Z = 0 again. The row counts N with P = 2 assumed, so it fails where the pair crosses the axis although the closed loop keeps no right-half-plane pole.
+- Probe: the loop testbench at ff_hot on copies of these cells, run by hand. Without the gate-line filter capacitors the peak is 67 dB and the count -2 again; with the 40 um by 8 um pair mirrors of the previous network it stays 69 dB and 0. The pair sits on the imaginary axis within the effect of a few hundred fF on the gate lines, so the count at that point is set by which side it happens to fall on.
 - Not mended. The closed loop is shown directly by the stability record (`make records-stability`), and the row stays in signoff/pending until it counts P as well as N.
 
 ## Branch nodes during the sweep at ss_cold

@@ -33,7 +33,7 @@ bench/split.py runs one operating point and one 10 MHz AC point for each VC from
 - the real csbn_tia and dynbias, with I0 from dynbias through copies of the M1 and M2 replicas and of M1 and M2, the five NMOS steering devices on M1's drain and the five PMOS steering devices on M2's drain, every drain held at 1.6 V;
 - the real csbn_ca with CA unit 1 at 3.0 and 3.6 uA and unit 4 at 6 and 9 uA (its own range in each case), both steering devices of each unit, the input side held at the mirror gate level.
 
-A transition's figure is the largest distance of its 10 MHz share from the designed ramp of its own interval, taken over the interval and 40 mV on each side. split_dev_max is the largest over TIA intervals 1 and 4 and CA units 1 and 4, and stage_diff_max is the largest difference between the TIA and CA shares in the same windows. np_split_dc_max and np_split_10m_max are the largest differences between the NMOS and PMOS shares in the four TIA windows, and branch_imbalance_ua is the largest DC current that a branch node would have to absorb from that difference. The intervals 1 and 4 are swept again with dynbias held at VC = 0.1 V and 1.7 V, its lowest and highest I0 plateau, and plateau_shift_max is the largest change of the 10 MHz share between the two (plateau_shift_dc_max for the DC share).
+A transition's figure is the largest distance of its 10 MHz share from the designed ramp of its own interval, taken over the interval and 40 mV on each side. split_dev_max is the largest over TIA intervals 1 and 4 and CA units 1 and 4, and stage_diff_max is the largest difference between the TIA and CA shares in the same windows. np_split_dc_max and np_split_10m_max are the largest differences between the NMOS and PMOS shares in the four TIA windows, and branch_imbalance_ua is the largest DC current that a branch node would have to absorb from that difference. The intervals 1 and 4 are swept again with dynbias held at VC = 0.1 V and 1.7 V, its lowest and highest I0 plateau. plateau_shift_max is the largest change of the 10 MHz share between the two (plateau_shift_dc_max for the DC share), and np_split_dc_lo, np_split_10m_lo, np_split_dc_hi and np_split_10m_hi give the NMOS against the PMOS share on each plateau.
 
 ## Results
 
@@ -44,13 +44,14 @@ Split testbench at tt (`signoff sim signoff/tgc.toml split --corner tt --samples
 | tia_split_dev_1 / 2 / 3 / 4 | 0.168 / 0.200 / 0.234 / 0.244 | 0.236 / 0.249 / 0.261 / 0.248 |
 | tia_dc_dev_1 / 2 / 3 / 4 | 0.105 / 0.133 / 0.168 / 0.183 | 0.138 / 0.148 / 0.156 / 0.141 |
 | plateau_shift_max (10 MHz share) / plateau_shift_dc_max | 0.10 to 0.15 / not measured | 0.042 / 0.019 |
-| np_split_dc_max / np_split_10m_max | not measured | 0.0067 / 0.012 |
+| np_split_dc_max / np_split_10m_max, I0 from dynbias | not measured | 0.0067 / 0.012 |
+| the same with I0 on its lowest / highest plateau (np_split_dc_lo, _10m_lo / _dc_hi, _10m_hi) | not measured | 0.0067, 0.0093 / 0.0053, 0.013 |
 | branch_imbalance_ua | not measured | 0.94 |
 | np_lag_ns_max / np_lag_imbalance_ua (at 0.12 V/us) | not measured | 140 ns / 0.86 uA |
 | stage_diff_max (TIA against CA) | 0.071 | 0.137 |
 | split_dev_max | 0.244 | 0.248 |
 
-The plateau shift fell by a factor of three but is still above the 0.03 of the own row plateau_shift. The lag figure is largest in the tails of a transition, where the line current is tens of nA and the line diode's 1/gm, not the filter resistor, sets the lag. In the middle of a transition the two arrays lag VC by 300 to 400 ns and differ by about 10 ns. The DC fractions are now the cascade's own at every I0, which are wider than the old lines made them at the low-gain plateau, so interval 1 and the difference to the CA moved away from the ramp. Both are shapes of the transitions, which the staggered stages and the trim that follows the circuit address next.
+The plateau shift fell by a factor of three but is still above the 0.03 of the own row plateau_shift. The lag figure is largest in the tails of a transition, where the line current is tens of nA and the line diode's 1/gm, not the filter resistor, sets the lag. In the middle of a transition the two arrays lag VC by 170 to 540 ns and differ by 3 to 25 ns, the PMOS array lagging, so the 15 ns that the plan allows is kept at some points and not at others. The DC fractions are now the cascade's own at every I0, which are wider than the old lines made them at the low-gain plateau, so interval 1 and the difference to the CA moved away from the ramp. Both are shapes of the transitions, which the staggered stages and the trim that follows the circuit address next.
 
 ## Laws tried and set aside
 
