@@ -13,6 +13,12 @@ ROOT = Path(__file__).resolve().parent.parent
 DESIGN_FIGURES = {"ac": ("bw_peak_low_mhz", "bw_peak_high_mhz", "peak_over_1m_db_low", "peak_over_1m_db_high")}
 
 
+def printed(text, figure):
+    """The value that a log printed as 'FIGURE = value', or an empty string."""
+    found = re.search(rf"^{re.escape(figure)} = (\S+)$", text, re.M)
+    return found.group(1) if found else ""
+
+
 def corner_logs(spec, bench):
     """The log text of each corner run of BENCH, mismatch samples left out, by corner."""
     logs = {}
@@ -36,8 +42,7 @@ def keep_partial(clone, target):
                 continue
             bench, figure = entry["figure"].split(".", 1)
             for corner, text in corner_logs(spec, bench).items():
-                found = re.search(rf"^{re.escape(figure)} = (\S+)$", text, re.M)
-                rows.append({"row": entry["name"], "where": corner, "value": found.group(1) if found else ""})
+                rows.append({"row": entry["name"], "where": corner, "value": printed(text, figure)})
     with (target / "partial.csv").open("w", newline="") as handle:
         writer = csv.DictWriter(handle, ["row", "where", "value"])
         writer.writeheader()
@@ -54,8 +59,7 @@ def keep_figures(clone, target):
             raise SystemExit(f"keep_signoff: {spec / bench} holds no corner run")
         for figure in figures:
             for corner, text in logs.items():
-                found = re.search(rf"^{re.escape(figure)} = (\S+)$", text, re.M)
-                rows.append({"figure": f"{bench}.{figure}", "where": corner, "value": found.group(1) if found else ""})
+                rows.append({"figure": f"{bench}.{figure}", "where": corner, "value": printed(text, figure)})
     with (target / "figures.csv").open("w", newline="") as handle:
         writer = csv.DictWriter(handle, ["figure", "where", "value"])
         writer.writeheader()

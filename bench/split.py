@@ -159,21 +159,21 @@ def main():
     show("np_lag_imbalance_ua", lag_current * 1e6)
 
     # TIA share of intervals 1 and 4 with I0 held on its lowest and highest plateau
-    plateau_points = POINTS[windows[1] | windows[4]]
+    swept = windows[1] | windows[4]
+    inside = {interval: windows[interval][swept] for interval in (1, 4)}
     plateau_share = {}
     for name, level in PLATEAUS.items():
-        rows = sweep(corner, top, body, f"split_{name}", plateau_points, f"dynfollow=0 vcdyn={level:g}")
+        rows = sweep(corner, top, body, f"split_{name}", POINTS[swept], f"dynfollow=0 vcdyn={level:g}")
         plateau_share[name] = {(prefix, interval): share(rows[index], prefix, TIA_BRANCHES, interval)
                                for index, prefix in enumerate(("dc", "ss")) for interval in (1, 4)}
         for index, prefix in enumerate(("dc", "ss")):
             difference = max(np.abs(plateau_share[name][prefix, interval]
-                                    - share(rows[index], prefix, PMOS_BRANCHES, interval))[windows[interval][windows[1] | windows[4]]].max()
+                                    - share(rows[index], prefix, PMOS_BRANCHES, interval))[inside[interval]].max()
                              for interval in (1, 4))
             show(f"np_split_{'dc' if prefix == 'dc' else '10m'}_{name}", difference)
     shifts = {"dc": [], "ss": []}
     for prefix, interval in plateau_share["lo"]:
-        inside = windows[interval][windows[1] | windows[4]]
-        shift = np.abs(plateau_share["hi"][prefix, interval] - plateau_share["lo"][prefix, interval])[inside].max()
+        shift = np.abs(plateau_share["hi"][prefix, interval] - plateau_share["lo"][prefix, interval])[inside[interval]].max()
         shifts[prefix].append(shift)
         show(f"plateau_shift_{'dc_' if prefix == 'dc' else ''}{interval}", shift)
     show("plateau_shift_dc_max", max(shifts["dc"]))

@@ -20,7 +20,7 @@ XMca dn vcasn na vss sg13_hv_nmos w=10u l=1u      ; dn carries I_t (1 - s), fall
 XMcb up vcasn nb vss sg13_hv_nmos w=10u l=1u      ; up carries I_t s, rises with vc
 
 * FLOORS
-* A fully steered output still sinks about 0.01% of I_span from vbn, so the
+* A fully steered output still sinks about 0.025% of I_span from vbn, so the
 * line or tail it feeds is never set by leakage alone.
 XMfa dn vbn vss vss sg13_hv_nmos w=0.5u l=10u
 XMfb up vbn vss vss sg13_hv_nmos w=0.5u l=10u
