@@ -45,7 +45,7 @@ The codes and figures that this gives at each corner, over 121 VC points with th
 
 ## Results
 
-Figures of the sign-off run: `.ci/run` on a clean clone of commit 4aafbb3, empty HOME, 8 cores, 25m38.513s wall time. Rows marked own are the project's design rows beside the specification's. A row that is not met keeps its best figure and stands in signoff/pending with its reason.
+Figures of the sign-off run: `.ci/run` on a clean clone of commit 011227c, empty HOME, 8 cores, 24m36.393s wall time. Rows marked own are the project's design rows beside the specification's. A row that is not met keeps its best figure and stands in signoff/pending with its reason.
 
 | row | limit | min | typical (tt) | max | from | status |
 |---|---|---|---|---|---|---|
