@@ -22,9 +22,6 @@ from tgc.spice import read_raw_ascii, read_wrdata, run_ngspice  # noqa: E402
 TRIM_TEMP = 27.0
 TRIM_VDD = 3.3
 TRIM_POINTS = (0.3, 1.5)
-# Two dB above the 30 dB limit: the ends then stay inside the outer intervals,
-# clear of the soft tails of the first and last transitions.
-TRIM_SPAN_DB = 32.0
 WIDEST = (0, 15)
 MID_CODES = (8, 8)
 TONE_HZ = 10e6
@@ -217,7 +214,7 @@ def trim_codes(corner):
     again = gain_sweep(corner, "trim27_again", TRIM_POINTS[:1], WIDEST, TRIM_TEMP, TRIM_VDD, seed)[0][10]
     if abs(again[0] - gains[0]) > 1e-6:
         raise DataError(f"one sample gave {gains[0]} and {again[0]} dB in two runs")
-    result = trim.trim(gains[0], gains[1], *TRIM_POINTS, code_low=WIDEST[0], code_high=WIDEST[1], span_db=TRIM_SPAN_DB)
+    result = trim.trim(gains[0], gains[1], *TRIM_POINTS, code_low=WIDEST[0], code_high=WIDEST[1])
     result["measured_low_db"] = float(gains[0])
     result["measured_high_db"] = float(gains[1])
     return result

@@ -176,7 +176,7 @@ def fit_at_corner(corner, controls=ENDS):
 
     # BLOCK RUN
     circuit = block_circuit()
-    folder = corner.run("model_blocks", block_body(circuit), params="vcv=0.1 dynfollow=1 vcdyn=0", top=circuit, bare=True)
+    folder = corner.run("model_blocks", block_body(circuit), params=f"vcv=0.1 dynfollow=1 vcdyn=0 {CODES}", top=circuit, bare=True)
     blocks = read_block_run(folder / "blocks")
 
     # CHANNEL

@@ -5,10 +5,12 @@ import numpy as np
 
 from channel import ROOT, Corner, nodeset_from, show
 from tgc import trim
+from tgc.model import tia_fractions
 from tgc.spice import read_wrdata
 
-POINTS = np.round(np.arange(0.2, 1.6 + 1e-9, 0.02), 3)
-WEIGHTS = trim.interval_weights()
+POINTS = np.round(np.arange(0.06, 1.92 + 1e-9, 0.03), 3)
+# the codes that trim picks at tt
+CODES = "code_low=3 code_high=9"
 MARGIN = 0.04
 
 TIA_BRANCHES = [f"vb{k}" for k in range(1, 6)]
@@ -61,12 +63,13 @@ def point_body():
     )
 
 
-def ramp_deviation(control, ladder, current_a, current_b, interval):
-    """Largest distance of the share from its designed ramp, over the interval and a margin."""
-    low, high = ladder
-    widths = (high - low) * WEIGHTS / WEIGHTS.sum()
-    start = low + widths[: interval - 1].sum()
-    width = widths[interval - 1]
+def ramp_deviation(control, ladder, current_a, current_b, interval, stage=0):
+    """Largest distance of the share from its designed ramp, over the interval and a margin.
+
+    stage 0 takes the TIA's intervals, stage 1 the CA's.
+    """
+    starts, widths = trim.stage_intervals(*ladder)[stage]
+    start, width = starts[interval - 1], widths[interval - 1]
     ramp = np.clip((control - start) / width, 0, 1)
     share = current_b / (current_a + current_b)
     window = (control >= start - MARGIN) & (control <= start + width + MARGIN)
@@ -78,7 +81,7 @@ def sweep(corner, top, body, tag, points, params):
     dc_rows, ss_rows, lag_rows = [], [], []
     seed = None
     for index, point in enumerate(points):
-        folder = corner.run(f"{tag}_{index:02d}", body, params=f"vcv={point:.6g} {params}", nodeset=seed, top=top, bare=True)
+        folder = corner.run(f"{tag}_{index:02d}", body, params=f"vcv={point:.6g} {CODES} {params}", nodeset=seed, top=top, bare=True)
         seed = nodeset_from(folder)
         dc_rows.append(read_wrdata(folder / "dc"))
         ss_rows.append(read_wrdata(folder / "ss"))
@@ -117,7 +120,7 @@ def main():
     show("ladder_high_v", ladder[1])
 
     # TIA intervals, I0 from dynbias
-    figures, differences, tia_share, windows = {}, [], {}, {}
+    figures, differences, tia_share_full, windows = {}, [], {}, {}
     np_dc, np_small = 0.0, 0.0
     for interval in range(1, 5):
         deviation, small = ramp_deviation(POINTS, ladder, tia_ss[interval - 1], tia_ss[interval], interval)
@@ -129,7 +132,7 @@ def main():
         np_small = max(np_small, np.abs(small - pmos_small)[window].max())
         show(f"tia_split_dev_{interval}", deviation)
         show(f"tia_dc_dev_{interval}", dc_deviation)
-        tia_share[interval] = small
+        tia_share_full[interval] = share(ss_rows, "ss", TIA_BRANCHES, interval)
         windows[interval] = window
         if interval in (1, 4):
             figures[f"tia_split_dev_{'lo' if interval == 1 else 'hi'}"] = deviation
@@ -184,18 +187,37 @@ def main():
     for name, columns in (("lo", ((0, 1, 1), (4, 5, 1))), ("hi", ((2, 3, 4), (6, 7, 4)))):
         worst = 0.0
         for a, b, interval in columns:
-            deviation, small = ramp_deviation(POINTS, ladder, ca_ss[a], ca_ss[b], interval)
-            _, large = ramp_deviation(POINTS, ladder, ca_dc[a], ca_dc[b], interval)
+            deviation, small = ramp_deviation(POINTS, ladder, ca_ss[a], ca_ss[b], interval, stage=1)
+            _, large = ramp_deviation(POINTS, ladder, ca_dc[a], ca_dc[b], interval, stage=1)
             worst = max(worst, deviation)
             differences.append(np.nanmax(np.abs(small - large)))
             ca_share[a] = small
         figures[f"ca_split_dev_{name}"] = worst
 
-    # TIA against CA, interval 1 against unit 1 at 3 uA and interval 4 against unit 4 at 9 uA
-    # both shares are taken over the same interval window, outside which they are not defined
-    show("stage_diff_max", max(np.nanmax(np.abs(tia_share[1] - ca_share[0])), np.nanmax(np.abs(tia_share[4] - ca_share[6]))))
+    # TIA against CA, interval 1 against unit 1 at 3 uA and interval 4 against unit 4 at 9 uA. The CA's
+    # intervals lie the designed half interval above the TIA's, so the TIA share is read that much lower.
+    shift = trim.stage_intervals(*ladder)[1][0][0] - ladder[0]
+    worst = 0.0
+    for interval, unit in ((1, 0), (4, 6)):
+        tia_full = tia_share_full[interval]
+        shifted = np.interp(POINTS - shift, POINTS, tia_full, left=np.nan, right=np.nan)
+        worst = max(worst, np.nanmax(np.abs(shifted - ca_share[unit])))
+    show("stage_diff_max", worst)
     for name, value in figures.items():
         show(name, value)
+
+    # transition shape for the trim law, fitted on the fractions above each branch (TIA) and the unit shares (CA)
+    (tia_starts, widths), (ca_starts, _) = trim.stage_intervals(*ladder)
+    fractions = tia_fractions(np.array(tia_ss))
+    u = np.concatenate([(POINTS - tia_starts[k] - widths[k] / 2) / widths[k] for k in range(4)])
+    inside = np.abs(u) <= 1.5
+    for name, value in zip(("softness", "stretch"), trim.fit_shape(u[inside], fractions.ravel()[inside])):
+        show(f"shape_{name}_tia", value)
+    u = np.concatenate([(POINTS - ca_starts[k] - widths[k] / 2) / widths[k] for k in (0, 3)])
+    unit_share = np.concatenate([ca_ss[1] / (ca_ss[0] + ca_ss[1]), ca_ss[7] / (ca_ss[6] + ca_ss[7])])
+    inside = np.abs(u) <= 1.5
+    for name, value in zip(("softness", "stretch"), trim.fit_shape(u[inside], unit_share[inside])):
+        show(f"shape_{name}_ca", value)
     show("dc_ss_diff_max", max(differences))
     show("split_dev_max", max(figures.values()))
 

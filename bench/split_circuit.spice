@@ -1,17 +1,24 @@
 * SUPPLIES AND REFERENCES
-* The real bias block and ladder (narrowest codes) give every level, so each
-* corner sees its own references.
+* The real bias block and ladder give every level, so each corner sees its own
+* references. The codes are those that trim picks at tt, so the transitions
+* are measured on a ladder of the width that the channel runs on.
 vsupply vdd 0 dc {vdd}
 vcontrol vc_src 0 dc {vcv} ac 0
 Rcontrol vc_src vc 1k
 iref_src 0 iref 10u
 Riref iref 0 20meg
-vtrim_set trim_set 0 dc {vdd}
-vtrim_clear trim_clear 0 dc 0
+vtl0 triml0 0 {vdd*(code_low-2*floor(code_low/2))}
+vtl1 triml1 0 {vdd*(floor(code_low/2)-2*floor(code_low/4))}
+vtl2 triml2 0 {vdd*(floor(code_low/4)-2*floor(code_low/8))}
+vtl3 triml3 0 {vdd*(floor(code_low/8)-2*floor(code_low/16))}
+vth0 trimh0 0 {vdd*(code_high-2*floor(code_high/2))}
+vth1 trimh1 0 {vdd*(floor(code_high/2)-2*floor(code_high/4))}
+vth2 trimh2 0 {vdd*(floor(code_high/4)-2*floor(code_high/8))}
+vth3 trimh3 0 {vdd*(floor(code_high/8)-2*floor(code_high/16))}
 Xbias vdd 0 iref ib_ladder ib_dynbias ib_tia ib_csbn_ca ib_ca ib_outbuf
 + vfoot_n vfoot_n vfoot_p vfoot_p vcm vrl vrl bias
-Xladder vdd 0 ib_ladder trim_set trim_set trim_set trim_set trim_clear trim_clear trim_clear trim_clear
-+ vref1 vref2 vref3 vref4 ladder_low ladder_high ladder_low ladder_high ispan_tia ispan_ca ispan_dyn ladder
+Xladder vdd 0 ib_ladder triml0 triml1 triml2 triml3 trimh0 trimh1 trimh2 trimh3
++ vref1 vref2 vref3 vref4 vrefc1 vrefc2 vrefc3 vrefc4 ladder_low ladder_high ladder_low ladder_high ispan_tia ispan_ca ispan_dyn ladder
 XMload_tia ib_tia ib_tia vdd vdd sg13_hv_pmos w=10u l=2u
 XMload_ca ib_ca ib_ca vdd vdd sg13_hv_pmos w=10u l=2u
 XMload_out ib_outbuf ib_outbuf vdd vdd sg13_hv_pmos w=10u l=2u
@@ -61,7 +68,7 @@ vp5 0 e5 dc -1.6
 * steers at 3.0 to 3.6 uA and unit 4 at 6 to 9 uA. Each unit runs at both
 * ends of its own range. The input-side drain is held at the mirror gate
 * level and the output-side drain at the cascode source level.
-Xcsbn_ca vdd 0 vc vref1 vref2 vref3 vref4 ispan_ca ib_csbn_ca vfoot_n vfoot_p
+Xcsbn_ca vdd 0 vc vrefc1 vrefc2 vrefc3 vrefc4 ispan_ca ib_csbn_ca vfoot_n vfoot_p
 + vcpa1 vcpa2 vcpa3 vcpa4 vcpb1 vcpb2 vcpb3 vcpb4 vcna1 vcna2 vcna3 vcna4 vcnb1 vcnb2 vcnb3 vcnb4 csbn_ca
 iu1lo 0 vgn1lo dc 3u
 XMg1lo vgn1lo vgn1lo 0 0 sg13_hv_nmos w=4u l=1.5u

@@ -7,7 +7,7 @@ import numpy as np
 
 from channel import MID_CODES, Corner, gain_sweep, nodeset_from, show, trim_codes
 from noise_groups import noise_by_group
-from tgc import measure
+from tgc import measure, trim
 from tgc.spice import read_wrdata
 
 JUDGE_POINTS = np.linspace(0.3, 1.5, 25)
@@ -38,6 +38,7 @@ def main():
 
     show("code_low", codes[0])
     show("code_high", codes[1])
+    show("code_inside", min(min(codes), trim.CODE_MAX - max(codes)))
     show("scale", result["scale"])
     show("z0_dbohm", result["z0_db"])
     show("span_db", gain_10m[-1] - gain_10m[0])
@@ -51,6 +52,13 @@ def main():
     show("rolloff_min_db", rolloff.min())
     show("rolloff_max_db", rolloff.max())
     show("rolloff_bow_db", rolloff.max() - rolloff.min())
+
+    # the transition shapes that explain this sweep, for the trim law's SHAPE
+    _, shape, rms = trim.fit_channel_shape(JUDGE_POINTS, gain_10m, result["scale"], *codes)
+    for stage, values in zip(("tia", "ca"), shape):
+        for name, value in zip(("softness", "stretch", "offset"), values):
+            show(f"shape_{name}_{stage}", value)
+    show("shape_fit_rms_db", rms)
 
     # A mismatch sample feeds gain_error_mismatch alone, so the untrimmed sweep
     # and the noise run, whose rows are judged without samples, are left out there.

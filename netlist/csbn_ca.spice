@@ -11,10 +11,11 @@ XMcsp vcasn ibias vdd vdd sg13_hv_pmos w=0.5u l=2u      ; 0.5 uA
 XMcsn vcasn vcasn vss vss sg13_hv_nmos w=0.5u l=7u      ; strong inversion, about 1.0 V
 
 * COMPARING PAIRS
-Xpair1 vdd vss vc vref1 ispan vbn vcasn vcpb1 vcpa1 csbn_pair rlen=77u   ; outer interval, wider
-Xpair2 vdd vss vc vref2 ispan vbn vcasn vcpb2 vcpa2 csbn_pair rlen=55u   ; inner interval
-Xpair3 vdd vss vc vref3 ispan vbn vcasn vcpb3 vcpa3 csbn_pair rlen=55u   ; inner interval
-Xpair4 vdd vss vc vref4 ispan vbn vcasn vcpb4 vcpa4 csbn_pair rlen=77u   ; outer interval, wider
+* vref1..vref4 are the ladder's CA references, half an outer interval above the TIA's.
+Xpair1 vdd vss vc vref1 ispan vbn vcasn vcpb1 vcpa1 csbn_pair rlen=65u   ; outer interval, 1.06 times wider
+Xpair2 vdd vss vc vref2 ispan vbn vcasn vcpb2 vcpa2 csbn_pair rlen=52u   ; inner interval, 0.215 of the span
+Xpair3 vdd vss vc vref3 ispan vbn vcasn vcpb3 vcpa3 csbn_pair rlen=52u   ; inner interval
+Xpair4 vdd vss vc vref4 ispan vbn vcasn vcpb4 vcpa4 csbn_pair rlen=65u   ; outer interval
 
 * PMOS GATE DIODES
 * The CA unit current runs from 3 uA at low gain to 9 uA at high gain. The

@@ -10,13 +10,13 @@ XMnc ncas ncas vss vss sg13_hv_nmos w=1u l=2u       ; cascode gate near 1.0 V
 * The up current of pair k is the tail of pair k+1 and its dn current is line
 * k, so line k carries I_t s(k-1) (1 - s(k)) with no subtraction. The pair
 * floors keep every tail and line above leakage at the gain ends.
-Xp1 vdd vss vc vref1 ispan nbias ncas tail2 q1 csbn_pair rlen=77u
+Xp1 vdd vss vc vref1 ispan nbias ncas tail2 q1 csbn_pair rlen=65u   ; outer interval, 0.228 of the span
 XMt2 tail2 tail2 vdd vdd sg13_hv_pmos w=20u l=8u ng=2    ; same as the two tails of the next pair
-Xp2 vdd vss vc vref2 tail2 nbias ncas tail3 q2 csbn_pair rlen=55u
+Xp2 vdd vss vc vref2 tail2 nbias ncas tail3 q2 csbn_pair rlen=52u   ; inner interval, 0.215 of the span
 XMt3 tail3 tail3 vdd vdd sg13_hv_pmos w=20u l=8u ng=2
-Xp3 vdd vss vc vref3 tail3 nbias ncas tail4 q3 csbn_pair rlen=55u
+Xp3 vdd vss vc vref3 tail3 nbias ncas tail4 q3 csbn_pair rlen=52u
 XMt4 tail4 tail4 vdd vdd sg13_hv_pmos w=20u l=8u ng=2
-Xp4 vdd vss vc vref4 tail4 nbias ncas q5 q4 csbn_pair rlen=77u
+Xp4 vdd vss vc vref4 tail4 nbias ncas q5 q4 csbn_pair rlen=65u
 
 * CASCADE FRACTIONS
 * Each cascade line is copied into a weak-inversion diode on vfoot_n.

@@ -7,10 +7,10 @@ XMsc ncas ispan vdd vdd sg13_hv_pmos w=20u l=8u ng=2
 XMnc ncas ncas vss vss sg13_hv_nmos w=1u l=2u
 
 * STEERING PAIRS
-Xp1 vdd vss vc vref1 ispan nbias ncas up1 dn1 csbn_pair rlen=77u
-Xp2 vdd vss vc vref2 ispan nbias ncas up2 dn2 csbn_pair rlen=55u
-Xp3 vdd vss vc vref3 ispan nbias ncas up3 dn3 csbn_pair rlen=55u
-Xp4 vdd vss vc vref4 ispan nbias ncas up4 dn4 csbn_pair rlen=77u
+Xp1 vdd vss vc vref1 ispan nbias ncas up1 dn1 csbn_pair rlen=65u   ; outer interval, 0.228 of the span
+Xp2 vdd vss vc vref2 ispan nbias ncas up2 dn2 csbn_pair rlen=52u   ; inner interval, 0.215 of the span
+Xp3 vdd vss vc vref3 ispan nbias ncas up3 dn3 csbn_pair rlen=52u
+Xp4 vdd vss vc vref4 ispan nbias ncas up4 dn4 csbn_pair rlen=65u
 
 * CONTROL LINES
 XMu1 up1 up1 vfoot_p vdd sg13_hv_pmos w=10u l=2u

@@ -4,7 +4,7 @@
 Xbias vdd vss iref ib_ladder ib_dynbias ib_tia ib_csbn_ca ib_ca ib_outbuf
 + vfoot_n vfoot_n_sense vfoot_p vfoot_p_sense vcm vrl vrl_sense bias
 Xladder vdd vss ib_ladder triml0 triml1 triml2 triml3 trimh0 trimh1 trimh2 trimh3
-+ vref1 vref2 vref3 vref4 vlo vhi vlo_sense vhi_sense ispan_tia ispan_ca ispan_dyn ladder
++ vref1 vref2 vref3 vref4 vrefc1 vrefc2 vrefc3 vrefc4 vlo vhi vlo_sense vhi_sense ispan_tia ispan_ca ispan_dyn ladder
 
 * FIRST STAGE
 Xcsbn_tia vdd vss vc vref1 vref2 vref3 vref4 ispan_tia i0c vfoot_n vfoot_p
@@ -15,7 +15,7 @@ Xtia_core vdd vss in in_amp ca_in g1 g2 b1 b2 b3 b4 b5
 Xtia_bias vdd vss in g1 g2 b1 b2 b3 b4 b5 i0n i0p ib_tia vcm cm_avg cm_sense tia_bias
 
 * SECOND STAGE
-Xcsbn_ca vdd vss vc vref1 vref2 vref3 vref4 ispan_ca ib_csbn_ca vfoot_n vfoot_p
+Xcsbn_ca vdd vss vc vrefc1 vrefc2 vrefc3 vrefc4 ispan_ca ib_csbn_ca vfoot_n vfoot_p
 + vcpa1 vcpa2 vcpa3 vcpa4 vcpb1 vcpb2 vcpb3 vcpb4 vcna1 vcna2 vcna3 vcna4 vcnb1 vcnb2 vcnb3 vcnb4 csbn_ca
 Xca vdd vss ca_in ca_sense ca_out ib_ca
 + vcpa1 vcpa2 vcpa3 vcpa4 vcpb1 vcpb2 vcpb3 vcpb4 vcna1 vcna2 vcna3 vcna4 vcnb1 vcnb2 vcnb3 vcnb4 ca

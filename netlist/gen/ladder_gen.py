@@ -1,5 +1,10 @@
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from tgc.trim import CODE_MAX, HIGH_BASE, HIGH_RANGE, LOW_BASE, LOW_RANGE, tap_fractions  # noqa: E402
+
 P = dict(
     il=2.0e-6,            # main string current
     rspan=280e3,
@@ -24,13 +29,13 @@ def align(text, col=62):
 def build(p):
     il = p['il']
     k = p['rscale'] / il
-    step_lo = 0.2 / 15 * k
-    step_hi = 0.4 / 15 * k
-    r_bot = 0.1 * k
-    r_gap = (1.45 - 0.3) * k
+    step_lo = LOW_RANGE / CODE_MAX * k
+    step_hi = HIGH_RANGE / CODE_MAX * k
+    r_bot = LOW_BASE * k
+    r_gap = (HIGH_BASE - LOW_BASE - LOW_RANGE) * k
     L = []
     A = L.append
-    A(".subckt ladder vdd vss ibias triml0 triml1 triml2 triml3 trimh0 trimh1 trimh2 trimh3 vref1 vref2 vref3 vref4 vlo vhi vlo_sense vhi_sense ispan_tia ispan_ca ispan_dyn\n")
+    A(".subckt ladder vdd vss ibias triml0 triml1 triml2 triml3 trimh0 trimh1 trimh2 trimh3 vref1 vref2 vref3 vref4 vrefc1 vrefc2 vrefc3 vrefc4 vlo vhi vlo_sense vhi_sense ispan_tia ispan_ca ispan_dyn\n")
     A("\n* BIAS INPUT\n")
     A("XMP_IN     ibias ibias vdd vdd sg13_hv_pmos w=20u l=1u ng=5    ; 10 uA at 0.5 uA/sq, five 4 um fingers like XMP_STR\n")
     A("XMP_CASB1  pcas_mid pcas vdd vdd sg13_hv_pmos w=0.5u l=8u      ; two in series act as one 16 um device, so strong inversion\n")
@@ -45,12 +50,12 @@ def build(p):
     A("* Every tap is the mirrored IREF times rppd, so the ends follow the resistor corner.\n")
     A(f"XMP_STR    str_mid ibias vdd vdd sg13_hv_pmos w=4u l=1u        ; {il*1e6:.1f} uA\n")
     A(f"XMP_STRC   hi_tap15 pcas str_mid vdd sg13_hv_pmos w=4u l=0.5u  ; cascode keeps the string current off vdd\n")
-    A(res("XR_BOT", "lo_tap0", "vss", r_bot, f"{r_bot/1e3:.1f} kohm, 0.1 V at the lowest code", 1))
+    A(res("XR_BOT", "lo_tap0", "vss", r_bot, f"{r_bot/1e3:.1f} kohm, {LOW_BASE*1e3:.0f} mV at the lowest code"))
     for k in range(15):
-        A(res(f"XR_LO{k+1}", f"lo_tap{k+1}", f"lo_tap{k}", step_lo, f"{step_lo/1e3:.3f} kohm, 13.3 mV step" if k == 0 else "step"))
-    A(res("XR_GAP", "hi_tap0", "lo_tap15", r_gap, f"{r_gap/1e3:.0f} kohm from 0.3 V to 1.45 V", 9))
+        A(res(f"XR_LO{k+1}", f"lo_tap{k+1}", f"lo_tap{k}", step_lo, f"{step_lo/1e3:.3f} kohm, {LOW_RANGE/CODE_MAX*1e3:.1f} mV step" if k == 0 else "step"))
+    A(res("XR_GAP", "hi_tap0", "lo_tap15", r_gap, f"{r_gap/1e3:.0f} kohm from {LOW_BASE+LOW_RANGE:g} V to {HIGH_BASE:g} V", 9))
     for k in range(15):
-        A(res(f"XR_HI{k+1}", f"hi_tap{k+1}", f"hi_tap{k}", step_hi, f"{step_hi/1e3:.3f} kohm, 26.7 mV step" if k == 0 else "step"))
+        A(res(f"XR_HI{k+1}", f"hi_tap{k+1}", f"hi_tap{k}", step_hi, f"{step_hi/1e3:.3f} kohm, {HIGH_RANGE/CODE_MAX*1e3:.1f} mV step" if k == 0 else "step"))
     for side, bits in (("lo", "triml"), ("hi", "trimh")):
         A(f"\n* {'LOW' if side=='lo' else 'HIGH'} END SELECT\n")
         if side == "lo":
@@ -103,16 +108,19 @@ def build(p):
     A("Cwire_vhi_sense vhi_sense vss 10f                              ; estimated routing\n")
 
     A("\n* INTERPOLATION STRING\n")
-    A("* Tap fractions 0.1358, 0.3858, 0.6142 and 0.8642 of the span, the centres of intervals in the ratio\n* 11.3 : 9.5 : 9.5 : 11.3.\n")
-    fr = [0.13582, 0.38582, 0.61418, 0.86418]
-    segs = [fr[0], fr[1]-fr[0], fr[2]-fr[1], fr[3]-fr[2], 1-fr[3]]
-    nodes = ["vlo", "vref1", "vref2", "vref3", "vref4", "vhi"]
-    for k, s in enumerate(segs):
-        r = s * p['rspan']
-        bends = 1 if r > 50e3 else 0
-        A(res(f"XR_SPAN{k+1}", nodes[k+1], nodes[k], r, f"{r/1e3:.2f} kohm", bends))
-    for k in range(1, 5):
-        A(f"Cwire_vref{k} vref{k} vss 50f                                 ; estimated routing to both steering networks\n")
+    tia, ca = tap_fractions()
+    A("* The TIA's references (vref) sit at the centres of four intervals graded 1.06 : 1 : 1 : 1.06 from the\n")
+    A("* low end, the CA's (vrefc) half an outer interval higher, so each CA transition falls between two\n")
+    A("* TIA transitions.\n")
+    A("* Tap fractions of the span: " + ", ".join(f"{f:.4f}" for f in sorted(list(tia) + list(ca))) + ".\n")
+    taps = sorted([(f, f"vref{k+1}") for k, f in enumerate(tia)] + [(f, f"vrefc{k+1}") for k, f in enumerate(ca)])
+    nodes = ["vlo"] + [name for _, name in taps] + ["vhi"]
+    fractions = [0.0] + [f for f, _ in taps] + [1.0]
+    for k in range(len(nodes) - 1):
+        r = (fractions[k + 1] - fractions[k]) * p['rspan']
+        A(res(f"XR_SPAN{k+1}", nodes[k+1], nodes[k], r, f"{r/1e3:.2f} kohm"))
+    for name in nodes[1:-1]:
+        A(f"Cwire_{name} {name} vss 50f                                 ; estimated routing to the steering networks\n")
 
     A("\n* SPAN CURRENT COPIES\n")
     A("* XMP_HIS carries exactly the string current, so the copies follow the trimmed span.\n")
