@@ -53,17 +53,17 @@ def main():
     show("rolloff_max_db", rolloff.max())
     show("rolloff_bow_db", rolloff.max() - rolloff.min())
 
+    # A mismatch sample feeds gain_error_mismatch alone, so the untrimmed sweep
+    # and the noise run, whose rows are judged without samples, are left out there.
+    if corner.mismatch:
+        return
+
     # the transition shapes that explain this sweep, for the trim law's SHAPE
     _, shape, rms = trim.fit_channel_shape(JUDGE_POINTS, gain_10m, result["scale"], *codes)
     for stage, values in zip(("tia", "ca"), shape):
         for name, value in zip(("softness", "stretch", "offset"), values):
             show(f"shape_{name}_{stage}", value)
     show("shape_fit_rms_db", rms)
-
-    # A mismatch sample feeds gain_error_mismatch alone, so the untrimmed sweep
-    # and the noise run, whose rows are judged without samples, are left out there.
-    if corner.mismatch:
-        return
 
     untrimmed = gain_sweep(corner, "untrimmed", UNTRIMMED_POINTS, MID_CODES,
                            nodeset=nodeset_from(corner.folder / "judge_00"))[0][10]

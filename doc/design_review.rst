@@ -130,13 +130,13 @@ Findings R1 to R11 came from reading the plan against the requirements before an
    * - D1
      - Narrowest ladder (triml = 15, trimh = 0), rppd +10%, CA staggered upward: the ladder ends at 1.595 V but the last CA transition reaches 1.767 V, so the gain still rises 1.53 dB from VC = 1.6 to 1.7 V, and the raw span G(1.7 V) / G(0.1 V) moves 1.1 dB, more than a missing Cout unit moves it. Staggered downward, the first CA transition reaches 0.144 V and the gain rises 1.01 dB from 0.1 to 0.2 V.
      - serious
-     - The trimmed ladder ends are the outer edges of both stages. The TIA's intervals stop half an interval short of the high end, and the CA's start half an interval above the low end. The staggered law is not built yet.
+     - The trimmed ladder ends are the outer edges of both stages. The TIA's intervals stop half an outer interval short of the high end, and the CA's start half an outer interval above the low end (ladder taps vref1 to vref4 and vrefc1 to vrefc4). The narrowest ladder is 0.50 to 1.25 V at the nominal rppd, so the tails of the first and last transitions stay clear of VC = 0.2 and 1.6 V.
      - rows ladder_end_flat_low and ladder_end_flat_high at every corner, with span_window and mid_window (``ac`` testbench).
    * - D2
      - rppd +10%, CA staggered upward: the lowest reachable low end is 0.11 V, so the CA is flat at VC = 0.3 V for every code pair, and the best ladder (0.06 to 1.61 V) pins triml at 0. rppd -10%, CA staggered downward: the best high end is 1.74 V, but trimh = 15 reaches 1.665 V. With the codes pinned, the ideal law and shape give 0.49 to 0.69 dB against the 0.45 dB of the budget.
      - serious
-     - The end strings are re-ranged for the staggered law, so that the best codes lie at least two codes inside each range at rppd -10% and +10%, and a chosen code of 0 or 15 fails an own row. The staggered law and the re-ranged strings are not built yet.
-     - own row on the codes that the ``trim`` testbench chooses (code_low, code_high), at every corner and mismatch sample.
+     - The end strings are re-ranged for the staggered law (0.02 to 0.50 V and 1.25 to 2.10 V at the nominal rppd), and a chosen code of 0 or 15 fails an own row. The trim picks code_low 3 at every corner and sample and code_high 6 at ss_cold (rppd high) to 13 at ff_hot (rppd low), so the high code keeps two codes of room at ff_hot and the low code three.
+     - own rows trim_codes_inside and trim_codes_inside_mismatch on the figure code_inside of the ``trim`` testbench, at every corner and mismatch sample.
    * - D3
      - ss_cold, control sweep at 0.12 V/us, last interval (I0 88 to 147 uA): with a 1 MHz filter on every line and the PMOS lines made from filtered NMOS lines, the PMOS split trails the NMOS split by about 0.05. That leaves 4.4 to 7.4 uA of opposite sign in the two conducting branch nodes, which the common-mode loop cannot remove because it senses their sum, and at about 170 kohm a node moves 0.7 to 1.2 V against about 0.4 V of room.
      - serious
@@ -145,15 +145,15 @@ Findings R1 to R11 came from reading the plan against the requirements before an
    * - D4
      - VC = 0.9 V on a 0.2 to 1.6 V ladder, stages staggered: the TIA sits on its 7/7 step while the CA is halfway through its second transition (-2.18 dB), so a model with one y for both stages misses the transistors by about 2.2 dB against the 0.5 dB of model_gain.
      - serious
-     - The model keeps separate y for the TIA and the CA, each with its own transition offsets, as model/tgc.va has them now. The staggered law that the CA offsets must follow is not built yet.
+     - The model keeps separate y for the TIA and the CA, each with its own transition offsets. The CA's offsets are fitted from the block run at each corner against the TIA's references, so they carry the stagger (the block run holds the same ladder codes as the channel run).
      - row model_gain at every corner (``model`` testbench).
    * - D5
      - The budget's TIA-against-CA line would be read by csbn_fraction_match, which compares TIA interval k with CA unit k, half an interval apart once the stages are staggered. The NMOS-against-PMOS line has no testbench, because the split testbench held only the NMOS pair.
      - minor
-     - The split testbench holds the PMOS side and prints the NMOS split less the PMOS split at DC and 10 MHz and the DC current that the difference leaves in a branch node (its drains are held, so it prints that current in place of a level; the op testbenches print the branch-node levels of the whole channel). csbn_fraction_match compares the CA fraction with the TIA fraction shifted by the designed half interval, which waits for the staggered law (not built yet).
+     - The split testbench holds the PMOS side and prints the NMOS split less the PMOS split at DC and 10 MHz and the DC current that the difference leaves in a branch node (its drains are held, so it prints that current in place of a level; the op testbenches print the branch-node levels of the whole channel). csbn_fraction_match compares the CA share with the TIA share read the designed half interval lower.
      - ``split`` testbench: figures np_split_dc_max, np_split_10m_max and branch_imbalance_ua (the DC current that the NMOS-against-PMOS difference leaves in a branch node), the same difference on the lowest and highest I0 plateau (np_split_dc_lo, np_split_10m_lo, np_split_dc_hi, np_split_10m_hi) and the TIA share's shift between them (own row plateau_shift); row csbn_fraction_match.
    * - D6
      - rppd +10%, mid-scale codes: the control range covers 74% of a 0.213 to 1.830 V ladder, at most 30.9 dB, and 29.1 dB with the stagger (28.8 dB at 85 C), so a 32 dB check before trim fails by construction.
      - minor
-     - The span is checked with the codes that the trim picks, at every corner, against 30 dB plus the loss from 27 to 85 C plus one code step. gain_span already uses the trimmed codes. The trim's span target for the staggered law is not built yet.
+     - The span is checked with the codes that the trim picks, at every corner. The trim takes only code pairs whose modelled span is at least 30.5 dB (the limit plus the loss from 27 to 85 C) plus one code step, and of those the one with the least modelled error.
      - row gain_span at every corner (``trim`` testbench); record ``runs/supply_temperature`` (``make records-supply_temperature``, span at -10 to 85 C and 3.0 to 3.6 V).

@@ -12,8 +12,8 @@ TIA_M, TIA_N = 11, 3
 CA_M, CA_N = 6, 2
 
 CODE_MAX = 15
-LOW_BASE, LOW_RANGE = 0.02, 0.45  # V at scale 1
-HIGH_BASE, HIGH_RANGE = 1.25, 0.80  # V at scale 1
+LOW_BASE, LOW_RANGE = 0.02, 0.48  # V at scale 1
+HIGH_BASE, HIGH_RANGE = 1.25, 0.85  # V at scale 1
 
 # Staggered steering law. Both stages have four intervals graded outer :
 # inner = 1.06 : 1, and the CA's start half an outer interval above the
@@ -232,7 +232,7 @@ def fit_channel_shape(vc, gains_db, scale, code_low, code_high, start=SHAPE):
     first[0] -= np.mean(residual(first))
     lower = np.concatenate(([-np.inf], limits[:, 0]))
     upper = np.concatenate(([np.inf], limits[:, 1]))
-    result = least_squares(residual, np.clip(first, lower + 1e-9, upper - 1e-9), bounds=(lower, upper))
+    result = least_squares(residual, np.clip(first, lower + 1e-9, upper - 1e-9), bounds=(lower, upper), max_nfev=2000)
     if not result.success:
         raise TrimError(f"the shape fit did not converge: {result.message}")
     shape = tuple(tuple(float(value) for value in row) for row in result.x[1:].reshape(2, 3))

@@ -50,12 +50,12 @@ def test_law_plateaus_and_separate_stages():
 
 
 def test_ladder_ends_follow_codes_and_scale():
-    assert ladder_ends(1.0, 0, 15) == pytest.approx((0.02, 2.05))
-    assert ladder_ends(1.0, 15, 0) == pytest.approx((0.47, 1.25))
-    assert ladder_ends(1.1, 0, 15) == pytest.approx((0.022, 2.255))
+    assert ladder_ends(1.0, 0, 15) == pytest.approx((0.02, 2.1))
+    assert ladder_ends(1.0, 15, 0) == pytest.approx((0.5, 1.25))
+    assert ladder_ends(1.1, 0, 15) == pytest.approx((0.022, 2.31))
     low, high = ladder_ends(0.9, 7, 8)
-    assert low == pytest.approx(0.9 * (0.02 + 7 * 0.45 / 15))
-    assert high == pytest.approx(0.9 * (1.25 + 8 * 0.8 / 15))
+    assert low == pytest.approx(0.9 * (0.02 + 7 * 0.48 / 15))
+    assert high == pytest.approx(0.9 * (1.25 + 8 * 0.85 / 15))
 
 
 def test_stages_are_staggered_by_half_an_outer_interval():
@@ -75,7 +75,7 @@ def test_stages_are_staggered_by_half_an_outer_interval():
 
 def test_references_are_interval_centres():
     tia, ca = references(1.0, 0, 15)
-    (tia_starts, widths), (ca_starts, _) = stage_intervals(0.02, 2.05)
+    (tia_starts, widths), (ca_starts, _) = stage_intervals(0.02, 2.1)
     assert tia == pytest.approx(tia_starts + widths / 2)
     assert ca == pytest.approx(ca_starts + widths / 2)
     assert np.all(tia < ca) and np.all(ca[:-1] < tia[1:])
@@ -194,7 +194,7 @@ def test_round_trip(scale, z0_db):
 def test_stagger_and_stage_offsets_are_read_from_the_measurement():
     # a synthetic staggered channel, written out from the law without the module's ladder
     scale, z0_db = 1.05, 86.0
-    v_lo, v_hi = scale * 0.02, scale * 2.05
+    v_lo, v_hi = scale * 0.02, scale * 2.1
     unit = (v_hi - v_lo) / 4.65
     edges = v_lo + unit * np.array([0.0, 1.06, 2.06, 3.06, 4.12])
     widths = np.diff(edges)
@@ -214,7 +214,7 @@ def test_stagger_and_stage_offsets_are_read_from_the_measurement():
 
 def test_stage_offset_moves_its_own_stage_upward():
     # the CA's centres 0.1 of an interval higher: at the first CA reference the CA is 0.4 done
-    (_, _), (ca_starts, widths) = stage_intervals(0.02, 2.05)
+    (_, _), (ca_starts, widths) = stage_intervals(0.02, 2.1)
     centre = ca_starts[0] + widths[0] / 2
     shape = ((0.0, 1.0, 0.0), (0.0, 1.0, 0.1))
     assert steering_y(centre, 1.0, 0, 15, shape) == pytest.approx((-0.5, -1 + 0.5 * 0.4))

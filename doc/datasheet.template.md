@@ -31,8 +31,15 @@ The ladder that sets the steering references has its own 4-bit code at each end.
 
 1. Set the widest ladder (triml = 0, trimh = 15).
 2. Measure the 10 MHz transimpedance at VC = 0.3 V and at VC = 1.5 V.
-3. From the two gains, solve the ladder scale and the gain offset with the gain law of tgc/trim.py (`solve`).
-4. Pick the code pair whose modelled end gains lie closest to the offset -/+ 16 dB (`choose_codes`, span target 32 dB), and hold it over supply and temperature.
+3. From the two gains, solve the ladder scale and the gain offset with the staggered gain law of tgc/trim.py and its fitted transition shapes (`solve`).
+4. Of the code pairs whose ladder ends lie at least one transition tail outside both judged ends and whose modelled span is at least 30.5 dB plus one code step, pick the one with the least modelled gain error (`choose_codes`), and hold it over supply and temperature. The 0.5 dB above the 30 dB limit is what the span loses from 27 to 85 C.
+
+| string | lowest code | step | highest code |
+|---|---|---|---|
+| low end (triml) | 0.02 V | 32 mV | 0.50 V |
+| high end (trimh) | 1.25 V | 56.7 mV | 2.10 V |
+
+The ends are the reference current times rppd, so every level moves with the resistor corner.
 
 The codes and figures that this gives at each corner, over 121 VC points with the codes held (`make records-linearity` on {LINEARITY}, transistors with the TIA core extracted; at ss_cold the points at VC = 1.15 and 1.3 V are solved from a power-up transient, see doc/failures.md):
 

@@ -152,3 +152,24 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - Seen: sweep testbench at ss_cold, largest distance of a branch node from cm_avg during the 10 us sweep: 702 mV on the previous network against 440 mV of room, 930 and 1116 mV on the first two cuts of this one (lines copied in series through their filters, 1 pF filters), 488 mV as built against the 547.8 mV of room that op_mid now prints at ss_cold (b4 up at VC = 1.5 V).
 - Cause: a part is static. With VC held, the conducting branch node sits several hundred mV from cm_avg, because the idle branch nodes sit below it and the common-mode loop holds only the average. The rest is the lag of the NMOS against the PMOS array in the tails of each transition, where the line currents are tens of nA and the diode's 1/gm, not the filter resistor, sets the lag (np_lag_ns_max in the split testbench).
 - Fix: the two I0 arrays and the filters after the split (entries above). The own row branch_excursion is met at ss_cold.
+
+## TIA gate lines from parallel pairs
+- Tried (commit a66a8e5): every TIA pair steers its own tail of I_span/4 with four times the rdeg (260 and 208 um), so the share above branch j is the fraction of pair j alone instead of the cascade's product. Line 1 is dn1, line 5 is up4, and line j between them is dn(j) less a sourced copy of dn(j-1), built from copies of the line diodes below (4 um by 1 um on vfoot_p), so every copy stands on a line node as its diode does. Line j takes j - 1 floor sinks, of which the copies carry all but one on to the next line, so every line keeps one floor above its interval. The copies into the weak-inversion diodes are four times wider, which keeps I_span in those diodes.
+- Seen: at tt, every channel testbench on the extracted TIA core (`signoff sim signoff/tgc.toml BENCH --corner tt --samples 0`), against the cascade on abc8ee2:
+
+| figure | cascade (abc8ee2) | parallel pairs (a66a8e5) |
+|---|---|---|
+| trim: error_db, codes, span_db with the cascade's SHAPE | 0.696, 3 and 9, 31.83 | 0.676, 3 and 9, 31.66 |
+| trim: the same with the SHAPE fitted to this network | | 0.743, 2 and 9, 31.26 |
+| trim: TIA shape fitted to the channel gain (softness, stretch, offset) | 0.185, 1.44, -0.016 | 0.277, 1.334, -0.220 |
+| trim: CA shape fitted to the channel gain | 0.344, 1.012, 0.106 | 0.385, 0.965, 0.056 |
+| split: tia_split_dev_1 / 2 / 3 / 4 | 0.218 / 0.188 / 0.212 / 0.225 | 0.203 / 0.185 / 0.204 / 0.223 |
+| split: TIA fractions at 10 MHz, softness and stretch | 0.084, 1.588 | 0.118, 1.588 |
+| split: stage_diff_max, np_lag_ns_max | 0.144, 152 ns | 0.130, 40 ns |
+| split: np_split_10m_max, plateau_shift_max | 0.012, 0.041 | 0.012, 0.041 |
+| power | 2.237 mW | 2.170 mW |
+
+- The ramp testbench on a66a8e5 gave handover_step_mv 2.58 at VC = 1.26 V and envelope_db 0.73 (codes 2 and 9), and noise_trim_pa was 2.57 to 2.58. The corners were not run.
+- Cause: the product was not what widens the TIA transitions. The pair fractions at DC are close to the CA's in both forms (a DC sweep of bench/split_circuit.spice run by hand at tt gave fitted stretches of 1.21, 1.11, 1.11 and 1.18 for the cascade and 1.16, 1.08, 1.08 and 1.19 for parallel pairs, every centre within 0.005 of an interval of its reference), and the TIA fractions at 10 MHz have the same stretch in both. The width comes from the gm ratio of the steering devices in moderate inversion (attempt 1 of the gain error entries). What the channel fit shows instead is the TIA transitions about 0.22 of an interval early. The idle lines below their interval carry 0.13 to 0.34% of the line current here against about 0.03% in the cascade, because the copies run at about 0.3 V less source-drain voltage than the diode of the active line, and they may explain the shift. No run isolated it. With the subtracted copies 1% narrower the idle lines carried about 1.3%, and trim gave 0.894 dB (codes 3 and 8, cascade's SHAPE).
+- Note that a difference of two full tails at the low-gain end is only as good as the mirror matching (about 1% at 1 sigma). A bias that keeps every difference positive under mismatch would leave idle lines of a few percent, so here a negative difference only stops its node at vfoot_p, where the copies stand. This was not run with mismatch samples.
+- Set aside: the cascade stays, with its SHAPE. The parallel pairs save 0.067 mW and cut the NMOS against PMOS lag from 152 to 40 ns, which a later network may want.

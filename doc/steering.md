@@ -2,14 +2,42 @@
 
 ## Design as built
 
-The signal current of an interval divides between its two conducting steering devices in the ratio of their gm. The gain law of tgc/trim.py assumes that this share follows a straight ramp across each interval, from 0 at its start to 1 at its end, with the intervals graded 11.3 : 9.5 : 9.5 : 11.3 between the ladder ends.
+The signal current of an interval divides between its two conducting steering devices in the ratio of their gm. The gain law of tgc/trim.py gives each stage four intervals graded 1.06 : 1 : 1 : 1.06 and staggers the stages (next section). Within an interval the share rises from 0 to 1 along a transition whose width and rounding are fitted to the channel.
 
 All three networks (csbn_tia, csbn_ca, dynbias) use the one csbn_pair cell:
 
-- The pair is the degenerated weak-inversion pair of the first cut (80 um by 0.5 um, eight fingers, rppd of 77 um on the outer and 55 um on the inner intervals), so its DC fraction is close to linear in VC and its width follows IREF times rppd.
+- The pair is the degenerated weak-inversion pair of the first cut (80 um by 0.5 um, eight fingers, rppd of 65 um on the outer and 52 um on the inner intervals), so its DC fraction is close to linear in VC and its width follows IREF times rppd.
 - The pair is no longer folded. Each pair device drains into its own NMOS diode (20 um by 4 um, two fingers), and matched mirrors with cascodes give up and dn. No output is the difference of two currents, so none can clip, and the 3% clip that csbn_tia had and csbn_ca did not is gone. The mirrors have 80 um2 each, about 1% current matching at 1 sigma. They had 320 um2, but then the diode of a side that is turning on (0.82 pF) could not follow a receive ramp until its pair passed about 33 nA, and the last TIA line then snapped on (doc/failures.md).
 - csbn_tia keeps its cascade (the up current of pair k is the tail of pair k+1), with the pair tails fixed, so each transition width follows its trimmed interval.
 - Every pair output carries a floor of about 0.025% of I_span (a 0.5 um by 10 um sink from a weak-inversion reference fed with about I_span/40). A fully steered line or cascade tail therefore always carries a defined current, and no gate-line node is set by leakage. The first floors were about 0.4% and cost 5.5 dB of 1 MHz gain at the high-gain end (doc/failures.md), so the floor is kept well under the share that an idle branch may take.
+
+## Staggered stages
+
+The CA's four pairs compare VC with their own references (vrefc1 to vrefc4), which lie half an outer interval above the TIA's (vref1 to vref4), so each CA transition falls between two TIA transitions. Each stage's gain error is a wave with the period of one interval, and two such waves half a period apart cancel at their fundamental. The TIA's intervals run from the low end of the ladder and stop half an outer interval short of its high end, and the CA's start half an outer interval above the low end and end on the high end, so the ladder ends are the outer edges of both stages. The interpolation string has nine equal-current segments with the taps at 0.114, 0.228, 0.336, 0.450, 0.551, 0.665, 0.772 and 0.886 of the span, TIA and CA alternating. dynbias stays on the TIA's references.
+
+The end strings were re-ranged for the staggered law, which wants a wider ladder than the aligned one for the same span between 0.3 and 1.5 V:
+
+| string | lowest code | step | highest code |
+|---|---|---|---|
+| low end (triml) | 0.02 V | 32 mV | 0.50 V |
+| high end (trimh) | 1.25 V | 56.7 mV | 2.10 V |
+
+The narrowest ladder (codes 15 and 0) keeps the tails of the first TIA and the last CA transition clear of VC = 0.2 and 1.6 V at every corner, so the plain testbenches' gain ends at 0.1 and 1.7 V lie on flat ends (rows ladder_end_flat_low and ladder_end_flat_high).
+
+The grading was chosen with the gain law of tgc/trim.py and a behavioural sweep run by hand (the script is not committed). With the previous network's fitted shape (corner softness 0.13, share exponent 0.74), the least error over 0.3 to 1.5 V at a 30.8 dB span falls from 0.77 dB with aligned stages to 0.20 dB staggered at 1.06 : 1. The grading that suits one shape does not suit every other, and 1.06 : 1 stays within 0.3 dB over the shapes tried (stretch 1.0 to 1.5, share exponent 0.74 to 1).
+
+The trim law models each transition as a ramp whose corners are rounded (softness), stretched about its centre (stretch, in interval widths) and offset from its reference (offset, in interval widths), one shape for the TIA and one for the CA. The split testbench fits the shape to the 10 MHz shares of its blocks, and the trim testbench fits it to the channel's 10 MHz gain (tgc/trim.fit_channel_shape). The shares alone do not predict the channel: at tt they give the TIA 1.59 and the CA 1.27 interval widths with corners of 0.08 and 0.16, while the channel's gain is fitted within 0.05 dB rms by the TIA at 1.44 widths with corners of 0.19 and the CA at 1.01 widths with corners of 0.34, offset by +0.11 widths. SHAPE in tgc/trim.py holds the channel fit at tt.
+
+Trim testbench on the staggered network, extracted core (`signoff run` of commit abc8ee2, run outside CI on a copy of the working tree):
+
+| corner | codes | gain error after trim | span |
+|---|---|---|---|
+| tt | 3, 9 | 0.70 dB | 31.8 dB |
+| ss_cold | 3, 6 | 0.75 dB | 32.4 dB |
+| ff_hot | 3, 13 | 0.54 dB | 31.0 dB |
+| 20 mismatch samples at tt | 3, 8 to 3, 12 | 0.53 to 0.90 dB | 31.7 to 32.0 dB |
+
+The aligned network gave 1.28, 1.79 and 1.52 dB. The sign-off run kept in runs/signoff gives the figures of the final ladder. Two variants were tried at tt and set aside: equal intervals with equal pairs (0.66 dB after trim, codes 3 and 9) and equal intervals with narrower TIA pairs (rppd of 40 um instead of 52 and 65 um, 0.68 dB). The narrower pairs moved the TIA's fitted width only from 1.70 to 1.68 interval widths, because the cascade, not the degeneration, sets it.
 
 ## Gate lines that follow I0
 
