@@ -13,17 +13,17 @@ WIRES = ("tia", "cm", "ca", "fn", "fp", "rl", "lo", "hi")
 CODES = "code_low=15 code_high=0"
 
 # The buffer and common-mode loops have poles below 1 kHz and come back to the
-# real axis only near 1 Hz, where the Nyquist count closes its curve. The TIA
-# peak near 2 MHz and the common-mode pole pair near 1 kHz turn arg(1 + T) by
-# 180 degrees within a third of an octave, so those two wires take 100 points
-# a decade, which is enough at tt.
+# real axis only near 1 Hz, where the Nyquist count closes its curve. The
+# common-mode pole pair near 1 kHz turns arg(1 + T) by 180 degrees within a
+# third of an octave, and the TIA return ratio peaks near 2 MHz, so those two
+# wires take 100 points a decade.
 SWEEP = "dec 20 1 1e9"
 SWEEPS = {"tia": "dec 100 1 1e9", "cm": "dec 100 1 1e9"}
 
-# Where arg(1 + T) still moves more than STEP_DEG between points (the TIA peak
-# reaches 56 dB at ff_hot), the count cannot be trusted, so that stretch is
-# swept again, densely enough for steps of half the bound, in a further run
-# seeded from the same op. ROUNDS bounds the refinement.
+# Where arg(1 + T) still moves more than STEP_DEG between points, the count
+# cannot be trusted, so that stretch is swept again, densely enough for steps
+# of half the bound, in a further run seeded from the same op. ROUNDS bounds
+# the refinement.
 STEP_DEG = 20.0
 ROUNDS = 4
 

@@ -8,8 +8,13 @@ Cwire_in in vss 50f                               ; estimated pad and electrode 
 * above the common-mode crossing. Rg1 is raised as Rg2 is lowered, which keeps
 * the two resistors' noise close to that of two 500 kohm resistors. Rg1 times C1
 * is 2 us, still short enough for the gate bias to follow dynbias during a ramp.
+* Where the TIA loop is open, the common-mode loop alone crosses near 1.1 to
+* 1.5 MHz, past that pole, and XCrg2 gives it a zero near 3 MHz. Without it
+* that loop has no margin there, and the TIA return ratio carries an undamped
+* pole pair near 2 MHz (doc/failures.md).
 XRg1 g1r g1 vss rhigh w=0.5u l=368u               ; 1 Mohm, less noise and more low-frequency TIA margin
 XRg2 i0p g2 vss rhigh w=0.5u l=92u                ; 250 kohm, pole with C2 near 0.3 MHz
+XCrg2 i0p g2 cap_cmim w=11.55u l=11.55u           ; 0.2 pF across Rg2, about 20 degrees for the open-TIA common-mode loop and 0.06 pA/rtHz more noise
 
 * M1 REPLICA
 XMi0n i0n i0n vdd vdd sg13_hv_pmos w=10u l=2u     ; dynbias sinks I0/10 here

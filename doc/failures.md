@@ -146,7 +146,15 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - Seen: loop testbench at ff_hot (`signoff sim signoff/tgc.toml loop --corner ff_hot`) on this network: nyq_tia_0p1 = 0 against the -2 that own row tia_nyquist_low holds. Every margin is met (81.7 degrees at VC = 0.1 V), and tt and ss_cold still count -2.
 - Cause: the TIA return ratio has a lightly damped pole pair near 2 MHz (a 44 dB peak at tt, 69 dB at ff_hot, 56 dB at ff_hot on the previous network). At tt and ss_cold arg T rises by 180 degrees through the peak, a pair in the right half-plane (P = 2), and the count is -2, so Z = N + P = 0. At ff_hot on this network arg T falls by 180 degrees through the peak, so the pair now lies just in the left half-plane, P = 0, N = 0 and Z = 0 again. The row counts N with P = 2 assumed, so it fails where the pair crosses the axis although the closed loop keeps no right-half-plane pole.
 - Probe: the loop testbench at ff_hot on copies of these cells, run by hand. Without the gate-line filter capacitors the peak is 67 dB and the count -2 again; with the 40 um by 8 um pair mirrors of the previous network it stays 69 dB and 0. The pair sits on the imaginary axis within the effect of a few hundred fF on the gate lines, so the count at that point is set by which side it happens to fall on.
-- Not mended. The closed loop is shown directly by the stability record (`make records-stability`), and the row stays in signoff/pending until it counts P as well as N.
+- Mended by damping the pair (next entry).
+
+## TIA return ratio: a pole pair on the imaginary axis near 2 MHz
+- Seen: loop testbench (`signoff sim signoff/tgc.toml loop --corner C --samples 0`, core extracted) on 8997911. The TIA return ratio peaks at 36.1 to 43.8 dB at tt, 36.1 to 39.5 dB at ss_cold and 41.0 to 69.2 dB at ff_hot, between 1.7 and 3.3 MHz, and the count is -2 or 0 depending on the side of the axis the pair falls on (entry above).
+- Probe: the TIA wire's return ratio at VC = 0.1 V on copies of the cells, run by hand, with each other wire of the testbench opened for AC in turn (its sensing side driven from its driving side through a 0.16 Hz low-pass). At ff_hot, opening the common-mode wire removes the peak, and opening any other wire moves it by less than 0.2 dB. With the TIA wire opened in the same way, the common-mode loop crosses unity at 1.10, 1.23 and 1.48 MHz with -7.0, -2.8 and +1.9 degrees of margin at ss_cold, tt and ff_hot.
+- Cause: with the TIA loop open, only the common-mode loop holds the branch nodes, and their common-mode capacitance integrates the M2 current. With the pole of Rg2 and C2 near 0.3 MHz that is two integrators, so the loop crosses with its phase near -180 degrees, and a few degrees from the poles above (the gate-line filters among them) decide the side. The TIA return ratio carries that loop's closed poles as its own pair. With the TIA loop closed the common-mode loop crosses at 55 to 270 kHz with 80 degrees or more, and the channel is stable (runs/stability).
+- Fix: XCrg2, 0.2 pF of cmim across Rg2, gives the common-mode path a zero near 3 MHz. The open-TIA common-mode loop keeps 20.2 to 20.8 degrees at the three corners (same probe, VC = 0.1 V). In the loop testbench the TIA peak is 19.9 to 31.0 dB at tt, 21.5 to 30.9 dB at ss_cold and 18.7 to 30.2 dB at ff_hot, its phase falls through the peak, and every TIA count is 0, so the rows tia_nyquist_low, mid and high now hold N = 0 with P = 0. TIA margins are 82.2 to 105.2 degrees and the common-mode margins 81.2 degrees or more.
+- Cost, at tt on the extracted core: noise rises from 1.98 to 2.04 pA/rtHz and noise_trimmed from 2.76 to 2.82 pA/rtHz, because the noise of the M2 replica, the dynbias output mirror and the common-mode amplifier at i0p now reaches g2. The common-mode path also answers the part of the branch signal that reaches cm_avg, so the transimpedance between 0.3 and 5 MHz falls by up to 0.3, 0.5 and 1.1 dB at VC = 0.1, 0.9 and 1.7 V, most near 2 MHz. At VC = 1.7 V the 3 MHz gain now lies 0.1 dB above the 10 MHz gain instead of 1.0 dB, and the 1 MHz gain 2.0 dB below it instead of 1.3 dB. The 10 MHz gain moves by less than 0.1 dB. Power (2.375 mW), the bandwidths, span_window, mid_window, the trim rows at tt, startup and branch_excursion at ss_cold, handover_step at ff_hot and model_gain keep their verdicts.
+- Also tried, with the same probe: a capacitor across the degeneration of the common-mode amplifier (a lead with no noise cost) left peaks of up to 47.6 dB with Rod at 25 kohm and 35.7 dB at 50 kohm, which also lowers the amplifier's low-frequency gm. The same 0.2 pF taken from osa instead of i0p damped more but gave 2.07 pA/rtHz.
 
 ## Branch nodes during the sweep at ss_cold
 - Seen: sweep testbench at ss_cold, largest distance of a branch node from cm_avg during the 10 us sweep: 702 mV on the previous network against 440 mV of room, 930 and 1116 mV on the first two cuts of this one (lines copied in series through their filters, 1 pF filters), 488 mV as built against the 547.8 mV of room that op_mid now prints at ss_cold (b4 up at VC = 1.5 V).
