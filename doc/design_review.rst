@@ -120,8 +120,8 @@ Findings R1 to R11 came from reading the plan against the requirements before an
    * - B7
      - Every corner: the TIA return ratio from the loop testbench peaks near 2 MHz while its phase rises by 180 degrees, which points to a pair of right-half-plane poles of the return ratio. A Bode reading of the margin assumes there are none. On the extracted core the peak is 41.7, 34.9 and 29.6 dB at VC = 0.1, 0.9 and 1.7 V at tt, 38.4 to 30.3 dB at ss_cold and 56.4 to 32.0 dB at ff_hot, between 1.7 and 3.3 MHz.
      - serious
-     - The loop testbench counts the clockwise encirclements N of -1 by each return ratio over the whole frequency axis (1 Hz to 1 GHz, mirrored), so Z = N + P, with Z the right-half-plane poles of the closed channel and P those of the return ratio. The count fails rather than guesses where the curve does not close or is sampled too coarsely, and the sweep is refined there. The TIA wire gives N = -2 and every other wire N = 0 at each corner and VC. Perturbed at its operating point by a 10 nA, 10 ns input pulse, the closed channel returns to it at the same corners and points. Over the last 10 us of a 100 us window the output stays 82 dB or more and the input node 81 dB or more below its peak, and the input node settles within 60 dB of its peak 27 to 74 us after the pulse (longest at ss_cold). So Z = 0 and P = -N. The TIA return ratio has exactly the two right-half-plane poles that its phase rise shows, closing the TIA loop stabilises them, and the other loops have none. The TIA phase margins stay as figures of their crossings but do not show stability by themselves. Mismatch samples and the other ladders were not run.
-     - ``loop`` testbench (figures nyq_<wire>_<vc>, gated in CI by the own rows tia_nyquist_low, tia_nyquist_mid, tia_nyquist_high at N = -2 and loops_nyquist at 0, all met in ``.ci/run`` on 8c05708) and the record ``runs/stability`` (``make records-stability``, outside CI). The figures here come from the loop testbench on commit f98fa4c (``signoff sim signoff/tgc.toml loop --samples 0`` at tt, ss_cold and ff_hot) and from ``runs/stability`` on commit 920e8e4, both with tia_core from its extraction.
+     - The loop testbench counts the clockwise encirclements N of -1 by each return ratio over the whole frequency axis (1 Hz to 1 GHz, mirrored), so Z = N + P, with Z the right-half-plane poles of the closed channel and P those of the return ratio. The count fails rather than guesses where the curve does not close or is sampled too coarsely, and the sweep is refined there. The TIA wire gives N = -2 and every other wire N = 0 at each corner and VC. Perturbed at its operating point by a 10 nA, 10 ns input pulse, the closed channel returns to it at the same corners and points. Over the last 10 us of a 100 us window the output stays 82 dB or more and the input node 81 dB or more below its peak, and the input node settles within 60 dB of its peak 27 to 74 us after the pulse (longest at ss_cold). So Z = 0 and P = -N. The TIA return ratio has exactly the two right-half-plane poles that its phase rise shows, closing the TIA loop stabilises them, and the other loops have none. The TIA phase margins stay as figures of their crossings but do not show stability by themselves. Mismatch samples and the other ladders were not run. The pair came from the TIA's own common-mode loop, which with the TIA loop open crossed unity at 1.1 to 1.5 MHz with -7 to +2 degrees, so at ff_hot it fell just into the left half-plane and the count became 0 (doc/failures.md). A 0.2 pF capacitor across Rg2 in tia_bias now gives that loop about 20 degrees at every corner, the return ratio's peak falls to 19 to 31 dB, and its pair lies in the left half-plane everywhere, so P = 0 and N = 0.
+     - ``loop`` testbench (figures nyq_<wire>_<vc>, gated in CI by the own rows tia_nyquist_low, tia_nyquist_mid, tia_nyquist_high (N = -2 then, N = 0 since the damping capacitor) and loops_nyquist at 0, all met in ``.ci/run`` on 8c05708) and the record ``runs/stability`` (``make records-stability``, outside CI). The figures here come from the loop testbench on commit f98fa4c (``signoff sim signoff/tgc.toml loop --samples 0`` at tt, ss_cold and ff_hot) and from ``runs/stability`` on commit 920e8e4, both with tia_core from its extraction.
    * - B8
      - ss_cold and the crossings: a gate line of csbn_tia, csbn_ca or dynbias whose pair is steered fully away carries only leakage, so its node has almost no conductance. On the extracted core the operating point at VC = 1.15 V (ss_cold, codes 2 and 1) then fails seeded from 1.1 and 1.125 V and unseeded, and at ss_passive_bcs the idle lines settle after 80 us, so the startup testbench ends with the input node 44 mV from its final value (``make crossings`` on 5930f38). The last TIA line, which no floor reached, also snapped on during a receive ramp and stepped the output by 36 mV (doc/failures.md).
      - serious

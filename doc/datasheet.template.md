@@ -71,7 +71,7 @@ The linearity, supply and temperature, mismatch and echo records were made on th
 | runs/supply_temperature | `make records-supply_temperature` on {SUPPLY_TEMPERATURE} | transistors, core extracted | codes trimmed at 27 C and 3.3 V, judged at -10, 27 and 85 C and 3.0, 3.3 and 3.6 V |
 | runs/mismatch | `make records-mismatch` on {MISMATCH} | transistors, core extracted | {YIELD} |
 | runs/echo | `make records-echo` on {ECHO} | Verilog-A model | echo train under the 40 us ramp |
-| runs/stability | `make records-stability` on {STABILITY} | transistors, core extracted | the closed channel returns to its operating point after a 10 nA, 10 ns input pulse at VC = 0.1, 0.9 and 1.7 V and every corner, so no closed-loop pole lies in the right half-plane; the TIA return ratio encircles -1 twice counter-clockwise (rows tia_nyquist_*) where its lightly damped pair near 2 MHz lies in the right half-plane, and not at all at ff_hot, VC = 0.1 V, where that pair now lies just in the left half-plane |
+| runs/stability | `make records-stability` on {STABILITY} | transistors, core extracted | the closed channel returns to its operating point after a 10 nA, 10 ns input pulse at VC = 0.1, 0.9 and 1.7 V and every corner, so no closed-loop pole lies in the right half-plane; with the TIA's common-mode loop damped (0.2 pF across Rg2 in tia_bias) the TIA return ratio has no right-half-plane pole and encircles -1 nowhere (rows tia_nyquist_*), so the record was made before that capacitor and the staggered stages |
 
 Gain against supply and temperature, tt, codes held:
 
