@@ -130,12 +130,12 @@ Findings R1 to R11 came from reading the plan against the requirements before an
    * - D1
      - Narrowest ladder (triml = 15, trimh = 0), rppd +10%, CA staggered upward: the ladder ends at 1.595 V but the last CA transition reaches 1.767 V, so the gain still rises 1.53 dB from VC = 1.6 to 1.7 V, and the raw span G(1.7 V) / G(0.1 V) moves 1.1 dB, more than a missing Cout unit moves it. Staggered downward, the first CA transition reaches 0.144 V and the gain rises 1.01 dB from 0.1 to 0.2 V.
      - serious
-     - The trimmed ladder ends are the outer edges of both stages. The TIA's intervals stop half an outer interval short of the high end, and the CA's start half an outer interval above the low end (ladder taps vref1 to vref4 and vrefc1 to vrefc4). The narrowest ladder is 0.50 to 1.25 V at the nominal rppd, so the tails of the first and last transitions stay clear of VC = 0.2 and 1.6 V.
+     - The trimmed ladder ends are the outer edges of both stages. The TIA's intervals stop half an outer interval short of the high end, and the CA's start half an outer interval above the low end (ladder taps vref1 to vref4 and vrefc1 to vrefc4). A narrowest ladder of 0.50 to 1.25 V kept the tails of the first and last transitions clear of VC = 0.2 and 1.6 V at every corner, but then the idle gate lines of the narrow ladder started up too slowly at ss_cold (doc/failures.md). The narrowest ladder is 0.32 to 1.40 V, and the flat-end rows stay open in ``signoff/pending``.
      - rows ladder_end_flat_low and ladder_end_flat_high at every corner, with span_window and mid_window (``ac`` testbench).
    * - D2
      - rppd +10%, CA staggered upward: the lowest reachable low end is 0.11 V, so the CA is flat at VC = 0.3 V for every code pair, and the best ladder (0.06 to 1.61 V) pins triml at 0. rppd -10%, CA staggered downward: the best high end is 1.74 V, but trimh = 15 reaches 1.665 V. With the codes pinned, the ideal law and shape give 0.49 to 0.69 dB against the 0.45 dB of the budget.
      - serious
-     - The end strings are re-ranged for the staggered law (0.02 to 0.50 V and 1.25 to 2.10 V at the nominal rppd), and a chosen code of 0 or 15 fails an own row. The trim picks code_low 3 at every corner and sample and code_high 6 at ss_cold (rppd high) to 13 at ff_hot (rppd low), so the high code keeps two codes of room at ff_hot and the low code three.
+     - The end strings are re-ranged for the staggered law (0.02 to 0.32 V and 1.40 to 2.10 V at the nominal rppd), and a chosen code of 0 or 15 fails an own row. The trim picks code_low 3 at every corner and sample and code_high 6 at ss_cold (rppd high) to 13 at ff_hot (rppd low), so the high code keeps two codes of room at ff_hot and the low code three.
      - own rows trim_codes_inside and trim_codes_inside_mismatch on the figure code_inside of the ``trim`` testbench, at every corner and mismatch sample.
    * - D3
      - ss_cold, control sweep at 0.12 V/us, last interval (I0 88 to 147 uA): with a 1 MHz filter on every line and the PMOS lines made from filtered NMOS lines, the PMOS split trails the NMOS split by about 0.05. That leaves 4.4 to 7.4 uA of opposite sign in the two conducting branch nodes, which the common-mode loop cannot remove because it senses their sum, and at about 170 kohm a node moves 0.7 to 1.2 V against about 0.4 V of room.

@@ -12,8 +12,8 @@ TIA_M, TIA_N = 11, 3
 CA_M, CA_N = 6, 2
 
 CODE_MAX = 15
-LOW_BASE, LOW_RANGE = 0.02, 0.48  # V at scale 1
-HIGH_BASE, HIGH_RANGE = 1.25, 0.85  # V at scale 1
+LOW_BASE, LOW_RANGE = 0.02, 0.30  # V at scale 1
+HIGH_BASE, HIGH_RANGE = 1.40, 0.70  # V at scale 1
 
 # Staggered steering law. Both stages have four intervals graded outer :
 # inner = 1.06 : 1, and the CA's start half an outer interval above the

@@ -51,11 +51,11 @@ def test_law_plateaus_and_separate_stages():
 
 def test_ladder_ends_follow_codes_and_scale():
     assert ladder_ends(1.0, 0, 15) == pytest.approx((0.02, 2.1))
-    assert ladder_ends(1.0, 15, 0) == pytest.approx((0.5, 1.25))
+    assert ladder_ends(1.0, 15, 0) == pytest.approx((0.32, 1.4))
     assert ladder_ends(1.1, 0, 15) == pytest.approx((0.022, 2.31))
     low, high = ladder_ends(0.9, 7, 8)
-    assert low == pytest.approx(0.9 * (0.02 + 7 * 0.48 / 15))
-    assert high == pytest.approx(0.9 * (1.25 + 8 * 0.85 / 15))
+    assert low == pytest.approx(0.9 * (0.02 + 7 * 0.3 / 15))
+    assert high == pytest.approx(0.9 * (1.4 + 8 * 0.7 / 15))
 
 
 def test_stages_are_staggered_by_half_an_outer_interval():

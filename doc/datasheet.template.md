@@ -36,8 +36,8 @@ The ladder that sets the steering references has its own 4-bit code at each end.
 
 | string | lowest code | step | highest code |
 |---|---|---|---|
-| low end (triml) | 0.02 V | 32 mV | 0.50 V |
-| high end (trimh) | 1.25 V | 56.7 mV | 2.10 V |
+| low end (triml) | 0.02 V | 20 mV | 0.32 V |
+| high end (trimh) | 1.40 V | 46.7 mV | 2.10 V |
 
 The ends are the reference current times rppd, so every level moves with the resistor corner.
 

@@ -181,3 +181,13 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - Cause: the product was not what widens the TIA transitions. The pair fractions at DC are close to the CA's in both forms (a DC sweep of bench/split_circuit.spice run by hand at tt gave fitted stretches of 1.21, 1.11, 1.11 and 1.18 for the cascade and 1.16, 1.08, 1.08 and 1.19 for parallel pairs, every centre within 0.005 of an interval of its reference), and the TIA fractions at 10 MHz have the same stretch in both. The width comes from the gm ratio of the steering devices in moderate inversion (attempt 1 of the gain error entries). What the channel fit shows instead is the TIA transitions about 0.22 of an interval early. The idle lines below their interval carry 0.13 to 0.34% of the line current here against about 0.03% in the cascade, because the copies run at about 0.3 V less source-drain voltage than the diode of the active line, and they may explain the shift. No run isolated it. With the subtracted copies 1% narrower the idle lines carried about 1.3%, and trim gave 0.894 dB (codes 3 and 8, cascade's SHAPE).
 - Note that a difference of two full tails at the low-gain end is only as good as the mirror matching (about 1% at 1 sigma). A bias that keeps every difference positive under mismatch would leave idle lines of a few percent, so here a negative difference only stops its node at vfoot_p, where the copies stand. This was not run with mismatch samples.
 - Set aside: the cascade stays, with its SHAPE. The parallel pairs save 0.067 mW and cut the NMOS against PMOS lag from 152 to 40 ns, which a later network may want.
+
+## Flat ladder ends against start-up at ss_cold (attempt 1 of 3 on the staggered network)
+- Seen: with the end strings re-ranged to 0.02 to 0.50 V and 1.25 to 2.10 V, the narrowest ladder (0.50 to 1.25 V at the nominal rppd) met ladder_end_flat_low and ladder_end_flat_high at every corner (at most 0.05 and 0.02 dB, ac testbench, run by hand on copies of the working tree). The startup testbench at ss_cold (narrowest ladder, VC = 0.9 V) then never settled: the idle branch node b1 ended 227 mV from its operating point after 100 us, and a probe run by hand showed vcn1 and vcp1 starting to slew only after 56 us, at about 17 mV/us.
+- Cause: on the narrow ladder I_span is about 2.9 uA, so the floors of the idle cascade line carry about 1 nA. That charges the weak-inversion diode and the two I0-array gates of the idle line (about 0.6 pF) for some 50 us, and the array then slews the line's filter with about 8 nA. A 130 kohm interpolation string with the pair resistors scaled to keep I times R settled in 70 us but lifted power to 2.55 mW, because I0 follows I_span.
+- Fix: the strings run 0.02 to 0.32 V and 1.40 to 2.10 V, so the narrowest ladder is 0.32 to 1.40 V and the startup testbench at ss_cold settles in 32 us again. The flat-end rows stay open: the first TIA and the last CA transition reach 0.2 and 1.6 V from that ladder. Next: idle lines that start faster (smaller weak-inversion diodes and arrays, or a start-up current into the idle lines), so that the narrowest ladder can shrink again.
+
+## Branch node at the top of the trimmed sweep (attempt 1 of 3 on the staggered network)
+- Seen: sweep testbench at ss_cold (run by hand on the staggered network, codes 4 and 4): branch_excursion_mv 552 at VC = 1.5 V, branch 5, against 540 mV (488 mV on the aligned network). With the narrower 0.50 to 1.25 V strings it was 552 to 589 mV, and 529 to 536 mV with the interpolation string at 130 or 182 kohm.
+- Cause: static. The TIA's intervals end half an outer interval below the ladder's high end, so at VC = 1.5 V the TIA has finished its last transition and branch 5 conducts alone, as it does at every gain end. The common-mode loop holds the mean of the five branch nodes, and the four idle nodes sit below it, so the conducting node sits about 550 mV above cm_avg. On the aligned network two branches still shared I0 at 1.5 V. The row compares this distance from cm_avg with 540 mV, the room that op_mid printed at ss_cold measured from the operating level, which already holds the static offset.
+- Not mended. Next: idle branch nodes held nearer cm_avg (the 1 Mohm averaging resistors of tia_bias set how far they drift), which would also shorten the idle nodes' start-up.

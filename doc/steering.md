@@ -19,10 +19,10 @@ The end strings were re-ranged for the staggered law, which wants a wider ladder
 
 | string | lowest code | step | highest code |
 |---|---|---|---|
-| low end (triml) | 0.02 V | 32 mV | 0.50 V |
-| high end (trimh) | 1.25 V | 56.7 mV | 2.10 V |
+| low end (triml) | 0.02 V | 20 mV | 0.32 V |
+| high end (trimh) | 1.40 V | 46.7 mV | 2.10 V |
 
-The narrowest ladder (codes 15 and 0) keeps the tails of the first TIA and the last CA transition clear of VC = 0.2 and 1.6 V at every corner, so the plain testbenches' gain ends at 0.1 and 1.7 V lie on flat ends (rows ladder_end_flat_low and ladder_end_flat_high).
+The narrowest ladder (codes 15 and 0) is 0.32 to 1.40 V at the nominal rppd. A narrowest ladder of 0.50 to 1.25 V kept the tails of the first TIA and the last CA transition clear of VC = 0.2 and 1.6 V at every corner (rows ladder_end_flat_low and ladder_end_flat_high met), but at ss_cold the idle gate lines then took more than 100 us to start up (doc/failures.md), so the narrowest ladder stays wide and the flat-end rows stay open.
 
 The grading was chosen with the gain law of tgc/trim.py and a behavioural sweep run by hand (the script is not committed). With the previous network's fitted shape (corner softness 0.13, share exponent 0.74), the least error over 0.3 to 1.5 V at a 30.8 dB span falls from 0.77 dB with aligned stages to 0.20 dB staggered at 1.06 : 1. The grading that suits one shape does not suit every other, and 1.06 : 1 stays within 0.3 dB over the shapes tried (stretch 1.0 to 1.5, share exponent 0.74 to 1).
 
