@@ -51,15 +51,19 @@ The envelope reacts to a change half a window after it happens. On a decay of ra
 
 ## Trim
 
-The model follows the gain law. Each stage has Cout/Cin = ((m + n) + (m - n) y) / ((m + n) - (m - n) y), with m = 11 and n = 3 in the TIA and m = 6 and n = 2 in the CA. The interpolation variable is y = -1 + 0.5 (s1 + s2 + s3 + s4). The ladder runs from `scale * (0.1 + code_low * 0.2/15)` to `scale * (1.45 + code_high * 0.4/15)` V and is cut into four intervals in proportion to the dB steps of the law (11.29, 9.54, 9.54 and 11.29 dB). Pair k switches linearly across interval k. A `softness` above 0 rounds the corners with x / (1 + |x|^p)^(1/p), p = 1/softness, which keeps the centre and the slope.
+The model follows the gain law. Each stage has Cout/Cin = ((m + n) + (m - n) y) / ((m + n) - (m - n) y), with m = 11 and n = 3 in the TIA and m = 6 and n = 2 in the CA, and each stage has its own interpolation variable y = -1 + 0.5 (s1 + s2 + s3 + s4). The ladder runs from `scale * (0.02 + code_low * 0.3/15)` to `scale * (1.40 + code_high * 0.7/15)` V. Both stages have four intervals graded 1.06 : 1 : 1 : 1.06. The TIA's start at the low end, and the CA's start half an outer interval higher and end at the high end, so the ladder spans 4.65 inner-interval units (`stage_intervals`, `tap_fractions`).
 
-`solve` takes the gains at VC = 0.3 and 1.5 V on the widest ladder (codes 0 and 15). Their difference depends on the scale alone, and the root is searched from 0.7 to 1.4. Below a scale of about 0.81 the ladder top falls under 1.5 V and the difference turns back, so a true scale from 0.81 to 0.84 fits two roots and raises as ambiguous. Over the resistor corners (0.9 to 1.1) the root is unique. `choose_codes` then tries all 256 code pairs against z0 - 17 dB and z0 + 17 dB, and `trim` returns both steps with the predicted end gains, span and line error.
+Pair k of a stage switches across interval k along a shape of three numbers: `softness` rounds the corners with x / (1 + |x|^p)^(1/p), p = 1/softness, `stretch` widens the transition about its centre, and `offset` moves its centre, both in interval widths. A shape is one triple for both stages or a (TIA, CA) pair of triples. `SHAPE` holds the shapes fitted to the channel's 10 MHz gain at tt by `fit_channel_shape`, which the trim testbench runs on its judged sweep. `fit_shape` fits softness and stretch to a share measured against its own interval, as the split testbench does. `tail` gives how far a transition reaches past its interval before it is within 5% of its plateau.
+
+`solve` takes the gains at VC = 0.3 and 1.5 V on the widest ladder (codes 0 and 15). Their difference depends on the scale alone, and the root is searched from 0.7 to 1.4; more than one root raises as ambiguous, as does none. `code_table` gives every code pair's model span, model gain error over 25 points and whether its ladder ends lie at least one tail beyond both judged ends. `choose_codes` takes, of the pairs that reach and whose span is at least 30.5 dB (the 30 dB limit plus the 0.5 dB lost from 27 to 85 C) plus one code step (`code_steps`), the one with the least model error, and `trim` returns the codes with the predicted end gains, span and line error.
 
 | scale | code_low | code_high | predicted span | predicted line error |
 | --- | --- | --- | --- | --- |
-| 0.9 | 8 | 13 | 34.24 dB | 0.14 dB |
-| 1.0 | 6 | 6 | 34.27 dB | 0.15 dB |
-| 1.1 | 5 | 1 | 33.99 dB | 0.16 dB |
+| 0.9 | 5 | 11 | 32.15 dB | 0.55 dB |
+| 1.0 | 4 | 7 | 31.97 dB | 0.56 dB |
+| 1.1 | 4 | 3 | 32.75 dB | 0.56 dB |
+
+The table comes from `trim` on gains that the model itself gives at z0 = 87 dB with `SHAPE`.
 
 ## Model fit
 
