@@ -32,8 +32,15 @@ The ladder that sets the steering references has its own 4-bit code at each end.
 
 1. Set the widest ladder (triml = 0, trimh = 15).
 2. Measure the 10 MHz transimpedance at VC = 0.3 V and at VC = 1.5 V.
-3. From the two gains, solve the ladder scale and the gain offset with the gain law of tgc/trim.py (`solve`).
-4. Pick the code pair whose modelled end gains lie closest to the offset -/+ 16 dB (`choose_codes`, span target 32 dB), and hold it over supply and temperature.
+3. From the two gains, solve the ladder scale and the gain offset with the staggered gain law of tgc/trim.py and its fitted transition shapes (`solve`).
+4. Of the code pairs whose ladder ends lie at least one transition tail outside both judged ends and whose modelled span is at least 30.5 dB plus one code step, pick the one with the least modelled gain error (`choose_codes`), and hold it over supply and temperature. The 0.5 dB above the 30 dB limit is what the span loses from 27 to 85 C.
+
+| string | lowest code | step | highest code |
+|---|---|---|---|
+| low end (triml) | 0.02 V | 20 mV | 0.32 V |
+| high end (trimh) | 1.40 V | 46.7 mV | 2.10 V |
+
+The ends are the reference current times rppd, so every level moves with the resistor corner.
 
 The codes and figures that this gives at each corner, over 121 VC points with the codes held (`make records-linearity` on ad6332f, transistors with the TIA core extracted; at ss_cold the points at VC = 1.15 and 1.3 V are solved from a power-up transient, see doc/failures.md):
 
@@ -45,55 +52,57 @@ The codes and figures that this gives at each corner, over 121 VC points with th
 
 ## Results
 
-Figures of the sign-off run: `.ci/run` on a clean clone of commit 011227c, empty HOME, 8 cores, 24m36.393s wall time. Rows marked own are the project's design rows beside the specification's. A row that is not met keeps its best figure and stands in signoff/pending with its reason.
+Figures of the sign-off run: `.ci/run` on a clean clone of commit 6ba691e, empty HOME, 8 cores, 27m2.200s wall time. Rows marked own are the project's design rows beside the specification's. A row that is not met keeps its best figure and stands in signoff/pending with its reason.
 
 | row | limit | min | typical (tt) | max | from | status |
 |---|---|---|---|---|---|---|
-| gain_span | at least 30 dB | 30.6 | 30.6 | 31.0 | transistors, core extracted | met |
-| gain_error | at most 1 dB | 1.28 | 1.28 | 1.79 | transistors, core extracted | not met |
-| gain_error_mismatch (20 samples) | at most 1 dB | 1.13 |  | 1.50 | transistors, core extracted | not met |
-| bandwidth_low_gain | at least 15 MHz | 92.9 | 105 | 109 | transistors, core extracted | met |
-| bandwidth_high_gain | at least 15 MHz | 33.4 | 33.4 | 38.5 | transistors, core extracted | met |
-| noise | at most 3 pA/rtHz | 1.98 | 1.98 | 1.98 | transistors, core extracted | met |
-| phase_margin_low_gain | at least 50 deg | 81.3 | 81.6 | 81.7 | transistors, core extracted | met |
-| phase_margin_mid_gain | at least 50 deg | 93.8 | 94.9 | 95.6 | transistors, core extracted | met |
-| phase_margin_high_gain | at least 50 deg | 102 | 104 | 104 | transistors, core extracted | met |
-| ca_phase_margin | at least 45 deg | 71.6 | 72.9 | 73.4 | transistors, core extracted | met |
-| cm_phase_margin | at least 45 deg | 80.7 | 82.1 | 84.2 | transistors, core extracted | met |
-| power | at most 2.4 mW | 2.38 | 2.38 | 2.38 | transistors, core extracted | met |
-| startup_settle | at most 50 us | 6.75 | 17.5 | 33.8 | transistors, core extracted | met |
-| startup_state | at most 20 mV | 0.00457 | 0.0264 | 0.0264 | transistors, core extracted | met |
-| function_typical | at least 30 dB | 30.4 | 30.4 | 30.4 | transistors, core extracted | met |
-| function | at least 30 dB | 30.3 | 30.3 | 30.7 | transistors, core extracted | met |
-| envelope | at most 1 dB | 1.07 | 1.07 | 1.24 | transistors, core extracted | stretch, printed only |
-| model_gain | at most 0.5 dB | 0.0158 | 0.0158 | 0.271 | model against transistors, core extracted | met |
+| gain_span | at least 30 dB | 30.6 | 31.1 | 32.0 | transistors, core extracted | met |
+| gain_error | at most 1 dB | 0.499 | 0.507 | 0.683 | transistors, core extracted | met |
+| gain_error_mismatch (20 samples) | at most 1 dB | 0.512 |  | 1.43 | transistors, core extracted | not met |
+| bandwidth_low_gain | at least 15 MHz | 93.1 | 106 | 110 | transistors, core extracted | met |
+| bandwidth_high_gain | at least 15 MHz | 31.5 | 34.7 | 38.9 | transistors, core extracted | met |
+| noise | at most 3 pA/rtHz | 2.04 | 2.04 | 2.04 | transistors, core extracted | met |
+| phase_margin_low_gain | at least 50 deg | 82.1 | 82.4 | 82.4 | transistors, core extracted | met |
+| phase_margin_mid_gain | at least 50 deg | 96.5 | 96.6 | 97.2 | transistors, core extracted | met |
+| phase_margin_high_gain | at least 50 deg | 104 | 104 | 106 | transistors, core extracted | met |
+| ca_phase_margin | at least 45 deg | 70.9 | 72.3 | 73.0 | transistors, core extracted | met |
+| cm_phase_margin | at least 45 deg | 81.1 | 82.7 | 85.1 | transistors, core extracted | met |
+| power | at most 2.4 mW | 2.35 | 2.35 | 2.35 | transistors, core extracted | met |
+| startup_settle | at most 50 us | 7.17 | 18.2 | 32.3 | transistors, core extracted | met |
+| startup_state | at most 20 mV | 1.53e-05 | 1.53e-05 | 0.000413 | transistors, core extracted | met |
+| function_typical | at least 30 dB | 31.1 | 31.1 | 31.1 | transistors, core extracted | met |
+| function | at least 30 dB | 30.4 | 30.9 | 31.8 | transistors, core extracted | met |
+| envelope | at most 1 dB | 0.695 | 0.726 | 0.852 | transistors, core extracted | stretch, printed only |
+| model_gain | at most 0.5 dB | 0.105 | 0.142 | 0.203 | model against transistors, core extracted | met |
 | buffer_phase_margin (own) | at least 45 deg | 53.8 | 55.5 | 59.0 | transistors, core extracted | met |
-| ladder_end_flat_low (own) | at most 0.1 dB | 0.183 | 0.667 | 1.28 | transistors, core extracted | not met |
-| ladder_end_flat_high (own) | at most 0.1 dB | 0.0917 | 0.907 | 2.16 | transistors, core extracted | not met |
-| csbn_fraction_match (own) | at most 0.03 | 0.137 | 0.137 | 0.141 | transistors, core extracted | not met |
-| startup_branch_state (own) | at most 20 mV | 2.59 | 4.46 | 10.7 | transistors, core extracted | met |
-| branch_excursion (own) | at most 540 mV | 488 |  | 488 | transistors, core extracted | met |
-| noise_trimmed (own) | at most 3 pA/rtHz | 2.76 | 2.76 | 2.76 | transistors, core extracted | met |
+| ladder_end_flat_low (own) | at most 0.1 dB | 0.122 | 0.486 | 0.964 | transistors, core extracted | not met |
+| ladder_end_flat_high (own) | at most 0.1 dB | 0.00381 | 0.0608 | 0.751 | transistors, core extracted | not met |
+| csbn_fraction_match (own) | at most 0.03 | 0.145 | 0.146 | 0.149 | transistors, core extracted | not met |
+| startup_branch_state (own) | at most 20 mV | 2.30 | 4.69 | 7.39 | transistors, core extracted | met |
+| branch_excursion (own) | at most 540 mV | 552 |  | 552 | transistors, core extracted | not met |
+| noise_trimmed (own) | at most 3 pA/rtHz | 2.66 | 2.66 | 2.66 | transistors, core extracted | met |
 | op_converges_widest (own) | at most 0 | 0.00 | 0.00 | 0.00 | transistors, core extracted | met |
 | op_converges_mid (own) | at most 0 | 0.00 | 0.00 | 0.00 | transistors, core extracted | met |
 | op_converges_narrowest (own) | at most 0 | 0.00 | 0.00 | 0.00 | transistors, core extracted | met |
 | op_converges_trim_codes (own) | at most 0 | 0.00 | 0.00 | 0.00 | transistors, core extracted | met |
-| trim_benefit (own) | at least 0 dB | -0.201 | 0.226 | 0.556 | transistors, core extracted | not met |
-| split_linearity (own) | at most 0.03 | 0.242 | 0.248 | 0.281 | transistors, core extracted | not met |
-| plateau_shift (own) | at most 0.03 | 0.0404 | 0.0416 | 0.0440 | transistors, core extracted | not met |
-| tia_nyquist_low (own) | at least -2 and at most -2 | -2.00 | -2.00 | 0.00 | transistors, core extracted | not met |
-| tia_nyquist_mid (own) | at least -2 and at most -2 | -2.00 | -2.00 | -2.00 | transistors, core extracted | met |
-| tia_nyquist_high (own) | at least -2 and at most -2 | -2.00 | -2.00 | -2.00 | transistors, core extracted | met |
+| trim_benefit (own) | at least 0 dB | 0.684 | 0.684 | 0.931 | transistors, core extracted | met |
+| trim_codes_inside (own) | at least 1 | 3.00 | 4.00 | 4.00 | transistors, core extracted | met |
+| trim_codes_inside_mismatch (own) (20 samples) | at least 1 | 4.00 |  | 4.00 | transistors, core extracted | met |
+| split_linearity (own) | at most 0.03 | 0.206 | 0.230 | 0.244 | transistors, core extracted | not met |
+| plateau_shift (own) | at most 0.03 | 0.0397 | 0.0413 | 0.0420 | transistors, core extracted | not met |
+| tia_nyquist_low (own) | at least 0 and at most 0 | 0.00 | 0.00 | 0.00 | transistors, core extracted | met |
+| tia_nyquist_mid (own) | at least 0 and at most 0 | 0.00 | 0.00 | 0.00 | transistors, core extracted | met |
+| tia_nyquist_high (own) | at least 0 and at most 0 | 0.00 | 0.00 | 0.00 | transistors, core extracted | met |
 | loops_nyquist (own) | at most 0 | 0.00 | 0.00 | 0.00 | transistors, core extracted | met |
-| span_window (own) | at least -2.3 and at most 0 dB | -1.43 | -1.09 | -1.09 | transistors, core extracted | met |
-| mid_window (own) | at least -4 and at most 4.5 dB | -2.91 | 0.433 | 3.01 | transistors, core extracted | met |
-| handover_step (own) | at most 5 mV | 2.01 | 3.50 | 4.95 | transistors, core extracted | met |
+| span_window (own) | at least -2.3 and at most 0 dB | -1.20 | -1.09 | -1.09 | transistors, core extracted | met |
+| mid_window (own) | at least -4 and at most 4.5 dB | -1.89 | 0.982 | 4.22 | transistors, core extracted | met |
+| handover_step (own) | at most 5 mV | 1.11 | 2.52 | 3.90 | transistors, core extracted | met |
 
 Drawn TIA core, signoff/tia.toml of the same run:
 
 | row | limit | min | typical (tt) | max | from | status |
 |---|---|---|---|---|---|---|
-| bandwidth_extracted | at least 15 MHz | 33.4 | 33.4 | 38.5 | transistors, core extracted | met |
+| bandwidth_extracted | at least 15 MHz | 31.5 | 34.7 | 38.9 | transistors, core extracted | met |
 
 ### Bandwidth
 
@@ -101,12 +110,12 @@ The bandwidth rows read the -3 dB frequency against the 1 MHz transimpedance, as
 
 | gain end | reading | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| low gain (VC = 0.1 V) | -3 dB against the 1 MHz gain (row bandwidth_low_gain) | MHz | 105 | 109 | 92.9 |
-| low gain (VC = 0.1 V) | -3 dB against the passband peak (ac.bw_peak_low_mhz) | MHz | 91.3 | 93.2 | 83.7 |
-| low gain (VC = 0.1 V) | peak over the 1 MHz gain (ac.peak_over_1m_db_low) | dB | 1.58 | 1.79 | 1.13 |
-| high gain (VC = 1.7 V) | -3 dB against the 1 MHz gain (row bandwidth_high_gain) | MHz | 33.4 | 33.5 | 38.5 |
-| high gain (VC = 1.7 V) | -3 dB against the passband peak (ac.bw_peak_high_mhz) | MHz | 25.5 | 26.6 | 24.3 |
-| high gain (VC = 1.7 V) | peak over the 1 MHz gain (ac.peak_over_1m_db_high) | dB | 2.29 | 2.03 | 4.36 |
+| low gain (VC = 0.1 V) | -3 dB against the 1 MHz gain (row bandwidth_low_gain) | MHz | 106 | 110 | 93.1 |
+| low gain (VC = 0.1 V) | -3 dB against the passband peak (ac.bw_peak_low_mhz) | MHz | 91.3 | 93.8 | 83.2 |
+| low gain (VC = 0.1 V) | peak over the 1 MHz gain (ac.peak_over_1m_db_low) | dB | 1.67 | 1.93 | 1.22 |
+| high gain (VC = 1.7 V) | -3 dB against the 1 MHz gain (row bandwidth_high_gain) | MHz | 34.7 | 31.5 | 38.9 |
+| high gain (VC = 1.7 V) | -3 dB against the passband peak (ac.bw_peak_high_mhz) | MHz | 27.1 | 26.3 | 26.4 |
+| high gain (VC = 1.7 V) | peak over the 1 MHz gain (ac.peak_over_1m_db_high) | dB | 2.28 | 1.58 | 3.95 |
 
 ## Records
 
@@ -118,7 +127,7 @@ The linearity, supply and temperature, mismatch and echo records were made on th
 | runs/supply_temperature | `make records-supply_temperature` on 8bc8f99 | transistors, core extracted | codes trimmed at 27 C and 3.3 V, judged at -10, 27 and 85 C and 3.0, 3.3 and 3.6 V |
 | runs/mismatch | `make records-mismatch` on e45c589 | transistors, core extracted | Gain-error yield: 7 of 100 samples within 1.0 dB (0 without a figure count as failed); least 0.890 dB, greatest 1.519 dB. |
 | runs/echo | `make records-echo` on 8b8a0eb | Verilog-A model | echo train under the 40 us ramp |
-| runs/stability | `make records-stability` on d12ac11 | transistors, core extracted | the closed channel returns to its operating point after a 10 nA, 10 ns input pulse at VC = 0.1, 0.9 and 1.7 V and every corner, so no closed-loop pole lies in the right half-plane; the TIA return ratio encircles -1 twice counter-clockwise (rows tia_nyquist_*) where its lightly damped pair near 2 MHz lies in the right half-plane, and not at all at ff_hot, VC = 0.1 V, where that pair now lies just in the left half-plane |
+| runs/stability | `make records-stability` on d12ac11 | transistors, core extracted | the closed channel returns to its operating point after a 10 nA, 10 ns input pulse at VC = 0.1, 0.9 and 1.7 V and every corner, so no closed-loop pole lies in the right half-plane; with the TIA's common-mode loop damped (0.2 pF across Rg2 in tia_bias) the TIA return ratio has no right-half-plane pole and encircles -1 nowhere (rows tia_nyquist_*), so the record was made before that capacitor and the staggered stages |
 
 Gain against supply and temperature, tt, codes held:
 

@@ -1,6 +1,6 @@
 # Sign-off run
 
-`.ci/run` on a clean clone of commit 011227c, empty HOME, 8 cores, 24m36.393s wall time
+`.ci/run` on a clean clone of commit 6ba691e, empty HOME, 8 cores, 27m2.200s wall time
 
 Verdicts, one a configuration (signoff/tgc.toml, then signoff/tia.toml):
 
