@@ -41,7 +41,7 @@ The ladder that sets the steering references has its own 4-bit code at each end.
 
 The ends are the reference current times rppd, so every level moves with the resistor corner.
 
-The codes and figures that this gives at each corner, over 121 VC points with the codes held (`make records-linearity` on {LINEARITY}, transistors with the TIA core extracted; at ss_cold the points at VC = 1.15 and 1.3 V are solved from a power-up transient, see doc/failures.md):
+The codes and figures that this gives at each corner, over 121 VC points with the codes held (`make records-linearity` on {LINEARITY}, transistors with the TIA core extracted):
 
 {LINEARITY_TABLE}
 
@@ -63,7 +63,7 @@ The bandwidth rows read the -3 dB frequency against the 1 MHz transimpedance, as
 
 ## Records
 
-The linearity, supply and temperature, mismatch and echo records were made on the previous steering network, whose gate lines ran at a fixed current, and were not made again for the gate lines that follow I0. The stability record and the crossings (runs/crossings) were made on this network. Each names its commit.
+Every record below was made again on the staggered network, and each names its commit. The echo record runs the model on the narrowest ladder (codes 15 and 0), not on trimmed codes, so its envelope deviation is that of an untrimmed ladder whose rise from 0.3 to 1.5 V is close to the whole law.
 
 | record | made by | netlist | result |
 |---|---|---|---|
@@ -71,7 +71,7 @@ The linearity, supply and temperature, mismatch and echo records were made on th
 | runs/supply_temperature | `make records-supply_temperature` on {SUPPLY_TEMPERATURE} | transistors, core extracted | codes trimmed at 27 C and 3.3 V, judged at -10, 27 and 85 C and 3.0, 3.3 and 3.6 V |
 | runs/mismatch | `make records-mismatch` on {MISMATCH} | transistors, core extracted | {YIELD} |
 | runs/echo | `make records-echo` on {ECHO} | Verilog-A model | echo train under the 40 us ramp |
-| runs/stability | `make records-stability` on {STABILITY} | transistors, core extracted | the closed channel returns to its operating point after a 10 nA, 10 ns input pulse at VC = 0.1, 0.9 and 1.7 V and every corner, so no closed-loop pole lies in the right half-plane; with the TIA's common-mode loop damped (0.2 pF across Rg2 in tia_bias) the TIA return ratio has no right-half-plane pole and encircles -1 nowhere (rows tia_nyquist_*), so the record was made before that capacitor and the staggered stages |
+| runs/stability | `make records-stability` on {STABILITY} | transistors, core extracted | the closed channel returns to its operating point after a 10 nA, 10 ns input pulse at VC = 0.1, 0.9 and 1.7 V and every corner, so no closed-loop pole lies in the right half-plane; with the TIA's common-mode loop damped (0.2 pF across Rg2 in tia_bias) the TIA return ratio has no right-half-plane pole and encircles -1 nowhere (rows tia_nyquist_*) |
 
 Gain against supply and temperature, tt, codes held:
 

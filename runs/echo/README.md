@@ -2,7 +2,7 @@
 
 a 40 us receive ramp (VC 0.3 to 1.5 V) with a three-tone echo train (7, 10 and 13 MHz) that decays as the model's gain rises, through the Verilog-A model fitted at each corner; the envelope deviation of the echo peaks from their mean.
 
-Made by `make records-echo` (bench/records.py) on commit 8b8a0eb, recorded 2026-12-21 10:02 UTC, 1.7 min wall. Netlist: Verilog-A model, fitted from transistor runs (Schematic of bias, ladder, csbn_pair, csbn_tia, dynbias and 4 more). Exit status 0 (signoff sim exits 1 when a row is missed).
+Made by `make records-echo` (bench/records.py) on commit e98c5cf, recorded 2026-12-21 23:27 UTC, 2.9 min wall. Netlist: Verilog-A model, fitted from transistor runs (Schematic of bias, ladder, csbn_pair, csbn_tia, dynbias and 4 more). Exit status 0 (signoff sim exits 1 when a row is missed).
 
 ```
 $ signoff sim bench/records.toml echo --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/records/echo
@@ -10,9 +10,9 @@ $ signoff sim bench/records.toml echo --corner tt,ss_cold,ff_hot --samples 0 -j 
 
 | run | rise_db | echo_count | echo_level_dbv | envelope_dev_db |
 |---|---|---|---|---|
-| tt | 37.143 | 20 | -31.194 | 2.0095 |
-| ss_cold | 35.331 | 20 | -31.886 | 1.7039 |
-| ff_hot | 37.82 | 20 | -29.93 | 2.4624 |
+| tt | 39.531 | 20 | -31.81 | 2.7961 |
+| ss_cold | 38.577 | 20 | -33.074 | 2.192 |
+| ff_hot | 39.194 | 20 | -30.056 | 3.7332 |
 
 Curves: ff_hot_echo.csv, ss_cold_echo.csv, tt_echo.csv.
 
