@@ -5,6 +5,9 @@ XMsn nbias ispan vdd vdd sg13_hv_pmos w=0.5u l=8u          ; about I_span/40 for
 XMnb nbias nbias vss vss sg13_hv_nmos w=40u l=1u ng=4    ; floor reference at low density
 XMsc ncas ispan vdd vdd sg13_hv_pmos w=20u l=8u ng=2
 XMnc ncas ncas vss vss sg13_hv_nmos w=1u l=2u       ; cascode gate near 1.0 V
+XMsk kgate ispan vdd vdd sg13_hv_pmos w=0.5u l=8u          ; about I_span/40 for the array cascodes
+XMk1 kgate kgate kmid vss sg13_hv_nmos w=1u l=8u     ; two stacked diodes, 1.4 to 1.8 V over the corners
+XMk2 kmid kmid vss vss sg13_hv_nmos w=1u l=8u
 
 * STEERING CASCADE
 * The up current of pair k is the tail of pair k+1 and its dn current is line
@@ -30,30 +33,44 @@ XMh2 w2 q2 vfoot_p vdd sg13_hv_pmos w=4u l=1u
 XMh3 w3 q3 vfoot_p vdd sg13_hv_pmos w=4u l=1u
 XMh4 w4 q4 vfoot_p vdd sg13_hv_pmos w=4u l=1u
 XMh5 w5 q5 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMw1 w1 w1 vfoot_n vss sg13_hv_nmos w=80u l=1u ng=8   ; 0.05 uA a square at most
-XMw2 w2 w2 vfoot_n vss sg13_hv_nmos w=80u l=1u ng=8
-XMw3 w3 w3 vfoot_n vss sg13_hv_nmos w=80u l=1u ng=8
-XMw4 w4 w4 vfoot_n vss sg13_hv_nmos w=80u l=1u ng=8
-XMw5 w5 w5 vfoot_n vss sg13_hv_nmos w=80u l=1u ng=8
+XMw1 w1 w1 vfoot_n vss sg13_hv_nmos w=160u l=0.5u ng=16   ; 0.0125 uA a square at most, deep in weak inversion
+XMw2 w2 w2 vfoot_n vss sg13_hv_nmos w=160u l=0.5u ng=16
+XMw3 w3 w3 vfoot_n vss sg13_hv_nmos w=160u l=0.5u ng=16
+XMw4 w4 w4 vfoot_n vss sg13_hv_nmos w=160u l=0.5u ng=16
+XMw5 w5 w5 vfoot_n vss sg13_hv_nmos w=160u l=0.5u ng=16
 
 * I0 ARRAYS
 * Two equal arrays of five NMOS devices share I0/10 from dynbias by the
 * cascade's fractions. In weak inversion the split does not depend on the
 * tail, so every line below scales with I0 while the pair tails, and the
 * transition widths, stay fixed. Each array's I0/20 runs from 0.54 to 1.96
-* times the diode current over the plateaus. Array a makes the PMOS lines and
-* array b the NMOS lines, side by side, so neither line is copied from the
-* other after its filter.
-XMa1 vpr1 w1 i0c vss sg13_hv_nmos w=80u l=1u ng=8
-XMa2 vpr2 w2 i0c vss sg13_hv_nmos w=80u l=1u ng=8
-XMa3 vpr3 w3 i0c vss sg13_hv_nmos w=80u l=1u ng=8
-XMa4 vpr4 w4 i0c vss sg13_hv_nmos w=80u l=1u ng=8
-XMa5 vpr5 w5 i0c vss sg13_hv_nmos w=80u l=1u ng=8
-XMb1 vps1 w1 i0c vss sg13_hv_nmos w=80u l=1u ng=8
-XMb2 vps2 w2 i0c vss sg13_hv_nmos w=80u l=1u ng=8
-XMb3 vps3 w3 i0c vss sg13_hv_nmos w=80u l=1u ng=8
-XMb4 vps4 w4 i0c vss sg13_hv_nmos w=80u l=1u ng=8
-XMb5 vps5 w5 i0c vss sg13_hv_nmos w=80u l=1u ng=8
+* times the diode current over the plateaus, so the arrays and their diodes
+* run at a quarter of the steering density to keep that swing in weak
+* inversion. The drains are cascoded because the 0.5 um devices would
+* otherwise split by their drain levels, which differ by up to 0.5 V between
+* an on and an idle line. Array a makes the PMOS lines and array b the NMOS
+* lines, side by side, so neither line is copied from the other after its
+* filter.
+XMa1 ka1 w1 i0c vss sg13_hv_nmos w=160u l=0.5u ng=16   ; 10 um fingers, same gate area as 80 um by 1 um
+XMa2 ka2 w2 i0c vss sg13_hv_nmos w=160u l=0.5u ng=16
+XMa3 ka3 w3 i0c vss sg13_hv_nmos w=160u l=0.5u ng=16
+XMa4 ka4 w4 i0c vss sg13_hv_nmos w=160u l=0.5u ng=16
+XMa5 ka5 w5 i0c vss sg13_hv_nmos w=160u l=0.5u ng=16
+XMb1 kb1 w1 i0c vss sg13_hv_nmos w=160u l=0.5u ng=16
+XMb2 kb2 w2 i0c vss sg13_hv_nmos w=160u l=0.5u ng=16
+XMb3 kb3 w3 i0c vss sg13_hv_nmos w=160u l=0.5u ng=16
+XMb4 kb4 w4 i0c vss sg13_hv_nmos w=160u l=0.5u ng=16
+XMb5 kb5 w5 i0c vss sg13_hv_nmos w=160u l=0.5u ng=16
+XMka1 vpr1 kgate ka1 vss sg13_hv_nmos w=10u l=1u      ; array drains at 0.6 to 1.1 V whatever the line level
+XMka2 vpr2 kgate ka2 vss sg13_hv_nmos w=10u l=1u
+XMka3 vpr3 kgate ka3 vss sg13_hv_nmos w=10u l=1u
+XMka4 vpr4 kgate ka4 vss sg13_hv_nmos w=10u l=1u
+XMka5 vpr5 kgate ka5 vss sg13_hv_nmos w=10u l=1u
+XMkb1 vps1 kgate kb1 vss sg13_hv_nmos w=10u l=1u
+XMkb2 vps2 kgate kb2 vss sg13_hv_nmos w=10u l=1u
+XMkb3 vps3 kgate kb3 vss sg13_hv_nmos w=10u l=1u
+XMkb4 vps4 kgate kb4 vss sg13_hv_nmos w=10u l=1u
+XMkb5 vps5 kgate kb5 vss sg13_hv_nmos w=10u l=1u
 
 * PMOS LINES
 * Diodes at the density of the PMOS steering devices (80 um at I0), so the
