@@ -5,9 +5,6 @@ XMsn nbias ispan vdd vdd sg13_hv_pmos w=0.5u l=8u          ; about I_span/40 for
 XMnb nbias nbias vss vss sg13_hv_nmos w=40u l=1u ng=4    ; floor reference at low density
 XMsc ncas ispan vdd vdd sg13_hv_pmos w=20u l=8u ng=2
 XMnc ncas ncas vss vss sg13_hv_nmos w=1u l=2u       ; cascode gate near 1.0 V
-XMsk kgate ispan vdd vdd sg13_hv_pmos w=0.5u l=8u          ; about I_span/40 for the array cascodes
-XMk1 kgate kgate kmid vss sg13_hv_nmos w=1u l=8u     ; two stacked diodes, 1.4 to 1.8 V over the corners
-XMk2 kmid kmid vss vss sg13_hv_nmos w=1u l=8u
 
 * STEERING CASCADE
 * The up current of pair k is the tail of pair k+1 and its dn current is line
@@ -33,57 +30,53 @@ XMh2 w2 q2 vfoot_p vdd sg13_hv_pmos w=4u l=1u
 XMh3 w3 q3 vfoot_p vdd sg13_hv_pmos w=4u l=1u
 XMh4 w4 q4 vfoot_p vdd sg13_hv_pmos w=4u l=1u
 XMh5 w5 q5 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMw1 w1 w1 vfoot_n vss sg13_hv_nmos w=160u l=0.5u ng=16   ; 0.0125 uA a square at most, deep in weak inversion
-XMw2 w2 w2 vfoot_n vss sg13_hv_nmos w=160u l=0.5u ng=16
-XMw3 w3 w3 vfoot_n vss sg13_hv_nmos w=160u l=0.5u ng=16
-XMw4 w4 w4 vfoot_n vss sg13_hv_nmos w=160u l=0.5u ng=16
-XMw5 w5 w5 vfoot_n vss sg13_hv_nmos w=160u l=0.5u ng=16
+XMw1 w1 w1 vfoot_n vss sg13_hv_nmos w=80u l=1u ng=8   ; 0.05 uA a square at most
+XMw2 w2 w2 vfoot_n vss sg13_hv_nmos w=80u l=1u ng=8
+XMw3 w3 w3 vfoot_n vss sg13_hv_nmos w=80u l=1u ng=8
+XMw4 w4 w4 vfoot_n vss sg13_hv_nmos w=80u l=1u ng=8
+XMw5 w5 w5 vfoot_n vss sg13_hv_nmos w=80u l=1u ng=8
 
 * I0 ARRAYS
 * Two equal arrays of five NMOS devices share I0/10 from dynbias by the
 * cascade's fractions. In weak inversion the split does not depend on the
 * tail, so every line below scales with I0 while the pair tails, and the
 * transition widths, stay fixed. Each array's I0/20 runs from 0.54 to 1.96
-* times the diode current over the plateaus, so the arrays and their diodes
-* run at a quarter of the steering density to keep that swing in weak
-* inversion. The drains are cascoded because the 0.5 um devices would
-* otherwise split by their drain levels, which differ by up to 0.5 V between
-* an on and an idle line. Array a makes the PMOS lines and array b the NMOS
-* lines, side by side, so neither line is copied from the other after its
-* filter.
-XMa1 ka1 w1 i0c vss sg13_hv_nmos w=160u l=0.5u ng=16   ; 10 um fingers, same gate area as 80 um by 1 um
-XMa2 ka2 w2 i0c vss sg13_hv_nmos w=160u l=0.5u ng=16
-XMa3 ka3 w3 i0c vss sg13_hv_nmos w=160u l=0.5u ng=16
-XMa4 ka4 w4 i0c vss sg13_hv_nmos w=160u l=0.5u ng=16
-XMa5 ka5 w5 i0c vss sg13_hv_nmos w=160u l=0.5u ng=16
-XMb1 kb1 w1 i0c vss sg13_hv_nmos w=160u l=0.5u ng=16
-XMb2 kb2 w2 i0c vss sg13_hv_nmos w=160u l=0.5u ng=16
-XMb3 kb3 w3 i0c vss sg13_hv_nmos w=160u l=0.5u ng=16
-XMb4 kb4 w4 i0c vss sg13_hv_nmos w=160u l=0.5u ng=16
-XMb5 kb5 w5 i0c vss sg13_hv_nmos w=160u l=0.5u ng=16
-XMka1 vpr1 kgate ka1 vss sg13_hv_nmos w=10u l=1u      ; array drains at 0.6 to 1.1 V whatever the line level
-XMka2 vpr2 kgate ka2 vss sg13_hv_nmos w=10u l=1u
-XMka3 vpr3 kgate ka3 vss sg13_hv_nmos w=10u l=1u
-XMka4 vpr4 kgate ka4 vss sg13_hv_nmos w=10u l=1u
-XMka5 vpr5 kgate ka5 vss sg13_hv_nmos w=10u l=1u
-XMkb1 vps1 kgate kb1 vss sg13_hv_nmos w=10u l=1u
-XMkb2 vps2 kgate kb2 vss sg13_hv_nmos w=10u l=1u
-XMkb3 vps3 kgate kb3 vss sg13_hv_nmos w=10u l=1u
-XMkb4 vps4 kgate kb4 vss sg13_hv_nmos w=10u l=1u
-XMkb5 vps5 kgate kb5 vss sg13_hv_nmos w=10u l=1u
+* times the diode current over the plateaus. Array a makes the PMOS lines and
+* array b the NMOS lines, side by side, so neither line is copied from the
+* other after its filter.
+XMa1 vpr1 w1 i0c vss sg13_hv_nmos w=80u l=1u ng=8
+XMa2 vpr2 w2 i0c vss sg13_hv_nmos w=80u l=1u ng=8
+XMa3 vpr3 w3 i0c vss sg13_hv_nmos w=80u l=1u ng=8
+XMa4 vpr4 w4 i0c vss sg13_hv_nmos w=80u l=1u ng=8
+XMa5 vpr5 w5 i0c vss sg13_hv_nmos w=80u l=1u ng=8
+XMb1 vps1 w1 i0c vss sg13_hv_nmos w=80u l=1u ng=8
+XMb2 vps2 w2 i0c vss sg13_hv_nmos w=80u l=1u ng=8
+XMb3 vps3 w3 i0c vss sg13_hv_nmos w=80u l=1u ng=8
+XMb4 vps4 w4 i0c vss sg13_hv_nmos w=80u l=1u ng=8
+XMb5 vps5 w5 i0c vss sg13_hv_nmos w=80u l=1u ng=8
 
 * PMOS LINES
-* Diodes at the density of the PMOS steering devices (80 um at I0), so the
-* PMOS array divides I0 as the I0 arrays divide I0/10 at every plateau.
-XMdp1 vpr1 vpr1 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMdp2 vpr2 vpr2 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMdp3 vpr3 vpr3 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMdp4 vpr4 vpr4 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMdp5 vpr5 vpr5 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+* Diodes at the density of the PMOS steering devices (80 um at I0), each on
+* 6.9 kohm of rppd. A plain diode makes the steering devices copy the current
+* ratio of the I0 arrays, and in moderate inversion their gm ratio, which sets
+* the 10 MHz share, then moves with I0. The resistor adds gate drive in
+* proportion to the line current, so the current ratio spreads as I0 rises and
+* the gm ratio stays put between the I0 plateaus.
+XMdp1 vpr1 vpr1 sp1 vdd sg13_hv_pmos w=4u l=1u   ; a twentieth of XMp in tia_core, for its share of I0/20
+XMdp2 vpr2 vpr2 sp2 vdd sg13_hv_pmos w=4u l=1u
+XMdp3 vpr3 vpr3 sp3 vdd sg13_hv_pmos w=4u l=1u
+XMdp4 vpr4 vpr4 sp4 vdd sg13_hv_pmos w=4u l=1u
+XMdp5 vpr5 vpr5 sp5 vdd sg13_hv_pmos w=4u l=1u
+XRsp1 vfoot_p sp1 vss rppd w=0.5u l=13.2u      ; 6.9 kohm, 55 mV at the highest I0 plateau
+XRsp2 vfoot_p sp2 vss rppd w=0.5u l=13.2u
+XRsp3 vfoot_p sp3 vss rppd w=0.5u l=13.2u
+XRsp4 vfoot_p sp4 vss rppd w=0.5u l=13.2u
+XRsp5 vfoot_p sp5 vss rppd w=0.5u l=13.2u
 
 * NMOS LINES
 * Array b's currents are turned by diodes and copies into diodes at the
-* density of the NMOS steering devices (40 um at I0).
+* density of the NMOS steering devices (40 um at I0), on the same source
+* resistors as the PMOS lines.
 XMds1 vps1 vps1 vfoot_p vdd sg13_hv_pmos w=4u l=1u
 XMds2 vps2 vps2 vfoot_p vdd sg13_hv_pmos w=4u l=1u
 XMds3 vps3 vps3 vfoot_p vdd sg13_hv_pmos w=4u l=1u
@@ -94,11 +87,16 @@ XMc2 vnr2 vps2 vfoot_p vdd sg13_hv_pmos w=4u l=1u
 XMc3 vnr3 vps3 vfoot_p vdd sg13_hv_pmos w=4u l=1u
 XMc4 vnr4 vps4 vfoot_p vdd sg13_hv_pmos w=4u l=1u
 XMc5 vnr5 vps5 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMdn1 vnr1 vnr1 vfoot_n vss sg13_hv_nmos w=2u l=1u
-XMdn2 vnr2 vnr2 vfoot_n vss sg13_hv_nmos w=2u l=1u
-XMdn3 vnr3 vnr3 vfoot_n vss sg13_hv_nmos w=2u l=1u
-XMdn4 vnr4 vnr4 vfoot_n vss sg13_hv_nmos w=2u l=1u
-XMdn5 vnr5 vnr5 vfoot_n vss sg13_hv_nmos w=2u l=1u
+XMdn1 vnr1 vnr1 sn1 vss sg13_hv_nmos w=2u l=1u   ; a twentieth of XMn in tia_core, for its share of I0/20
+XMdn2 vnr2 vnr2 sn2 vss sg13_hv_nmos w=2u l=1u
+XMdn3 vnr3 vnr3 sn3 vss sg13_hv_nmos w=2u l=1u
+XMdn4 vnr4 vnr4 sn4 vss sg13_hv_nmos w=2u l=1u
+XMdn5 vnr5 vnr5 sn5 vss sg13_hv_nmos w=2u l=1u
+XRsn1 sn1 vfoot_n vss rppd w=0.5u l=13.2u      ; 6.9 kohm, as the PMOS lines
+XRsn2 sn2 vfoot_n vss rppd w=0.5u l=13.2u
+XRsn3 sn3 vfoot_n vss rppd w=0.5u l=13.2u
+XRsn4 sn4 vfoot_n vss rppd w=0.5u l=13.2u
+XRsn5 sn5 vfoot_n vss rppd w=0.5u l=13.2u
 
 * LINE FILTERS
 * 330 kohm and about 0.4 pF with the gates on every line, a pole near
