@@ -142,6 +142,33 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - Cause: the DC part is the moderate-inversion error of the I0 arrays (I0/20 runs from 0.54 to 1.96 times their diode current) and the difference between the line diodes' Vds and the steering devices'. The larger part is the steering devices themselves. They sit in moderate inversion in the drawn core, so at one DC fraction their gm ratio, which sets the 10 MHz share, changes as I0 moves 3.67 times.
 - Next: wider I0 arrays for the DC part, and steering devices nearer weak inversion (wider, which adds gate capacitance to every line and branch and changes the drawn core), or a line law that carries the gm ratio.
 
+## TIA share still moves with the I0 plateau (attempt 2 of 3)
+- Breakdown: a reduced copy of the split circuit was run by hand (bias, ladder, csbn_tia, dynbias and the TIA part of bench/split_circuit.spice, schematic). Each plateau is one ngspice session, and the 10 MHz share is taken as the incremental share of a step of plus and minus 0.3 uA at the drains. On the network of attempt 1 it gives 0.0420, 0.0449 and 0.0395 at tt, ss_cold and ff_hot, where the split testbench gives 0.0416, 0.0440 and 0.0404. Zero-volt probes in the array branches show that the I0 arrays' own split moves by 0.016 between the plateaus at the ends of the windows, toward 0.5 on the highest plateau. The copy from the arrays into the steering devices pulls both plateaus about 0.015 toward 0.5 (the Vds of the line diodes against the steering devices), but it adds less than 0.001 to the shift. Matching those Vds would mend the DC deviation of the transitions (tia_dc_dev), not the plateau shift, so it was left out.
+- Tried: the I0 arrays and the cascade diodes (XMa, XMb, XMw) at 160 um by 0.5 um, sixteen fingers of 10 um, which keeps their gate area at a quarter of the density. A 0.5 um array splits by its drain levels as well, and these differ by up to 0.5 V between an on and an idle line, so each array drain got a 10 um by 1 um cascode. Its gate comes from two stacked 1 um by 8 um diodes fed with about I_span/40 (1.4 to 1.8 V over the corners). By hand, 320 um by 1 um arrays without cascodes gave 0.0044 (DC) and 0.032 (10 MHz), and the 0.5 um arrays without cascodes 0.0068 and 0.034.
+- Seen: split testbench at tt (`signoff sim signoff/tgc.toml split --corner tt --samples 0` on commit dda305a, schematic). plateau_shift_dc_max fell from 0.019 to 0.0037, but plateau_shift_max only from 0.042 to 0.032 (0.027 and 0.032 for intervals 1 and 4). The reduced circuit gives 0.031 at ss_cold and 0.030 at ff_hot. np_lag_ns_max and np_lag_imbalance_ua rose from 139.8 ns and 0.856 uA to 141.7 ns and 0.885 uA.
+- Result: the DC part is gone, and the 0.03 that is left is the moderate inversion of the steering devices, which no change of the DC fractions reaches. Row not met. Attempt 3 takes the change back, because its line law takes up the arrays' error too and the lag figures are better without the cascodes.
+
+## TIA share still moves with the I0 plateau (attempt 3 of 3)
+- Law: the source transconductance of a MOS device is proportional to its normalised inversion charge q, while its drain current goes as q^2 + q. Two steering devices that carry the fractions x and 1 - x of I0 therefore have a gm ratio nearer to one than x / (1 - x), and more so at a larger I0. Their gm follows the fractions when each gate stands n UT (2 q + ln q) above the common source with q proportional to x. A diode gives the logarithm. The other term is proportional to the line's own fraction and grows with I0.
+- Fix: each line diode (XMdp and XMdn) stands on 6.9 kohm of rppd (0.5 um by 13.2 um) in its source, the same value on the PMOS and the NMOS lines (commit e66965f). The drop is the line current times the resistor, up to 55 mV at the highest plateau, and it adds gate drive in proportion to the line's fraction of I0. The current ratio of the steering devices then spreads as I0 rises and their gm ratio stays put. The drop grows linearly with I0 and the charge more slowly, so the law balances the two plateaus rather than holding the share at every I0. The I0 arrays are those of attempt 1 again.
+- Sizing, by hand on the reduced circuit: ideal resistors from 2 to 40 kohm on the arrays of attempt 2, then rppd from 3.5 to 8.0 kohm on the arrays of attempt 1, at tt, ss_cold and ff_hot. 6.9 kohm gave the least worst case (0.0070, 0.0118 and 0.0103). On the arrays of attempt 2 the best value, 4.6 kohm, gave 0.0053, 0.0096 and 0.0103, which is no better for 13 more devices, and their cascodes had lengthened the lag. A larger PMOS resistor (6 against 5 kohm, ideal) lowers np_split_10m but raises np_split_dc, which the branch nodes must absorb, so both lines keep one value. With dynbias held at VC = 0.5, 0.9 and 1.3 V (I0 of 51, 74 and 128 uA) the share stays within 0.007 of the lowest plateau's at tt, and at the four crossing corners of bench/crossings.toml the shift is 0.008 to 0.014.
+- Seen: split testbench (`signoff sim signoff/tgc.toml split --corner CORNER --samples 0` on e66965f, schematic): plateau_shift_max 0.0076 at tt, 0.0127 at ss_cold and 0.0117 at ff_hot (0.042, 0.044 and 0.040 before), with plateau_shift_dc_max 0.020, 0.020 and 0.019. The DC share now moves between the plateaus on purpose. Row met at all three corners.
+- Figures that had to stay, each against the network of attempt 1 (commit 8997911):
+
+| figure | before | attempt 3 | run, netlist |
+|---|---|---|---|
+| np_lag_ns_max at tt / ss_cold / ff_hot | 139.8 / 196.7 / 61.7 ns | 73.7 / 118.1 / 39.6 ns | split, schematic |
+| np_lag_imbalance_ua at tt / ss_cold / ff_hot | 0.856 / 0.928 / 0.755 | 0.813 / 0.640 / 0.935 | split, schematic |
+| noise_trimmed at tt | 2.759 pA/rtHz | 2.743 pA/rtHz | trim, extracted core |
+| power at tt | 2.375 mW | 2.385 mW | power, extracted core |
+| handover_step at tt | 3.50 mV | 3.15 mV | ramp, extracted core |
+| branch_excursion at ss_cold | 488 mV | 343 mV | sweep, extracted core |
+
+- The figures before at ss_cold and ff_hot for the lag come from the reduced circuit by hand, which gives the testbench's figures within 0.5 ns and 0.001 uA at tt on both networks and at ff_hot on e66965f. The other figures before are those of the sign-off run on 011227c (runs/signoff), whose netlists are those of 8997911. Every run after is `signoff sim signoff/tgc.toml BENCH --corner CORNER --samples 0` on e66965f.
+- np_lag_imbalance_ua rises at ff_hot. The delay of the PMOS against the NMOS line is unchanged (about 16 ns in the middle of line 5), but line 5 now changes faster with VC (505 against 429 uA/V at most). The same delay is 13 ns at tt and 6 ns at ss_cold, which fits the cmim of the filters following its own corner while the steering gates do not.
+- Side effects at tt: split_dev_max fell from 0.248 to 0.203 and stage_diff_max from 0.137 to 0.105, gain_error from 1.28 to 1.18 dB (trim testbench), while np_split_10m_max rose from 0.012 to 0.022 and trim_benefit fell from 0.23 to 0.13 dB.
+- Next: NMOS and PMOS filter time constants that stay together over the cmim corners, which would lower the lag imbalance at every corner.
+
 ## TIA Nyquist count at ff_hot, VC = 0.1 V
 - Seen: loop testbench at ff_hot (`signoff sim signoff/tgc.toml loop --corner ff_hot`) on this network: nyq_tia_0p1 = 0 against the -2 that own row tia_nyquist_low holds. Every margin is met (81.7 degrees at VC = 0.1 V), and tt and ss_cold still count -2.
 - Cause: the TIA return ratio has a lightly damped pole pair near 2 MHz (a 44 dB peak at tt, 69 dB at ff_hot, 56 dB at ff_hot on the previous network). At tt and ss_cold arg T rises by 180 degrees through the peak, a pair in the right half-plane (P = 2), and the count is -2, so Z = N + P = 0. At ff_hot on this network arg T falls by 180 degrees through the peak, so the pair now lies just in the left half-plane, P = 0, N = 0 and Z = 0 again. The row counts N with P = 2 assumed, so it fails where the pair crosses the axis although the closed loop keeps no right-half-plane pole.

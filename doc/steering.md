@@ -20,11 +20,17 @@ The TIA's gate lines no longer come from diodes at a fixed current. They follow 
 3. Array a feeds PMOS diodes at the density of the PMOS steering devices (4 um for 80 um), which give the PMOS lines. This array takes the place of the reference design's replica: a scaled NMOS array with an I0 tail into PMOS diodes at the PMOS steering density.
 4. Array b feeds equal PMOS diodes whose copies run into NMOS diodes at the density of the NMOS steering devices (2 um for 40 um), which give the NMOS lines.
 
-Both steering arrays then run at the density of their own diodes at every I0, so M1's and M2's drains stay on vfoot_n and vfoot_p over the whole control range, and the two arrays divide I0 by the same fractions.
+Both steering arrays then run at the density of their own diodes at every I0, so M1's and M2's drains stay within the drop of the line resistors (next section, at most 55 mV) of vfoot_n and vfoot_p over the whole control range, and the two arrays divide I0 alike.
 
 Each line reaches its steering gates through 330 kohm of rhigh with about 0.4 pF of cmim and gate (a pole near 1.2 MHz), which keeps the lines' noise out of the 10 MHz band. The NMOS and PMOS lines are filtered after they part, and each is made from its own I0 array, so neither line is a copy of the other taken behind a filter. The NMOS capacitors are 80 fF larger than the PMOS ones, the difference between the PMOS and NMOS steering gate capacitance (about 140 fF against 60 fF), so the two time constants stay together and the arrays follow VC together. The filter capacitance is kept small on purpose. A line that is turning off is pulled only by its own diode, whose current falls as the line moves, so a 1 pF capacitor left the idle lines and the branch nodes moving for microseconds after a sweep (doc/failures.md).
 
-The lines cost I0/10 in the arrays and I0/20 in the copies (up to 24 uA at the high-gain end), paid for by the floor references (each had taken a full I_span) and by a 2.5 uA bias input in csbn_ca, which had burnt 10 uA to make a 0.5 uA cascode bias. The power testbench gives 2.379 mW at tt (`signoff sim signoff/tgc.toml power --corner tt`, commit of this network).
+The lines cost I0/10 in the arrays and I0/20 in the copies (up to 24 uA at the high-gain end), paid for by the floor references (each had taken a full I_span) and by a 2.5 uA bias input in csbn_ca, which had burnt 10 uA to make a 0.5 uA cascode bias. The power testbench gives 2.385 mW at tt with the line resistors of the next section (`signoff sim signoff/tgc.toml power --corner tt --samples 0`, commit e66965f, extracted core), against 2.375 mW without them.
+
+## Lines that hold the gm ratio
+
+The 10 MHz share of a branch is the gm ratio of its two steering devices, and in the drawn core these sit in moderate inversion. The gm of a device is proportional to its normalised inversion charge q, while its current goes as q^2 + q. Lines that copy the cascade's current ratio therefore leave a gm ratio nearer to one than the current ratio, and more so at a larger I0. With plain line diodes the 10 MHz share of TIA intervals 1 and 4 moved by 0.042 between the lowest and highest I0 plateau (split testbench at tt, commit 8997911).
+
+Every line diode stands on 6.9 kohm of rppd in its source, on the PMOS and NMOS lines alike. The drop is the line current times the resistor, at most 55 mV, so it adds gate drive in proportion to the line's own fraction of I0. The gate level that makes q follow the fractions is n UT (2 q + ln q) above the common source, and the resistor supplies its linear term while the diode gives the logarithm. The current ratio of the steering devices then spreads as I0 rises (plateau_shift_dc_max 0.020, on purpose) and their gm ratio stays put. The drop grows linearly with I0 and the charge more slowly, so the value balances the lowest and the highest plateau. It was chosen for the least worst case over tt, ss_cold and ff_hot, and the I0 arrays were left as they were, because the resistor also takes up their moderate-inversion error (doc/failures.md, attempts 2 and 3).
 
 ## Split testbench
 
@@ -37,21 +43,23 @@ A transition's figure is the largest distance of its 10 MHz share from the desig
 
 ## Results
 
-Split testbench at tt (`signoff sim signoff/tgc.toml split --corner tt --samples 0`) on this network (commit 9b6b3e5), against the fixed line current of the previous network (commit 52764a4):
+Split testbench at tt (`signoff sim signoff/tgc.toml split --corner tt --samples 0`, schematic) on this network (commit e66965f), against the same lines on plain diodes (commit 9b6b3e5) and the fixed line current of the previous network (commit 52764a4):
 
-| figure | fixed line current | lines that follow I0 |
-|---|---|---|
-| tia_split_dev_1 / 2 / 3 / 4 | 0.168 / 0.200 / 0.234 / 0.244 | 0.236 / 0.249 / 0.261 / 0.248 |
-| tia_dc_dev_1 / 2 / 3 / 4 | 0.105 / 0.133 / 0.168 / 0.183 | 0.138 / 0.148 / 0.156 / 0.141 |
-| plateau_shift_max (10 MHz share) / plateau_shift_dc_max | 0.10 to 0.15 / not measured | 0.042 / 0.019 |
-| np_split_dc_max / np_split_10m_max, I0 from dynbias | not measured | 0.0067 / 0.012 |
-| the same with I0 on its lowest / highest plateau (np_split_dc_lo, _10m_lo / _dc_hi, _10m_hi) | not measured | 0.0067, 0.0093 / 0.0053, 0.013 |
-| branch_imbalance_ua | not measured | 0.94 |
-| np_lag_ns_max / np_lag_imbalance_ua (at 0.12 V/us) | not measured | 140 ns / 0.86 uA |
-| stage_diff_max (TIA against CA) | 0.071 | 0.137 |
-| split_dev_max | 0.244 | 0.248 |
+| figure | fixed line current | lines that follow I0, plain diodes | the same on 6.9 kohm |
+|---|---|---|---|
+| tia_split_dev_1 / 2 / 3 / 4 | 0.168 / 0.200 / 0.234 / 0.244 | 0.236 / 0.249 / 0.261 / 0.248 | 0.203 / 0.211 / 0.214 / 0.181 |
+| tia_dc_dev_1 / 2 / 3 / 4 | 0.105 / 0.133 / 0.168 / 0.183 | 0.138 / 0.148 / 0.156 / 0.141 | 0.110 / 0.112 / 0.109 / 0.077 |
+| plateau_shift_max (10 MHz share) / plateau_shift_dc_max | 0.10 to 0.15 / not measured | 0.042 / 0.019 | 0.0076 / 0.020 |
+| np_split_dc_max / np_split_10m_max, I0 from dynbias | not measured | 0.0067 / 0.012 | 0.0044 / 0.022 |
+| the same with I0 on its lowest / highest plateau (np_split_dc_lo, _10m_lo / _dc_hi, _10m_hi) | not measured | 0.0067, 0.0093 / 0.0053, 0.013 | 0.0032, 0.012 / 0.0054, 0.023 |
+| branch_imbalance_ua | not measured | 0.94 | 0.65 |
+| np_lag_ns_max / np_lag_imbalance_ua (at 0.12 V/us) | not measured | 140 ns / 0.86 uA | 74 ns / 0.81 uA |
+| stage_diff_max (TIA against CA) | 0.071 | 0.137 | 0.105 |
+| split_dev_max | 0.244 | 0.248 | 0.203 |
 
-The plateau shift fell by a factor of three but is still above the 0.03 of the own row plateau_shift. The lag figure is largest in the tails of a transition, where the line current is tens of nA and the line diode's 1/gm, not the filter resistor, sets the lag. In the middle of a transition the two arrays lag VC by 170 to 540 ns and differ by 3 to 25 ns, the PMOS array lagging, so the 15 ns that the plan allows is kept at some points and not at others. The DC fractions are now the cascade's own at every I0, which are wider than the old lines made them at the low-gain plateau, so interval 1 and the difference to the CA moved away from the ramp. Both are shapes of the transitions, which the staggered stages and the trim that follows the circuit address next.
+The lines that follow I0 cut the plateau shift by a factor of three, and the line resistors take it to 0.0076 at tt, 0.0127 at ss_cold and 0.0117 at ff_hot, under the 0.03 of the own row plateau_shift. On plain diodes the DC fractions were the cascade's own at every I0, wider than the old lines made them at the low-gain plateau, so interval 1 and the difference to the CA moved away from the ramp. The resistors narrow the transitions again, so the DC fractions and the 10 MHz shares lie nearer the ramp than on plain diodes. The NMOS against the PMOS share at 10 MHz moved the other way, because the same drop spreads the PMOS steering devices' gm ratio less. What is left is the shape of the transitions, which the staggered stages and the trim that follows the circuit address next.
+
+np_lag_ns_max is taken where line 2 turns from rising to falling (VC = 0.6 V at tt, with and without the resistors). There its response to VC is about a tenth of its largest and its phase is poorly defined, so the figure moves more than the lag it stands for. np_lag_imbalance_ua weighs the delay by the line's slope and is the steadier figure. With the line resistors it is 0.81, 0.64 and 0.94 uA at tt, ss_cold and ff_hot. In the middle of line 5's transition the PMOS line lags the NMOS line by 13 ns at tt, 6 ns at ss_cold and 16 ns at ff_hot. The rise of the imbalance at ff_hot (0.76 uA on plain diodes, run by hand on a reduced copy of the split circuit) comes from the steeper lines, not from a longer delay.
 
 ## Laws tried and set aside
 
@@ -68,4 +76,5 @@ The two middle rows were cut on branches of this work and are not in the netlist
 
 - A share that follows a ramp with sharp corners within 0.03 needs transitions whose tails end within about 20 mV of the interval ends. A degenerated pair has tails of about 3 n UT.
 - In the cascade the tail of pair k+1 is the up current of pair k, which is only about 65% of its final value where interval k+1 starts, so each TIA transition is narrow while it turns on and wide while it finishes.
-- The 10 MHz share still moves by about 0.035 between the I0 plateaus although the DC fractions follow I0. The steering devices sit in moderate inversion, and their gm/Id at a given fraction changes with I0.
+- The line resistors hold the 10 MHz share between the lowest and highest I0 plateau to within 0.013 at the three corners, and the DC fractions now spread with I0 on purpose. The resistor is rppd, so its value follows its own corner and temperature rather than the steering devices' inversion.
+- The NMOS and PMOS filter time constants drift apart over the cmim corners (the delay in the middle of a transition is 6 to 16 ns), which sets np_lag_imbalance_ua at ff_hot.
