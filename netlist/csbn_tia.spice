@@ -56,17 +56,27 @@ XMb4 vps4 w4 i0c vss sg13_hv_nmos w=80u l=1u ng=8
 XMb5 vps5 w5 i0c vss sg13_hv_nmos w=80u l=1u ng=8
 
 * PMOS LINES
-* Diodes at the density of the PMOS steering devices (80 um at I0), so the
-* PMOS array divides I0 as the I0 arrays divide I0/10 at every plateau.
-XMdp1 vpr1 vpr1 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMdp2 vpr2 vpr2 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMdp3 vpr3 vpr3 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMdp4 vpr4 vpr4 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMdp5 vpr5 vpr5 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+* Diodes at the density of the PMOS steering devices (80 um at I0), each on
+* 6.9 kohm of rppd. A plain diode makes the steering devices copy the current
+* ratio of the I0 arrays, and in moderate inversion their gm ratio, which sets
+* the 10 MHz share, then moves with I0. The resistor adds gate drive in
+* proportion to the line current, so the current ratio spreads as I0 rises and
+* the gm ratio stays put between the I0 plateaus.
+XMdp1 vpr1 vpr1 sp1 vdd sg13_hv_pmos w=4u l=1u   ; a twentieth of XMp in tia_core, for its share of I0/20
+XMdp2 vpr2 vpr2 sp2 vdd sg13_hv_pmos w=4u l=1u
+XMdp3 vpr3 vpr3 sp3 vdd sg13_hv_pmos w=4u l=1u
+XMdp4 vpr4 vpr4 sp4 vdd sg13_hv_pmos w=4u l=1u
+XMdp5 vpr5 vpr5 sp5 vdd sg13_hv_pmos w=4u l=1u
+XRsp1 vfoot_p sp1 vss rppd w=0.5u l=13.2u      ; 6.9 kohm, 55 mV at the highest I0 plateau
+XRsp2 vfoot_p sp2 vss rppd w=0.5u l=13.2u
+XRsp3 vfoot_p sp3 vss rppd w=0.5u l=13.2u
+XRsp4 vfoot_p sp4 vss rppd w=0.5u l=13.2u
+XRsp5 vfoot_p sp5 vss rppd w=0.5u l=13.2u
 
 * NMOS LINES
 * Array b's currents are turned by diodes and copies into diodes at the
-* density of the NMOS steering devices (40 um at I0).
+* density of the NMOS steering devices (40 um at I0), on the same source
+* resistors as the PMOS lines.
 XMds1 vps1 vps1 vfoot_p vdd sg13_hv_pmos w=4u l=1u
 XMds2 vps2 vps2 vfoot_p vdd sg13_hv_pmos w=4u l=1u
 XMds3 vps3 vps3 vfoot_p vdd sg13_hv_pmos w=4u l=1u
@@ -77,11 +87,16 @@ XMc2 vnr2 vps2 vfoot_p vdd sg13_hv_pmos w=4u l=1u
 XMc3 vnr3 vps3 vfoot_p vdd sg13_hv_pmos w=4u l=1u
 XMc4 vnr4 vps4 vfoot_p vdd sg13_hv_pmos w=4u l=1u
 XMc5 vnr5 vps5 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMdn1 vnr1 vnr1 vfoot_n vss sg13_hv_nmos w=2u l=1u
-XMdn2 vnr2 vnr2 vfoot_n vss sg13_hv_nmos w=2u l=1u
-XMdn3 vnr3 vnr3 vfoot_n vss sg13_hv_nmos w=2u l=1u
-XMdn4 vnr4 vnr4 vfoot_n vss sg13_hv_nmos w=2u l=1u
-XMdn5 vnr5 vnr5 vfoot_n vss sg13_hv_nmos w=2u l=1u
+XMdn1 vnr1 vnr1 sn1 vss sg13_hv_nmos w=2u l=1u   ; a twentieth of XMn in tia_core, for its share of I0/20
+XMdn2 vnr2 vnr2 sn2 vss sg13_hv_nmos w=2u l=1u
+XMdn3 vnr3 vnr3 sn3 vss sg13_hv_nmos w=2u l=1u
+XMdn4 vnr4 vnr4 sn4 vss sg13_hv_nmos w=2u l=1u
+XMdn5 vnr5 vnr5 sn5 vss sg13_hv_nmos w=2u l=1u
+XRsn1 sn1 vfoot_n vss rppd w=0.5u l=13.2u      ; 6.9 kohm, as the PMOS lines
+XRsn2 sn2 vfoot_n vss rppd w=0.5u l=13.2u
+XRsn3 sn3 vfoot_n vss rppd w=0.5u l=13.2u
+XRsn4 sn4 vfoot_n vss rppd w=0.5u l=13.2u
+XRsn5 sn5 vfoot_n vss rppd w=0.5u l=13.2u
 
 * LINE FILTERS
 * 330 kohm and about 0.4 pF with the gates on every line, a pole near
