@@ -217,7 +217,8 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 ## Branch node at the top of the trimmed sweep (attempt 1 of 3 on the staggered network)
 - Seen: sweep testbench at ss_cold (run by hand on the staggered network, codes 4 and 4): branch_excursion_mv 552 at VC = 1.5 V, branch 5, against 540 mV (488 mV on the aligned network). With the narrower 0.50 to 1.25 V strings it was 552 to 589 mV, and 529 to 536 mV with the interpolation string at 130 or 182 kohm.
 - Cause: static. The TIA's intervals end half an outer interval below the ladder's high end, so at VC = 1.5 V the TIA has finished its last transition and branch 5 conducts alone, as it does at every gain end. The common-mode loop holds the mean of the five branch nodes, and the four idle nodes sit below it, so the conducting node sits about 550 mV above cm_avg. On the aligned network two branches still shared I0 at 1.5 V. The row compares this distance from cm_avg with 540 mV, the room that op_mid printed at ss_cold measured from the operating level, which already holds the static offset.
-- Not mended. Next: idle branch nodes held nearer cm_avg (the 1 Mohm averaging resistors of tia_bias set how far they drift), which would also shorten the idle nodes' start-up.
+- Not mended by this step itself. Next: idle branch nodes held nearer cm_avg (the 1 Mohm averaging resistors of tia_bias set how far they drift), which would also shorten the idle nodes' start-up.
+- Mended by the line diodes on source resistors (section "Lines that hold the gm ratio" of doc/steering.md): the sweep testbench at ss_cold gives 338 mV on the staggered network (run by hand on a copy of 4abb374), because the NMOS and PMOS arrays now leave less current in the idle branch nodes.
 
 ## Gain error in one mismatch sample (attempt 1 of 3 on the staggered network)
 - Seen: `.ci/run` on a clean clone of 650f820, trim testbench at tt with 20 mismatch samples: 19 samples give 0.51 to 0.88 dB after trim, sample 17 gives 1.43 dB (2.79 dB at 5 MHz). Its gain rises 2.4 dB per 50 mV between VC = 1.15 and 1.25 V against about 1.3 dB elsewhere. The same sample on the previous commit stopped the trim testbench, because the shape fit that ran on every sample did not converge on its sweep (the fit now runs only at the corners).

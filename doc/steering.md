@@ -50,7 +50,7 @@ The TIA's gate lines no longer come from diodes at a fixed current. They follow 
 
 Both steering arrays then run at the density of their own diodes at every I0, so M1's and M2's drains stay within the drop of the line resistors (next section, at most 55 mV) of vfoot_n and vfoot_p over the whole control range, and the two arrays divide I0 alike.
 
-Each line reaches its steering gates through 330 kohm of rhigh with about 0.4 pF of cmim and gate (a pole near 1.2 MHz), which keeps the lines' noise out of the 10 MHz band. The NMOS and PMOS lines are filtered after they part, and each is made from its own I0 array, so neither line is a copy of the other taken behind a filter. The NMOS capacitors are 80 fF larger than the PMOS ones, the difference between the PMOS and NMOS steering gate capacitance (about 140 fF against 60 fF), so the two time constants stay together and the arrays follow VC together. The filter capacitance is kept small on purpose. A line that is turning off is pulled only by its own diode, whose current falls as the line moves, so a 1 pF capacitor left the idle lines and the branch nodes moving for microseconds after a sweep (doc/failures.md).
+Each line reaches its steering gates through 330 kohm of rhigh with about 0.4 pF of cmim and gate (a pole near 1.2 MHz), which keeps the lines' noise out of the 10 MHz band. The NMOS and PMOS lines are filtered after they part, and each is made from its own I0 array, so neither line is a copy of the other taken behind a filter. The NMOS capacitors are 115 fF larger than the PMOS ones (the difference between the PMOS and NMOS steering gate capacitance, about 140 fF against 60 fF, and the difference in wiring), so the two time constants stay together and the arrays follow VC together. The filter capacitance is kept small on purpose. A line that is turning off is pulled only by its own diode, whose current falls as the line moves, so a 1 pF capacitor left the idle lines and the branch nodes moving for microseconds after a sweep (doc/failures.md).
 
 The lines cost I0/10 in the arrays and I0/20 in the copies (up to 24 uA at the high-gain end), paid for by the floor references (each had taken a full I_span) and by a 2.5 uA bias input in csbn_ca, which had burnt 10 uA to make a 0.5 uA cascode bias. The power testbench gives 2.385 mW at tt with the line resistors of the next section (`signoff sim signoff/tgc.toml power --corner tt --samples 0`, commit e66965f, extracted core), against 2.375 mW without them.
 
@@ -85,7 +85,7 @@ Split testbench at tt (`signoff sim signoff/tgc.toml split --corner tt --samples
 | stage_diff_max (TIA against CA) | 0.071 | 0.137 | 0.105 |
 | split_dev_max | 0.244 | 0.248 | 0.203 |
 
-The lines that follow I0 cut the plateau shift by a factor of three, and the line resistors take it to 0.0076 at tt, 0.0127 at ss_cold and 0.0117 at ff_hot, under the 0.03 of the own row plateau_shift. On plain diodes the DC fractions were the cascade's own at every I0, wider than the old lines made them at the low-gain plateau, so interval 1 and the difference to the CA moved away from the ramp. The resistors narrow the transitions again, so the DC fractions and the 10 MHz shares lie nearer the ramp than on plain diodes. The NMOS against the PMOS share at 10 MHz moved the other way, because the same drop spreads the PMOS steering devices' gm ratio less. What is left is the shape of the transitions, which the staggered stages and the trim that follows the circuit address next.
+The lines that follow I0 cut the plateau shift by a factor of three, and the line resistors take it to 0.0076 at tt, 0.0127 at ss_cold and 0.0117 at ff_hot, under the 0.03 of the own row plateau_shift. On plain diodes the DC fractions were the cascade's own at every I0, wider than the old lines made them at the low-gain plateau, so interval 1 and the difference to the CA moved away from the ramp. The resistors narrow the transitions again, so the DC fractions and the 10 MHz shares lie nearer the ramp than on plain diodes. The NMOS against the PMOS share at 10 MHz moved the other way, because the same drop spreads the PMOS steering devices' gm ratio less. What is left is the shape of the transitions, which the staggered stages and the trim law take into account (section Staggered stages).
 
 np_lag_ns_max is taken where line 2 turns from rising to falling (VC = 0.6 V at tt, with and without the resistors). There its response to VC is about a tenth of its largest and its phase is poorly defined, so the figure moves more than the lag it stands for. np_lag_imbalance_ua weighs the delay by the line's slope and is the steadier figure. With the line resistors it is 0.81, 0.64 and 0.94 uA at tt, ss_cold and ff_hot. In the middle of line 5's transition the PMOS line lags the NMOS line by 13 ns at tt, 6 ns at ss_cold and 16 ns at ff_hot. The rise of the imbalance at ff_hot (0.76 uA on plain diodes, run by hand on a reduced copy of the split circuit) comes from the steeper lines, not from a longer delay.
 
