@@ -1,6 +1,6 @@
 # Sign-off run
 
-`.ci/run` on a clean clone of commit 6ba691e, empty HOME, 8 cores, 27m2.200s wall time
+`.ci/run` on a clean clone of commit e3b901a, empty HOME, 8 cores, 21m1.000s wall time
 
 Verdicts, one a configuration (signoff/tgc.toml, then signoff/tia.toml):
 
