@@ -1,7 +1,7 @@
 * SUPPLIES AND REFERENCES
 * The real bias block and ladder give every level, so each corner sees its own
-* references. The codes are those that trim picks at tt, so the transitions
-* are measured on a ladder of the width that the channel runs on.
+* references. The codes 3 and 9 lie next to those that trim picks at tt, so the
+* transitions are measured on a ladder of the width that the channel runs on.
 vsupply vdd 0 dc {vdd}
 vcontrol vc_src 0 dc {vcv} ac 0
 Rcontrol vc_src vc 1k

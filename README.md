@@ -80,7 +80,7 @@ Every operating point of the channel is found by ngspice without its transient f
 
 ### Run times
 
-`.ci/run` on a clean clone of commit 6ba691e, empty HOME, 8 cores: 27 min 2 s wall time, 160 min of CPU time in all, with one other ngspice job of about two processes running on the machine for the whole run. Its verdicts were SIGNOFF OPEN for signoff/tgc.toml (every row not met stands in `signoff/pending`) and SIGNOFF PASS for signoff/tia.toml, the lock check passed for both, and every planted fault was caught (divider1_cout_short and model_pole_radians in tgc.toml, cin_to_neighbour in tia.toml). The commits after 6ba691e change only docs, runs/ and the datasheet. The last clean runs of the aligned network took 24 min 36 s (011227c, nothing else running), 25 min 38 s (4aafbb3) and 27 min 4 s (4c460d8), so the wall time varies by about 1.5 min between runs.
+`.ci/run` on a clean clone of commit e3b901a, empty HOME, 8 cores: 21 min 1 s wall time, with two single-process ngspice runs of this work beside it for its first five minutes and nothing else after, 143 min of CPU time in all. Its verdicts were SIGNOFF OPEN for signoff/tgc.toml (every row not met stands in `signoff/pending`) and SIGNOFF PASS for signoff/tia.toml, the lock check passed for both, and every planted fault was caught (divider1_cout_short and model_pole_radians in tgc.toml, cin_to_neighbour in tia.toml). The commits after e3b901a change only docs, runs/ and the datasheet. The run before it, on 6ba691e with the line diodes not yet on their resistors, took 27 min 2 s with another ngspice job running beside it. The last clean runs of the aligned network took 24 min 36 s (011227c), 25 min 38 s (4aafbb3) and 27 min 4 s (4c460d8), so the wall time varies between runs.
 
 With the gate lines that follow I0, no operating point of the trim testbench falls back to a power-up transient at ss_cold any more, which had made it the longest testbench (22.6 min); it now takes about 4 min a corner in CI, its 20 mismatch samples aside. The split testbench now sweeps the TIA intervals twice more with dynbias held on its I0 plateaus and runs a second ac analysis at each point, and is the longest testbench instead, at 10 to 11 min a corner in CI. The transient operating point stays switched off in the command testbenches, so a point whose operating point fails ends at once and is solved again unseeded and then from a power-up transient.
 

@@ -224,3 +224,4 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - Seen: `.ci/run` on a clean clone of 650f820, trim testbench at tt with 20 mismatch samples: 19 samples give 0.51 to 0.88 dB after trim, sample 17 gives 1.43 dB (2.79 dB at 5 MHz). Its gain rises 2.4 dB per 50 mV between VC = 1.15 and 1.25 V against about 1.3 dB elsewhere. The same sample on the previous commit stopped the trim testbench, because the shape fit that ran on every sample did not converge on its sweep (the fit now runs only at the corners).
 - Cause: in that sample the operating points of the judged sweep put branch node 3 at 0.67 to 0.82 V and branch node 4 at 2.70 to 2.82 V from VC = 0.9 to 1.25 V, against 1.2 to 2.25 V in sample 18. The NMOS and PMOS steering arrays divide I0 slightly differently in each branch (their I0 arrays, line copies and steering devices all mismatch), and a branch node takes up the difference only through its 1 Mohm averaging resistor, while the common-mode loop holds the mean of the five nodes. A difference of about a microampere therefore moves a node by about a volt, until a steering device leaves saturation and its gm, and with it the branch's share, falls.
 - Not mended. Lower averaging resistors would hold the nodes but load the branches below a few MHz (the 1 MHz gain already sits 1.3 to 2 dB under the 10 MHz gain at the high-gain end). Next: a branch-node level loop per branch, or arrays whose NMOS and PMOS sides share their devices.
+- After the line diodes went onto source resistors (e3b901a), which leave less of the NMOS-against-PMOS difference in the branch nodes (branch_imbalance_ua 0.94 to 0.65 uA at tt, sweep excursion at ss_cold 552 to 338 mV), `.ci/run` gives 0.35 to 0.93 dB over the 20 samples, a new draw because the netlist gained devices. Row gain_error_mismatch met; the cause above is not removed, only its size.

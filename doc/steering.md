@@ -28,16 +28,16 @@ The grading was chosen with the gain law of tgc/trim.py and a behavioural sweep 
 
 The trim law models each transition as a ramp whose corners are rounded (softness), stretched about its centre (stretch, in interval widths) and offset from its reference (offset, in interval widths), one shape for the TIA and one for the CA. The split testbench fits the shape to the 10 MHz shares of its blocks, and the trim testbench fits it to the channel's 10 MHz gain (tgc/trim.fit_channel_shape). The shares alone do not predict the channel: at tt they give the TIA 1.55 and the CA 1.22 interval widths (1.48 to 1.66 and 1.14 to 1.32 over the corners, split testbench in `.ci/run` on 650f820), while the channel's gain at tt was fitted within 0.05 dB rms by the TIA at 1.44 widths with corners of 0.19 and the CA at 1.01 widths with corners of 0.34, offset by +0.11 widths (trim testbench on abc8ee2, codes 3 and 10). SHAPE in tgc/trim.py holds that fit; the trim testbench prints the fit of each corner's own sweep as shape_* figures.
 
-Trim testbench on the staggered network, extracted core (`.ci/run` on a clean clone of 650f820, whose circuit is that of the kept sign-off run):
+Trim testbench on the staggered network with the line diodes on their source resistors, extracted core (`.ci/run` on a clean clone of e3b901a, the kept sign-off run):
 
 | corner | codes | gain error after trim | span |
 |---|---|---|---|
-| tt | 4, 8 | 0.51 dB | 31.1 dB |
-| ss_cold | 4, 4 | 0.68 dB | 32.0 dB |
-| ff_hot | 4, 12 | 0.50 dB | 30.6 dB |
-| 20 mismatch samples at tt | 4, 6 to 4, 10 | 0.51 to 0.88 dB in 19 samples, 1.43 dB in sample 17 | 31.1 to 31.7 dB |
+| tt | 4, 8 | 0.45 dB | 31.4 dB |
+| ss_cold | 4, 4 | 0.42 dB | 32.4 dB |
+| ff_hot | 4, 12 | 0.57 dB | 31.0 dB |
+| 20 mismatch samples at tt | 4, 6 to 4, 11 | 0.35 to 0.93 dB | |
 
-The aligned network gave 1.28, 1.79 and 1.52 dB, and 1.13 to 1.50 dB over the samples. Sample 17 is the NMOS and PMOS arrays dividing I0 differently in two branches, which drives their nodes towards the rails (doc/failures.md). The first staggered cut, with the end strings at 0.1 to 0.3 V and 1.45 to 1.85 V scaled for the wider ladder, gave 0.57 to 0.70 dB at tt, 0.75 dB at ss_cold and 0.54 dB at ff_hot (commit abc8ee2). Two variants were tried at tt and set aside: equal intervals with equal pairs (0.66 dB after trim, codes 3 and 9) and equal intervals with narrower TIA pairs (rppd of 40 um instead of 52 and 65 um, 0.68 dB). The narrower pairs moved the TIA's fitted width only from 1.70 to 1.68 interval widths. Parallel pairs in place of the cascade did not narrow it either (doc/failures.md): the width at 10 MHz comes from the steering devices in moderate inversion, not from the cascade.
+The aligned network gave 1.28, 1.79 and 1.52 dB, and 1.13 to 1.50 dB over the samples. On the staggered network with plain line diodes (`.ci/run` on 650f820) the figures were 0.51, 0.68 and 0.50 dB, and 0.51 to 0.88 dB in 19 samples with 1.43 dB in one, whose NMOS and PMOS arrays divided I0 differently enough in two branches to drive their nodes towards the rails (doc/failures.md). The line resistors leave less of that difference in the branch nodes. Fitted to the channel's gain at tt on e3b901a, the TIA's transitions are 1.36 interval widths wide (corners 0.20, offset +0.06) and the CA's 1.14 (corners 0.37, offset +0.04), narrower than with plain line diodes; SHAPE was not refitted to them. The first staggered cut, with the end strings at 0.1 to 0.3 V and 1.45 to 1.85 V scaled for the wider ladder, gave 0.57 to 0.70 dB at tt, 0.75 dB at ss_cold and 0.54 dB at ff_hot (commit abc8ee2). Two variants were tried at tt and set aside: equal intervals with equal pairs (0.66 dB after trim, codes 3 and 9) and equal intervals with narrower TIA pairs (rppd of 40 um instead of 52 and 65 um, 0.68 dB). The narrower pairs moved the TIA's fitted width only from 1.70 to 1.68 interval widths. Parallel pairs in place of the cascade did not narrow it either (doc/failures.md): the width at 10 MHz comes from the steering devices in moderate inversion, not from the cascade.
 
 ## Gate lines that follow I0
 
