@@ -135,7 +135,7 @@ Findings R1 to R11 came from reading the plan against the requirements before an
    * - D2
      - rppd +10%, CA staggered upward: the lowest reachable low end is 0.11 V, so the CA is flat at VC = 0.3 V for every code pair, and the best ladder (0.06 to 1.61 V) pins triml at 0. rppd -10%, CA staggered downward: the best high end is 1.74 V, but trimh = 15 reaches 1.665 V. With the codes pinned, the ideal law and shape give 0.49 to 0.69 dB against the 0.45 dB of the budget.
      - serious
-     - The end strings are re-ranged for the staggered law (0.02 to 0.32 V and 1.40 to 2.10 V at the nominal rppd), and a chosen code of 0 or 15 fails an own row. The trim picks code_low 4 at every corner and in every mismatch sample, and code_high 4 at ss_cold (rppd high) to 12 at ff_hot (rppd low), so every chosen code keeps at least three codes of room (``.ci/run`` on e3b901a).
+     - The end strings are re-ranged for the staggered law (0.02 to 0.32 V and 1.40 to 2.10 V at the nominal rppd), and a chosen code of 0 or 15 fails an own row. The trim picks code_low 4 or 5 at every corner and in every mismatch sample, and code_high 4 at ss_cold (rppd high) to 12 at ff_hot (rppd low), so every chosen code keeps at least three codes of room (``.ci/run`` on e3b901a).
      - own rows trim_codes_inside and trim_codes_inside_mismatch on the figure code_inside of the ``trim`` testbench, at every corner and mismatch sample.
    * - D3
      - ss_cold, control sweep at 0.12 V/us, last interval (I0 88 to 147 uA): with a 1 MHz filter on every line and the PMOS lines made from filtered NMOS lines, the PMOS split trails the NMOS split by about 0.05. That leaves 4.4 to 7.4 uA of opposite sign in the two conducting branch nodes, which the common-mode loop cannot remove because it senses their sum, and at about 170 kohm a node moves 0.7 to 1.2 V against about 0.4 V of room.

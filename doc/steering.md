@@ -34,8 +34,8 @@ Trim testbench on the staggered network with the line diodes on their source res
 |---|---|---|---|
 | tt | 4, 8 | 0.45 dB | 31.4 dB |
 | ss_cold | 4, 4 | 0.42 dB | 32.4 dB |
-| ff_hot | 4, 12 | 0.57 dB | 31.0 dB |
-| 20 mismatch samples at tt | 4, 6 to 4, 11 | 0.35 to 0.93 dB | |
+| ff_hot | 5, 12 | 0.57 dB | 31.0 dB |
+| 20 mismatch samples at tt | 4 or 5, 6 to 11 | 0.35 to 0.93 dB | |
 
 The aligned network gave 1.28, 1.79 and 1.52 dB, and 1.13 to 1.50 dB over the samples. On the staggered network with plain line diodes (`.ci/run` on 650f820) the figures were 0.51, 0.68 and 0.50 dB, and 0.51 to 0.88 dB in 19 samples with 1.43 dB in one, whose NMOS and PMOS arrays divided I0 differently enough in two branches to drive their nodes towards the rails (doc/failures.md). The line resistors leave less of that difference in the branch nodes. Fitted to the channel's gain at tt on e3b901a, the TIA's transitions are 1.36 interval widths wide (corners 0.20, offset +0.06) and the CA's 1.14 (corners 0.37, offset +0.04), narrower than with plain line diodes; SHAPE was not refitted to them. The first staggered cut, with the end strings at 0.1 to 0.3 V and 1.45 to 1.85 V scaled for the wider ladder, gave 0.57 to 0.70 dB at tt, 0.75 dB at ss_cold and 0.54 dB at ff_hot (commit abc8ee2). Two variants were tried at tt and set aside: equal intervals with equal pairs (0.66 dB after trim, codes 3 and 9) and equal intervals with narrower TIA pairs (rppd of 40 um instead of 52 and 65 um, 0.68 dB). The narrower pairs moved the TIA's fitted width only from 1.70 to 1.68 interval widths. Parallel pairs in place of the cascade did not narrow it either (doc/failures.md): the width at 10 MHz comes from the steering devices in moderate inversion, not from the cascade.
 
