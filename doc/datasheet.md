@@ -42,13 +42,13 @@ The ladder that sets the steering references has its own 4-bit code at each end.
 
 The ends are the reference current times rppd, so every level moves with the resistor corner.
 
-The codes and figures that this gives at each corner, over 121 VC points with the codes held (`make records-linearity` on e98c5cf, transistors with the TIA core extracted):
+The codes and figures that this gives at each corner, over 121 VC points with the codes held (`make records-linearity` on 02bdeb2, transistors with the TIA core extracted):
 
 | run | code_low | code_high | span_db | error_db | error_5m_db | error_15m_db | error_untrimmed_db | bw_least_mhz | noise_most_pa |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 4 | 8 | 31.134 | 0.51724 | 0.95672 | 0.5217 | 1.2064 | 37.056 | 18.18 |
-| ss_cold | 4 | 4 | 31.952 | 0.68276 | 1.212 | 0.54489 | 1.5769 | 34.564 | 16.199 |
-| ff_hot | 4 | 12 | 30.61 | 0.50085 | 0.80796 | 0.50294 | 1.3429 | 40.162 | 20.852 |
+| tt | 4 | 8 | 31.372 | 0.46476 | 0.89255 | 0.47264 | 1.1114 | 36.737 | 18.177 |
+| ss_cold | 4 | 4 | 32.387 | 0.4391 | 0.90781 | 0.44644 | 1.3461 | 33.513 | 16.203 |
+| ff_hot | 5 | 12 | 30.966 | 0.60011 | 0.78813 | 0.60376 | 1.0256 | 39.858 | 21.176 |
 
 ## Results
 
@@ -119,37 +119,37 @@ The bandwidth rows read the -3 dB frequency against the 1 MHz transimpedance, as
 
 ## Records
 
-Every record below was made again on the staggered network, and each names its commit. The echo record runs the model on the narrowest ladder (codes 15 and 0), not on trimmed codes, so its envelope deviation is that of an untrimmed ladder whose rise from 0.3 to 1.5 V is close to the whole law.
+The linearity, supply and temperature, mismatch and echo records were made again on the staggered network with the line resistors. The stability record and the crossings were not: they come from the aligned network (each names its commit), before the common-mode damping capacitor, and the loop testbench in CI covers every loop since. The echo record runs the model on the narrowest ladder (codes 15 and 0), not on trimmed codes, so its envelope deviation is that of an untrimmed ladder whose rise from 0.3 to 1.5 V is close to the whole law.
 
 | record | made by | netlist | result |
 |---|---|---|---|
-| runs/linearity | `make records-linearity` on e98c5cf | transistors, core extracted | table above |
-| runs/supply_temperature | `make records-supply_temperature` on e98c5cf | transistors, core extracted | codes trimmed at 27 C and 3.3 V, judged at -10, 27 and 85 C and 3.0, 3.3 and 3.6 V |
-| runs/mismatch | `make records-mismatch` on e45c589 | transistors, core extracted | Gain-error yield: 7 of 100 samples within 1.0 dB (0 without a figure count as failed); least 0.890 dB, greatest 1.519 dB. |
-| runs/echo | `make records-echo` on e98c5cf | Verilog-A model | echo train under the 40 us ramp |
+| runs/linearity | `make records-linearity` on 02bdeb2 | transistors, core extracted | table above |
+| runs/supply_temperature | `make records-supply_temperature` on 02bdeb2 | transistors, core extracted | codes trimmed at 27 C and 3.3 V, judged at -10, 27 and 85 C and 3.0, 3.3 and 3.6 V |
+| runs/mismatch | `make records-mismatch` on 02bdeb2 | transistors, core extracted | Gain-error yield: 100 of 100 samples within 1.0 dB (0 without a figure count as failed); least 0.348 dB, greatest 0.932 dB. |
+| runs/echo | `make records-echo` on 02bdeb2 | Verilog-A model | echo train under the 40 us ramp |
 | runs/stability | `make records-stability` on d12ac11 | transistors, core extracted | the closed channel returns to its operating point after a 10 nA, 10 ns input pulse at VC = 0.1, 0.9 and 1.7 V and every corner, so no closed-loop pole lies in the right half-plane; with the TIA's common-mode loop damped (0.2 pF across Rg2 in tia_bias) the TIA return ratio has no right-half-plane pole and encircles -1 nowhere (rows tia_nyquist_*) |
 
 Gain against supply and temperature, tt, codes held:
 
 | run | code_low | code_high | span_db | error_db | error_untrimmed_db | rolloff_bow_db |
 |---|---|---|---|---|---|---|
-| tt temp=-10.0 vdd=3.0 | 4 | 8 | 31.38 | 0.59423 | 1.1289 | 1.7455 |
-| tt temp=-10.0 vdd=3.3 | 4 | 8 | 31.373 | 0.5787 | 1.1319 | 1.7569 |
-| tt temp=-10.0 vdd=3.6 | 4 | 8 | 31.349 | 0.5557 | 1.1403 | 1.7657 |
-| tt temp=27.0 vdd=3.0 | 4 | 8 | 31.133 | 0.50622 | 1.1878 | 1.691 |
-| tt temp=27.0 vdd=3.3 | 4 | 8 | 31.134 | 0.50731 | 1.191 | 1.7293 |
-| tt temp=27.0 vdd=3.6 | 4 | 8 | 31.108 | 0.51037 | 1.1979 | 1.6885 |
-| tt temp=85.0 vdd=3.0 | 4 | 8 | 30.673 | 0.56382 | 1.2801 | 1.7337 |
-| tt temp=85.0 vdd=3.3 | 4 | 8 | 30.67 | 0.56478 | 1.2827 | 1.6944 |
-| tt temp=85.0 vdd=3.6 | 4 | 8 | 30.649 | 0.56724 | 1.2881 | 1.6587 |
+| tt temp=-10.0 vdd=3.0 | 4 | 8 | 31.682 | 0.38271 | 1.0312 | 2.1264 |
+| tt temp=-10.0 vdd=3.3 | 4 | 8 | 31.672 | 0.38343 | 1.0336 | 2.1313 |
+| tt temp=-10.0 vdd=3.6 | 4 | 8 | 31.645 | 0.38693 | 1.0413 | 2.1288 |
+| tt temp=27.0 vdd=3.0 | 4 | 8 | 31.372 | 0.44668 | 1.109 | 2.0015 |
+| tt temp=27.0 vdd=3.3 | 4 | 8 | 31.372 | 0.4472 | 1.1114 | 2.0328 |
+| tt temp=27.0 vdd=3.6 | 4 | 8 | 31.343 | 0.44966 | 1.1173 | 1.9767 |
+| tt temp=85.0 vdd=3.0 | 4 | 8 | 30.847 | 0.52397 | 1.2223 | 1.946 |
+| tt temp=85.0 vdd=3.3 | 4 | 8 | 30.843 | 0.52405 | 1.2236 | 1.9009 |
+| tt temp=85.0 vdd=3.6 | 4 | 8 | 30.819 | 0.5257 | 1.2277 | 1.8572 |
 
 Echo train through the model:
 
 | run | rise_db | echo_count | echo_level_dbv | envelope_dev_db |
 |---|---|---|---|---|
-| tt | 39.531 | 20 | -31.81 | 2.7961 |
-| ss_cold | 38.577 | 20 | -33.074 | 2.192 |
-| ff_hot | 39.194 | 20 | -30.056 | 3.7332 |
+| tt | 39.731 | 20 | -31.828 | 2.7525 |
+| ss_cold | 38.872 | 20 | -33.142 | 2.0896 |
+| ff_hot | 39.343 | 20 | -30.04 | 3.7363 |
 
 ## Plots
 

@@ -36,9 +36,9 @@ The model testbench (bench/model.py) fits every parameter at the corner it runs,
 
 | parameter | meaning | source |
 |---|---|---|
-| vref1 .. vref4 | ladder references | block run, v(vref1) to v(vref4) |
+| vref1 .. vref4 | the TIA's ladder references | block run, v(vref1) to v(vref4) |
 | tia_offset, tia_width, tia_cubic, tia_base (1 to 4) | TIA transitions | block run, shares of the five TIA branches; F_j is the share carried above branch j |
-| ca_offset, ca_width, ca_cubic, ca_base (1 to 4) | CA transitions | block run, output-side share of each CA unit |
+| ca_offset, ca_width, ca_cubic, ca_base (1 to 4) | CA transitions, offset against the TIA's references | block run, output-side share of each CA unit; the offset carries the stagger of the CA's own references, about half an outer interval |
 | z0 | transimpedance at y = 0 | channel ends, 10 MHz gain less the law and the pole, mean of the two ends |
 | bw_low, bw_high | pole at y = -1 and +1 | channel ends, -3 dB bandwidth against 1 MHz |
 | noise_low, noise_high | input noise current at y = -1 and +1 | channel ends, .noise at 10 MHz |

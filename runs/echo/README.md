@@ -2,7 +2,7 @@
 
 a 40 us receive ramp (VC 0.3 to 1.5 V) with a three-tone echo train (7, 10 and 13 MHz) that decays as the model's gain rises, through the Verilog-A model fitted at each corner; the envelope deviation of the echo peaks from their mean.
 
-Made by `make records-echo` (bench/records.py) on commit e98c5cf, recorded 2026-12-21 23:27 UTC, 2.9 min wall. Netlist: Verilog-A model, fitted from transistor runs (Schematic of bias, ladder, csbn_pair, csbn_tia, dynbias and 4 more). Exit status 0 (signoff sim exits 1 when a row is missed).
+Made by `make records-echo` (bench/records.py) on commit 02bdeb2, recorded 2026-12-22 00:11 UTC, 3.8 min wall. Netlist: Verilog-A model, fitted from transistor runs (Schematic of bias, ladder, csbn_pair, csbn_tia, dynbias and 4 more). Exit status 0 (signoff sim exits 1 when a row is missed).
 
 ```
 $ signoff sim bench/records.toml echo --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/records/echo
@@ -10,9 +10,9 @@ $ signoff sim bench/records.toml echo --corner tt,ss_cold,ff_hot --samples 0 -j 
 
 | run | rise_db | echo_count | echo_level_dbv | envelope_dev_db |
 |---|---|---|---|---|
-| tt | 39.531 | 20 | -31.81 | 2.7961 |
-| ss_cold | 38.577 | 20 | -33.074 | 2.192 |
-| ff_hot | 39.194 | 20 | -30.056 | 3.7332 |
+| tt | 39.731 | 20 | -31.828 | 2.7525 |
+| ss_cold | 38.872 | 20 | -33.142 | 2.0896 |
+| ff_hot | 39.343 | 20 | -30.04 | 3.7363 |
 
 Curves: ff_hot_echo.csv, ss_cold_echo.csv, tt_echo.csv.
 
