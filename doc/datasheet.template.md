@@ -63,7 +63,7 @@ The bandwidth rows read the -3 dB frequency against the 1 MHz transimpedance, as
 
 ## Records
 
-The linearity, supply and temperature, mismatch and echo records were made again on the staggered network with the line resistors. The stability record and the crossings were not: they come from the aligned network (each names its commit), before the common-mode damping capacitor, and the loop testbench in CI covers every loop since. The echo record runs the model on the narrowest ladder (codes 15 and 0), not on trimmed codes, so its envelope deviation is that of an untrimmed ladder whose rise from 0.3 to 1.5 V is close to the whole law.
+The linearity, supply and temperature, mismatch and echo records and the crossings were made again on the staggered network with the line resistors. The stability record was not: it comes from the aligned network (it names its commit), before the common-mode damping capacitor, and the loop testbench in CI covers every loop since. The echo record runs the model on the narrowest ladder (codes 15 and 0), not on trimmed codes, so its envelope deviation is that of an untrimmed ladder whose rise from 0.3 to 1.5 V is close to the whole law.
 
 | record | made by | netlist | result |
 |---|---|---|---|
