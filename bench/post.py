@@ -59,25 +59,6 @@ def noise():
     show("in_groups_pa", np.sqrt(sum(power.values())) * 1e12)
 
 
-# POWER
-
-def power():
-    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not np.isfinite(vdd):
-        raise DataError("SIGNOFF_VDD is not set")
-    worst = []
-    for point in (0.1, 0.9, 1.7):
-        data = vectors(f"power_{point:g}")
-        time, current = data["time"], data["isupply"]
-        window = time >= time[-1] - 1e-6
-        if window.sum() < 10:
-            raise DataError(f"power_{point:g}: too few points in the last microsecond")
-        mean = np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
-        show(f"p_mw_{tag(point)}", vdd * mean * 1e3)
-        worst.append(vdd * mean * 1e3)
-    show("p_mw", max(worst))
-
-
 # STARTUP
 
 def startup():
@@ -173,7 +154,7 @@ def op(expected):
 
 
 if __name__ == "__main__":
-    steps = {"op": op, "csbn": csbn, "noise": noise, "power": power, "startup": startup}
+    steps = {"op": op, "csbn": csbn, "noise": noise, "startup": startup}
     if len(sys.argv) < 2 or sys.argv[1] not in steps:
         raise SystemExit(f"usage: post.py {{{','.join(steps)}}} [arguments]")
     steps[sys.argv[1]](*sys.argv[2:])
