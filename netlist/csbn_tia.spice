@@ -20,16 +20,16 @@ Xp4 vdd vss vc vref4 tail4 nbias ncas q5 q4 csbn_pair rlen=65u
 
 * CASCADE FRACTIONS
 * Each cascade line is copied into a weak-inversion diode on vfoot_n.
-XMq1 q1 q1 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMq2 q2 q2 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMq3 q3 q3 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMq4 q4 q4 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMq5 q5 q5 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMh1 w1 q1 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMh2 w2 q2 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMh3 w3 q3 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMh4 w4 q4 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMh5 w5 q5 vfoot_p vdd sg13_hv_pmos w=4u l=1u
+XMq1 q1 q1 vfoot_p vdd sg13_hv_pmos w=8u l=2u        ; long for matching, see PMOS LINES
+XMq2 q2 q2 vfoot_p vdd sg13_hv_pmos w=8u l=2u
+XMq3 q3 q3 vfoot_p vdd sg13_hv_pmos w=8u l=2u
+XMq4 q4 q4 vfoot_p vdd sg13_hv_pmos w=8u l=2u
+XMq5 q5 q5 vfoot_p vdd sg13_hv_pmos w=8u l=2u
+XMh1 w1 q1 vfoot_p vdd sg13_hv_pmos w=8u l=2u
+XMh2 w2 q2 vfoot_p vdd sg13_hv_pmos w=8u l=2u
+XMh3 w3 q3 vfoot_p vdd sg13_hv_pmos w=8u l=2u
+XMh4 w4 q4 vfoot_p vdd sg13_hv_pmos w=8u l=2u
+XMh5 w5 q5 vfoot_p vdd sg13_hv_pmos w=8u l=2u
 XMw1 w1 w1 vfoot_n vss sg13_hv_nmos w=80u l=1u ng=8   ; 0.05 uA a square at most
 XMw2 w2 w2 vfoot_n vss sg13_hv_nmos w=80u l=1u ng=8
 XMw3 w3 w3 vfoot_n vss sg13_hv_nmos w=80u l=1u ng=8
@@ -62,41 +62,47 @@ XMb5 vps5 w5 i0c vss sg13_hv_nmos w=80u l=1u ng=8
 * the 10 MHz share, then moves with I0. The resistor adds gate drive in
 * proportion to the line current, so the current ratio spreads as I0 rises and
 * the gm ratio stays put between the I0 plateaus.
-XMdp1 vpr1 vpr1 sp1 vdd sg13_hv_pmos w=4u l=1u   ; a twentieth of XMp in tia_core, for its share of I0/20
-XMdp2 vpr2 vpr2 sp2 vdd sg13_hv_pmos w=4u l=1u
-XMdp3 vpr3 vpr3 sp3 vdd sg13_hv_pmos w=4u l=1u
-XMdp4 vpr4 vpr4 sp4 vdd sg13_hv_pmos w=4u l=1u
-XMdp5 vpr5 vpr5 sp5 vdd sg13_hv_pmos w=4u l=1u
-XRsp1 vfoot_p sp1 vss rppd w=0.5u l=13.2u      ; 6.9 kohm, 55 mV at the highest I0 plateau
-XRsp2 vfoot_p sp2 vss rppd w=0.5u l=13.2u
-XRsp3 vfoot_p sp3 vss rppd w=0.5u l=13.2u
-XRsp4 vfoot_p sp4 vss rppd w=0.5u l=13.2u
-XRsp5 vfoot_p sp5 vss rppd w=0.5u l=13.2u
+*
+* Every line diode, copy and resistor from here to the filters, and the
+* cascade copies above, has four times the area that its W/L needs. A few mV
+* of error between an NMOS and a PMOS line leaves about 1 uA in the branch
+* node, which only its sense resistor and the steering devices' output
+* resistance hold, so at 3.0 V and -10 C the node can reach triode.
+XMdp1 vpr1 vpr1 sp1 vdd sg13_hv_pmos w=8u l=2u   ; W/L a twentieth of XMp in tia_core, for its share of I0/20
+XMdp2 vpr2 vpr2 sp2 vdd sg13_hv_pmos w=8u l=2u
+XMdp3 vpr3 vpr3 sp3 vdd sg13_hv_pmos w=8u l=2u
+XMdp4 vpr4 vpr4 sp4 vdd sg13_hv_pmos w=8u l=2u
+XMdp5 vpr5 vpr5 sp5 vdd sg13_hv_pmos w=8u l=2u
+XRsp1 vfoot_p sp1 vss rppd w=1u l=26.4u      ; 6.9 kohm, 55 mV at the highest I0 plateau
+XRsp2 vfoot_p sp2 vss rppd w=1u l=26.4u
+XRsp3 vfoot_p sp3 vss rppd w=1u l=26.4u
+XRsp4 vfoot_p sp4 vss rppd w=1u l=26.4u
+XRsp5 vfoot_p sp5 vss rppd w=1u l=26.4u
 
 * NMOS LINES
 * Array b's currents are turned by diodes and copies into diodes at the
 * density of the NMOS steering devices (40 um at I0), on the same source
 * resistors as the PMOS lines.
-XMds1 vps1 vps1 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMds2 vps2 vps2 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMds3 vps3 vps3 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMds4 vps4 vps4 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMds5 vps5 vps5 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMc1 vnr1 vps1 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMc2 vnr2 vps2 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMc3 vnr3 vps3 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMc4 vnr4 vps4 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMc5 vnr5 vps5 vfoot_p vdd sg13_hv_pmos w=4u l=1u
-XMdn1 vnr1 vnr1 sn1 vss sg13_hv_nmos w=2u l=1u   ; a twentieth of XMn in tia_core, for its share of I0/20
-XMdn2 vnr2 vnr2 sn2 vss sg13_hv_nmos w=2u l=1u
-XMdn3 vnr3 vnr3 sn3 vss sg13_hv_nmos w=2u l=1u
-XMdn4 vnr4 vnr4 sn4 vss sg13_hv_nmos w=2u l=1u
-XMdn5 vnr5 vnr5 sn5 vss sg13_hv_nmos w=2u l=1u
-XRsn1 sn1 vfoot_n vss rppd w=0.5u l=13.2u      ; 6.9 kohm, as the PMOS lines
-XRsn2 sn2 vfoot_n vss rppd w=0.5u l=13.2u
-XRsn3 sn3 vfoot_n vss rppd w=0.5u l=13.2u
-XRsn4 sn4 vfoot_n vss rppd w=0.5u l=13.2u
-XRsn5 sn5 vfoot_n vss rppd w=0.5u l=13.2u
+XMds1 vps1 vps1 vfoot_p vdd sg13_hv_pmos w=8u l=2u
+XMds2 vps2 vps2 vfoot_p vdd sg13_hv_pmos w=8u l=2u
+XMds3 vps3 vps3 vfoot_p vdd sg13_hv_pmos w=8u l=2u
+XMds4 vps4 vps4 vfoot_p vdd sg13_hv_pmos w=8u l=2u
+XMds5 vps5 vps5 vfoot_p vdd sg13_hv_pmos w=8u l=2u
+XMc1 vnr1 vps1 vfoot_p vdd sg13_hv_pmos w=8u l=2u
+XMc2 vnr2 vps2 vfoot_p vdd sg13_hv_pmos w=8u l=2u
+XMc3 vnr3 vps3 vfoot_p vdd sg13_hv_pmos w=8u l=2u
+XMc4 vnr4 vps4 vfoot_p vdd sg13_hv_pmos w=8u l=2u
+XMc5 vnr5 vps5 vfoot_p vdd sg13_hv_pmos w=8u l=2u
+XMdn1 vnr1 vnr1 sn1 vss sg13_hv_nmos w=4u l=2u   ; W/L a twentieth of XMn in tia_core, for its share of I0/20
+XMdn2 vnr2 vnr2 sn2 vss sg13_hv_nmos w=4u l=2u
+XMdn3 vnr3 vnr3 sn3 vss sg13_hv_nmos w=4u l=2u
+XMdn4 vnr4 vnr4 sn4 vss sg13_hv_nmos w=4u l=2u
+XMdn5 vnr5 vnr5 sn5 vss sg13_hv_nmos w=4u l=2u
+XRsn1 sn1 vfoot_n vss rppd w=1u l=26.4u      ; 6.9 kohm, as the PMOS lines
+XRsn2 sn2 vfoot_n vss rppd w=1u l=26.4u
+XRsn3 sn3 vfoot_n vss rppd w=1u l=26.4u
+XRsn4 sn4 vfoot_n vss rppd w=1u l=26.4u
+XRsn5 sn5 vfoot_n vss rppd w=1u l=26.4u
 
 * LINE FILTERS
 * 330 kohm and about 0.4 pF with the gates on every line, a pole near
