@@ -11,7 +11,7 @@ CODES = "code_low=15 code_high=0"
 ENDS_IDEAL_DB = 20 * np.log10((11 / 3) ** 2 * (6 / 2) ** 2)
 MID_IDEAL_DB = 20 * np.log10((7 / 7) / (3 / 11) * (4 / 4) / (2 / 6))
 
-AC_BODY = ac_body("dec 40 1e5 3e8", "ac")
+AC_BODY = ac_body("dec 40 1e5 3e8", "ac", klu=True)
 
 
 def main():

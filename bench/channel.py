@@ -156,17 +156,21 @@ write settle.raw
 .endc"""
 
 
-def ac_body(sweep, name):
+def ac_body(sweep, name, klu=False):
     """The transimpedance v(out) over sweep into file name, and the operating point written for seeding.
 
     keepopinfo keeps the operating point that the ac analysis solves as its
     own plot (op1), so the point is solved once, not once by op and again by ac.
+    klu selects the KLU solver, which halves the time of a seeded operating
+    point of the whole channel; a deck that adds a noise analysis must leave
+    it out, because KLU breaks .noise.
     """
+    solver = " klu" if klu else ""
     return f"""iin 0 in dc 0 ac 1
 .control
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4 keepopinfo
+option method=gear reltol=1e-4 keepopinfo{solver}
 ac {sweep}
 let z = v(out)
 wrdata {name} z
@@ -176,7 +180,7 @@ write op.raw all
 .endc"""
 
 
-GAIN_BODY = ac_body("lin 15 1e6 15e6", "gain")
+GAIN_BODY = ac_body("lin 15 1e6 15e6", "gain", klu=True)
 
 
 def gain_sweep(corner, tag, points, codes, temp=None, vdd=None, nodeset=None):
