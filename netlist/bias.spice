@@ -14,14 +14,14 @@ XMN_LAD    lad_mid iref vss vss sg13_hv_nmos w=10u l=2u        ; 1:1 copy of the
 XMN_LADC   ib_ladder vcasn lad_mid vss sg13_hv_nmos w=10u l=0.5u ; cascode as at the input
 XMN_DYN    dyn_mid iref vss vss sg13_hv_nmos w=10u l=2u        ; 1:1 copy
 XMN_DYNC   ib_dynbias vcasn dyn_mid vss sg13_hv_nmos w=10u l=0.5u ; cascode
-XMN_TIA    tia_mid iref vss vss sg13_hv_nmos w=10u l=2u        ; 1:1 copy
-XMN_TIAC   ib_tia vcasn tia_mid vss sg13_hv_nmos w=10u l=0.5u  ; cascode
+XMN_TIA    tia_mid iref vss vss sg13_hv_nmos w=2.5u l=2u       ; 2.5 uA, a quarter, the common-mode amplifier mirrors it up
+XMN_TIAC   ib_tia vcasn tia_mid vss sg13_hv_nmos w=2.5u l=0.5u ; cascode
 XMN_CSC    csc_mid iref vss vss sg13_hv_nmos w=2.5u l=2u       ; 2.5 uA, csbn_ca only makes its cascode bias from it
 XMN_CSCC   ib_csbn_ca vcasn csc_mid vss sg13_hv_nmos w=2.5u l=0.5u ; cascode
 XMN_CA     ca_mid iref vss vss sg13_hv_nmos w=10u l=2u         ; 1:1 copy
 XMN_CAC    ib_ca vcasn ca_mid vss sg13_hv_nmos w=10u l=0.5u    ; cascode
-XMN_OUT    out_mid iref vss vss sg13_hv_nmos w=10u l=2u        ; 1:1 copy
-XMN_OUTC   ib_outbuf vcasn out_mid vss sg13_hv_nmos w=10u l=0.5u ; cascode
+XMN_OUT    out_mid iref vss vss sg13_hv_nmos w=2.5u l=2u       ; 2.5 uA, a quarter
+XMN_OUTC   ib_outbuf vcasn out_mid vss sg13_hv_nmos w=2.5u l=0.5u ; cascode
 Cwire_ib_ladder ib_ladder vss 30f                              ; estimated routing to the ladder
 Cwire_ib_dynbias ib_dynbias vss 30f                            ; estimated routing
 Cwire_ib_tia ib_tia vss 30f                                    ; estimated routing

@@ -3,8 +3,8 @@
 XMsp ispan ispan vdd vdd sg13_hv_pmos w=20u l=8u ng=2    ; ladder sinks I_span here, pair 1 tail is I_span
 XMsn nbias ispan vdd vdd sg13_hv_pmos w=0.5u l=8u          ; about I_span/40 for the floor reference
 XMnb nbias nbias vss vss sg13_hv_nmos w=40u l=1u ng=4    ; floor reference at low density
-XMsc ncas ispan vdd vdd sg13_hv_pmos w=20u l=8u ng=2
-XMnc ncas ncas vss vss sg13_hv_nmos w=1u l=2u       ; cascode gate near 1.0 V
+XMsc ncas ispan vdd vdd sg13_hv_pmos w=4u l=8u        ; I_span/5, enough for a cascode gate
+XMnc ncas ncas vss vss sg13_hv_nmos w=1u l=10u      ; cascode gate near 1.0 V
 
 * STEERING CASCADE
 * The up current of pair k is the tail of pair k+1 and its dn current is line

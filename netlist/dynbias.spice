@@ -3,8 +3,8 @@
 XMsp ispan ispan vdd vdd sg13_hv_pmos w=20u l=8u ng=2    ; ladder sinks I_span here
 XMsn nbias ispan vdd vdd sg13_hv_pmos w=0.5u l=8u          ; about I_span/40 for the floor reference
 XMnb nbias nbias vss vss sg13_hv_nmos w=40u l=1u ng=4    ; floor reference at low density
-XMsc ncas ispan vdd vdd sg13_hv_pmos w=20u l=8u ng=2
-XMnc ncas ncas vss vss sg13_hv_nmos w=1u l=2u
+XMsc ncas ispan vdd vdd sg13_hv_pmos w=4u l=8u        ; I_span/5, enough for a cascode gate
+XMnc ncas ncas vss vss sg13_hv_nmos w=1u l=10u
 
 * STEERING PAIRS
 Xp1 vdd vss vc vref1 ispan nbias ncas up1 dn1 csbn_pair rlen=65u   ; outer interval, 0.228 of the span

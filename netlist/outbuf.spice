@@ -4,7 +4,7 @@
 XRL ca_out vrl vss rppd w=0.5u l=52u                   ; 27 kohm
 
 * BIAS
-XMib ibias ibias vdd vdd sg13_hv_pmos w=10u l=2u       ; carries the 10 uA IREF copy
+XMib ibias ibias vdd vdd sg13_hv_pmos w=2.5u l=2u      ; carries the 2.5 uA IREF copy
 XMrp vnb ibias vdd vdd sg13_hv_pmos w=10u l=2u         ; 10 uA
 XMrn vnb vnb vss vss sg13_hv_nmos w=8u l=1u            ; a tenth of the sink
 XRiso vnb vng vss rppd w=0.5u l=96u                    ; 50 kohm, lets the sink gate follow Cff above 2.5 MHz

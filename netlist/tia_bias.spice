@@ -37,7 +37,7 @@ Cwire_cm cm_avg vss 10f
 * bias through Rg2. A high branch level pushes current into i0p and turns M2 down.
 * The pair is degenerated so that it can deliver 8 uA, enough for the M1 to M2
 * imbalance at ss_cold and at power-up, while its transconductance stays near 55 uS.
-XMib ibias ibias vdd vdd sg13_hv_pmos w=10u l=2u   ; bias sinks 10 uA here
+XMib ibias ibias vdd vdd sg13_hv_pmos w=2.5u l=2u  ; bias sinks 2.5 uA here
 XMota osa ibias vdd vdd sg13_hv_pmos w=8u l=2u     ; 8 uA each side
 XMotb osb ibias vdd vdd sg13_hv_pmos w=8u l=2u
 XRod osa osb vss rppd w=0.5u l=12u                 ; 6.2 kohm, more loop gain moves the common-mode crossing up to 55 to 270 kHz, where its phase is better
