@@ -10,7 +10,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 # printed by the testbenches and gated by no row
-DESIGN_FIGURES = {"ac": ("bw_peak_low_mhz", "bw_peak_high_mhz", "peak_over_1m_db_low", "peak_over_1m_db_high")}
+DESIGN_FIGURES = {
+    "ac": ("bw_peak_low_mhz", "bw_peak_high_mhz", "peak_over_1m_db_low", "peak_over_1m_db_high"),
+    "op_mid": ("out_3", "out_9", "out_15"),
+}
 
 
 def printed(text, figure):
@@ -91,7 +94,7 @@ def main(clone, log, commit):
     lines += ["", "values.csv and table.md are signoff's own outputs for signoff/tgc.toml, tia_values.csv and tia_table.md "
               "for signoff/tia.toml, copied by bench/keep_signoff.py. partial.csv holds, from each run's own log, "
               "the figures of rows that signoff left out of values.csv because one corner gave no value, and figures.csv "
-              "the design figures that no row gates (bandwidth against the passband peak).", ""]
+              "the design figures that no row gates (bandwidth against the passband peak, output DC level).", ""]
     (target / "README.md").write_text("\n".join(lines))
 
 

@@ -169,6 +169,24 @@ def bandwidth(values, partial, figures):
     return "\n".join(lines)
 
 
+# OUTPUT LEVEL
+
+OUT_LEVELS = ("op_mid.out_3", "op_mid.out_9", "op_mid.out_15")
+
+
+def out_level(figures):
+    """The DC level of out at each corner over VC = 0.3 to 1.5 V, from the op_mid testbench of the kept run."""
+    parts = []
+    for corner in CORNERS:
+        found = [float(row["value"]) for row in figures or []
+                 if row["figure"] in OUT_LEVELS and row["where"] == corner and row["value"] != ""]
+        if len(found) != len(OUT_LEVELS):
+            return "the kept run does not print it"
+        parts.append(f"{min(found):.3f} to {max(found):.3f} V at {corner}")
+    return (", ".join(parts) + " (op_mid testbench of the kept run, VC = 0.3 to 1.5 V, codes 8 and 8, "
+            "transistors with the TIA core extracted)")
+
+
 # PLOTS
 
 def corners_with(record, name):
@@ -269,7 +287,7 @@ def main():
     plot_echo(DOC / "datasheet_echo.png")
     text = (DOC / "datasheet.template.md").read_text()
     text = text.replace("{RUN}", run).replace("{RESULTS}", table).replace("{EXTRACTED}", tia_table)
-    text = text.replace("{BANDWIDTH}", bandwidth_table)
+    text = text.replace("{BANDWIDTH}", bandwidth_table).replace("{OUT_LEVEL}", out_level(figures))
     for record in ("linearity", "supply_temperature", "mismatch", "echo"):
         text = text.replace("{" + record.upper() + "}", made_by(record))
         text = text.replace("{" + record.upper() + "_TABLE}", record_table(record))

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R11 came from reading the plan against the requirements before any circuit existed, cases C1 to C4 from a second reading of the plan, B1 to B7 from a reading of the second step against the first-cut netlists, B8 from the trim runs on the extracted core, and D1 to D6 from a reading of the third step (staggered stages and complementary gate lines) before it was built. Each row names the failing case, its severity, the fix or the reason for none, and the testbench or run that covers it. A row whose testbench does not pass yet stands in ``signoff/pending``.
+Findings R1 to R11 came from reading the plan against the requirements before any circuit existed, cases C1 to C4 from a second reading of the plan, B1 to B7 from a reading of the second step against the first-cut netlists, B8 from the trim runs on the extracted core, D1 to D6 from a reading of the third step (staggered stages and complementary gate lines) before it was built, and S1 and S2 from runs that judged mismatch samples at the cold corners and power at the trimmed codes. Each row names the failing case, its severity, the fix or the reason for none, and the testbench or run that covers it. A row whose testbench does not pass yet stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -135,8 +135,8 @@ Findings R1 to R11 came from reading the plan against the requirements before an
    * - D2
      - rppd +10%, CA staggered upward: the lowest reachable low end is 0.11 V, so the CA is flat at VC = 0.3 V for every code pair, and the best ladder (0.06 to 1.61 V) pins triml at 0. rppd -10%, CA staggered downward: the best high end is 1.74 V, but trimh = 15 reaches 1.665 V. With the codes pinned, the ideal law and shape give 0.49 to 0.69 dB against the 0.45 dB of the budget.
      - serious
-     - The end strings are re-ranged for the staggered law (0.02 to 0.32 V and 1.40 to 2.10 V at the nominal rppd), and a chosen code of 0 or 15 fails an own row. The trim picks code_low 4 or 5 at every corner and in every mismatch sample, and code_high 4 at ss_cold (rppd high) to 12 at ff_hot (rppd low), so every chosen code keeps at least three codes of room (``.ci/run`` on e3b901a).
-     - own rows trim_codes_inside and trim_codes_inside_mismatch on the figure code_inside of the ``trim`` testbench, at every corner and mismatch sample.
+     - The end strings are re-ranged for the staggered law (0.02 to 0.32 V and 1.40 to 2.10 V at the nominal rppd), and a chosen code of 0 or 15 fails an own row. The trim picks code_low 4 or 5 at every corner and code_high 4 at ss_cold (rppd high) to 12 at ff_hot (rppd low). Over the 20 mismatch samples code_low is 4 or 5 at tt and code_high 6 to 11, so every code keeps four codes of room there, while one sample at ff_hot picks code_high 15 (``.ci/run`` on 0d6d2f4).
+     - own rows trim_codes_inside (every corner) and trim_codes_inside_mismatch (the samples at tt) on the figure code_inside of the ``trim`` testbench.
    * - D3
      - ss_cold, control sweep at 0.12 V/us, last interval (I0 88 to 147 uA): with a 1 MHz filter on every line and the PMOS lines made from filtered NMOS lines, the PMOS split trails the NMOS split by about 0.05. That leaves 4.4 to 7.4 uA of opposite sign in the two conducting branch nodes, which the common-mode loop cannot remove because it senses their sum, and at about 170 kohm a node moves 0.7 to 1.2 V against about 0.4 V of room.
      - serious
@@ -157,3 +157,13 @@ Findings R1 to R11 came from reading the plan against the requirements before an
      - minor
      - The span is checked with the codes that the trim picks, at every corner. The trim takes only code pairs whose modelled span is at least 30.5 dB (the limit plus the loss from 27 to 85 C) plus one code step, and of those the one with the least modelled error.
      - row gain_span at every corner (``trim`` testbench); record ``runs/supply_temperature`` (``make records-supply_temperature``, span at -10 to 85 C and 3.0 to 3.6 V).
+   * - S1
+     - ss_cold and tt at -10 C, 3.0 V, sample 11: an NMOS-against-PMOS line error drives b4 into triode, 1.62 dB.
+     - serious
+     - csbn_tia's line diodes, copies and resistors at four times the area.
+     - rows gain_error_mismatch and gain_error_mismatch_cold.
+   * - S2
+     - tt, trimmed codes 4 and 7, VC = 1.5 V: 2.457 mW, because the span copies follow the trimmed ladder.
+     - minor
+     - Cascode-gate copies at I_span/5 and 2.5 uA IREF copies into tia_bias and outbuf.
+     - row power (``power`` testbench trims first).

@@ -10,7 +10,7 @@ siaramp is one receive channel for an element of a wearable 3-D ultrasound probe
 | vdd | supply | 3.0 to 3.6 V |
 | vss | supply | ground |
 | in | input | transducer electrode; DC return to vss through 500 kohm inside the channel |
-| out | output | source-follower output into the ADC (2 pF), near 0.8 V DC |
+| out | output | source-follower output into the ADC (2 pF). Its DC level is not fixed. It follows vdd, because the return of the load resistor is a tap of a string on vdd, and the corner: 1.018 to 1.026 V at tt, 0.789 to 0.793 V at ss_cold, 1.251 to 1.258 V at ff_hot (op_mid testbench of the kept run, VC = 0.3 to 1.5 V, codes 8 and 8, transistors with the TIA core extracted) |
 | vc | input | gain control, 0.3 to 1.5 V, gain rises with VC |
 | iref | input | 10 uA reference current into the chip |
 | triml[3:0] | input | low-end ladder trim code, static CMOS levels |
@@ -52,57 +52,60 @@ The codes and figures that this gives at each corner, over 121 VC points with th
 
 ## Results
 
-Figures of the sign-off run: `.ci/run` on a clean clone of commit e3b901a, empty HOME, 8 cores, 21m1.000s wall time. Rows marked own are the project's design rows beside the specification's. A row that is not met keeps its best figure and stands in signoff/pending with its reason.
+Figures of the sign-off run: `.ci/run` on a clean clone of commit 0d6d2f4, empty HOME, 8 cores, 27m1.447s wall time. Rows marked own are the project's design rows beside the specification's. A row that is not met keeps its best figure and stands in signoff/pending with its reason.
 
 | row | limit | min | typical (tt) | max | from | status |
 |---|---|---|---|---|---|---|
-| gain_span | at least 30 dB | 31.0 | 31.4 | 32.4 | transistors, core extracted | met |
-| gain_error | at most 1 dB | 0.420 | 0.447 | 0.570 | transistors, core extracted | met |
-| gain_error_mismatch (20 samples) | at most 1 dB | 0.351 |  | 0.932 | transistors, core extracted | met |
-| bandwidth_low_gain | at least 15 MHz | 93.8 | 106 | 110 | transistors, core extracted | met |
-| bandwidth_high_gain | at least 15 MHz | 29.8 | 33.3 | 38.3 | transistors, core extracted | met |
+| gain_span | at least 30 dB | 31.0 | 32.1 | 32.4 | transistors, core extracted | met |
+| gain_error | at most 1 dB | 0.398 | 0.432 | 0.574 | transistors, core extracted | met |
+| gain_error_mismatch (60 samples) | at most 1 dB | 0.284 |  | 0.748 | transistors, core extracted | met |
+| bandwidth_low_gain | at least 15 MHz | 93.3 | 106 | 110 | transistors, core extracted | met |
+| bandwidth_high_gain | at least 15 MHz | 29.7 | 33.1 | 38.0 | transistors, core extracted | met |
 | noise | at most 3 pA/rtHz | 2.03 | 2.03 | 2.03 | transistors, core extracted | met |
-| phase_margin_low_gain | at least 50 deg | 81.8 | 82.7 | 84.1 | transistors, core extracted | met |
-| phase_margin_mid_gain | at least 50 deg | 96.5 | 96.8 | 97.3 | transistors, core extracted | met |
+| phase_margin_low_gain | at least 50 deg | 83.1 | 84.6 | 87.2 | transistors, core extracted | met |
+| phase_margin_mid_gain | at least 50 deg | 96.6 | 96.8 | 97.2 | transistors, core extracted | met |
 | phase_margin_high_gain | at least 50 deg | 104 | 105 | 107 | transistors, core extracted | met |
-| ca_phase_margin | at least 45 deg | 70.9 | 72.3 | 73.0 | transistors, core extracted | met |
-| cm_phase_margin | at least 45 deg | 80.7 | 82.6 | 85.3 | transistors, core extracted | met |
-| power | at most 2.4 mW | 2.36 | 2.36 | 2.36 | transistors, core extracted | met |
-| startup_settle | at most 50 us | 7.08 | 18.2 | 31.3 | transistors, core extracted | met |
-| startup_state | at most 20 mV | 1.32e-05 | 1.32e-05 | 0.000392 | transistors, core extracted | met |
-| function_typical | at least 30 dB | 31.3 | 31.3 | 31.3 | transistors, core extracted | met |
-| function | at least 30 dB | 30.8 | 31.3 | 32.4 | transistors, core extracted | met |
-| envelope | at most 1 dB | 0.656 | 0.671 | 0.708 | transistors, core extracted | stretch, printed only |
-| model_gain | at most 0.5 dB | 0.135 | 0.135 | 0.266 | model against transistors, core extracted | met |
+| ca_phase_margin | at least 45 deg | 70.9 | 72.2 | 73.0 | transistors, core extracted | met |
+| cm_phase_margin | at least 45 deg | 81.3 | 83.2 | 85.7 | transistors, core extracted | met |
+| power | at most 2.4 mW | 2.37 | 2.37 | 2.37 | transistors, core extracted | met |
+| startup_settle | at most 50 us | 7.11 | 17.1 | 32.5 | transistors, core extracted | met |
+| startup_state | at most 20 mV | 9.00e-07 | 9.00e-07 | 0.000344 | transistors, core extracted | met |
+| function_typical | at least 30 dB | 32.1 | 32.1 | 32.1 | transistors, core extracted | met |
+| function | at least 30 dB | 30.9 | 32.1 | 32.4 | transistors, core extracted | met |
+| envelope | at most 1 dB | 0.627 | 0.675 | 0.703 | transistors, core extracted | stretch, printed only |
+| model_gain | at most 0.5 dB | 0.127 | 0.127 | 0.283 | model against transistors, core extracted | met |
 | buffer_phase_margin (own) | at least 45 deg | 53.8 | 55.5 | 59.0 | transistors, core extracted | met |
-| ladder_end_flat_low (own) | at most 0.1 dB | 0.0658 | 0.326 | 0.853 | transistors, core extracted | not met |
-| ladder_end_flat_high (own) | at most 0.1 dB | 0.00528 | 0.0502 | 0.617 | transistors, core extracted | not met |
-| csbn_fraction_match (own) | at most 0.03 | 0.108 | 0.111 | 0.118 | transistors, core extracted | not met |
-| startup_branch_state (own) | at most 20 mV | 1.44 | 2.87 | 4.06 | transistors, core extracted | met |
-| branch_excursion (own) | at most 540 mV | 338 |  | 338 | transistors, core extracted | met |
-| noise_trimmed (own) | at most 3 pA/rtHz | 2.62 | 2.62 | 2.62 | transistors, core extracted | met |
+| ladder_end_flat_low (own) | at most 0.1 dB | 0.0494 | 0.266 | 0.799 | transistors, core extracted | not met |
+| ladder_end_flat_high (own) | at most 0.1 dB | 0.00546 | 0.0491 | 0.607 | transistors, core extracted | not met |
+| csbn_fraction_match (own) | at most 0.03 | 0.0732 | 0.0847 | 0.0983 | transistors, core extracted | not met |
+| startup_branch_state (own) | at most 20 mV | 1.40 | 1.70 | 1.70 | transistors, core extracted | met |
+| branch_excursion (own) | at most 540 mV | 310 |  | 310 | transistors, core extracted | met |
+| noise_trimmed (own) | at most 3 pA/rtHz | 2.55 | 2.55 | 2.55 | transistors, core extracted | met |
 | op_converges_widest (own) | at most 0 | 0.00 | 0.00 | 0.00 | transistors, core extracted | met |
 | op_converges_mid (own) | at most 0 | 0.00 | 0.00 | 0.00 | transistors, core extracted | met |
 | op_converges_narrowest (own) | at most 0 | 0.00 | 0.00 | 0.00 | transistors, core extracted | met |
 | op_converges_trim_codes (own) | at most 0 | 0.00 | 0.00 | 0.00 | transistors, core extracted | met |
-| trim_benefit (own) | at least 0 dB | 0.460 | 0.664 | 0.926 | transistors, core extracted | met |
+| trim_benefit (own) | at least 0 dB | 0.410 | 0.683 | 0.885 | transistors, core extracted | met |
 | trim_codes_inside (own) | at least 1 | 3.00 | 4.00 | 4.00 | transistors, core extracted | met |
 | trim_codes_inside_mismatch (own) (20 samples) | at least 1 | 4.00 |  | 5.00 | transistors, core extracted | met |
-| split_linearity (own) | at most 0.03 | 0.133 | 0.165 | 0.191 | transistors, core extracted | not met |
-| plateau_shift (own) | at most 0.03 | 0.00896 | 0.00957 | 0.0135 | transistors, core extracted | met |
+| gain_error_mismatch_cold (own) (20 samples) | at most 1 dB | 0.343 |  | 0.775 | transistors, core extracted | met |
+| split_linearity (own) | at most 0.03 | 0.124 | 0.140 | 0.171 | transistors, core extracted | not met |
+| plateau_shift (own) | at most 0.03 | 0.0102 | 0.0124 | 0.0153 | transistors, core extracted | met |
 | tia_nyquist_low (own) | at least 0 and at most 0 | 0.00 | 0.00 | 0.00 | transistors, core extracted | met |
 | tia_nyquist_mid (own) | at least 0 and at most 0 | 0.00 | 0.00 | 0.00 | transistors, core extracted | met |
 | tia_nyquist_high (own) | at least 0 and at most 0 | 0.00 | 0.00 | 0.00 | transistors, core extracted | met |
 | loops_nyquist (own) | at most 0 | 0.00 | 0.00 | 0.00 | transistors, core extracted | met |
-| span_window (own) | at least -2.3 and at most 0 dB | -1.03 | -0.961 | -0.961 | transistors, core extracted | met |
-| mid_window (own) | at least -4 and at most 4.5 dB | -1.84 | 1.09 | 4.28 | transistors, core extracted | met |
-| handover_step (own) | at most 5 mV | 1.09 | 2.52 | 3.75 | transistors, core extracted | met |
+| span_window (own) | at least -2.3 and at most 0 dB | -0.989 | -0.934 | -0.934 | transistors, core extracted | met |
+| mid_window (own) | at least -4 and at most 4.5 dB | -1.80 | 1.14 | 4.29 | transistors, core extracted | met |
+| handover_step (own) | at most 5 mV | 1.28 | 2.85 | 3.96 | transistors, core extracted | met |
+
+The envelope row is for a receive line that starts from the operating point. A line that starts 1 us after VC has returned from the top of its ramp to 0.3 V fails the ±1 dB envelope, because the gate lines that the return turns off are pulled back only by their own diodes' falling currents.
 
 Drawn TIA core, signoff/tia.toml of the same run:
 
 | row | limit | min | typical (tt) | max | from | status |
 |---|---|---|---|---|---|---|
-| bandwidth_extracted | at least 15 MHz | 29.8 | 33.3 | 38.3 | transistors, core extracted | met |
+| bandwidth_extracted | at least 15 MHz | 29.7 | 33.1 | 38.0 | transistors, core extracted | met |
 
 ### Bandwidth
 
@@ -110,16 +113,16 @@ The bandwidth rows read the -3 dB frequency against the 1 MHz transimpedance, as
 
 | gain end | reading | unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| low gain (VC = 0.1 V) | -3 dB against the 1 MHz gain (row bandwidth_low_gain) | MHz | 106 | 110 | 93.8 |
-| low gain (VC = 0.1 V) | -3 dB against the passband peak (ac.bw_peak_low_mhz) | MHz | 91.4 | 93.9 | 83.3 |
-| low gain (VC = 0.1 V) | peak over the 1 MHz gain (ac.peak_over_1m_db_low) | dB | 1.71 | 1.95 | 1.29 |
-| high gain (VC = 1.7 V) | -3 dB against the 1 MHz gain (row bandwidth_high_gain) | MHz | 33.3 | 29.8 | 38.3 |
+| low gain (VC = 0.1 V) | -3 dB against the 1 MHz gain (row bandwidth_low_gain) | MHz | 106 | 110 | 93.3 |
+| low gain (VC = 0.1 V) | -3 dB against the passband peak (ac.bw_peak_low_mhz) | MHz | 91.0 | 93.5 | 82.9 |
+| low gain (VC = 0.1 V) | peak over the 1 MHz gain (ac.peak_over_1m_db_low) | dB | 1.71 | 1.95 | 1.30 |
+| high gain (VC = 1.7 V) | -3 dB against the 1 MHz gain (row bandwidth_high_gain) | MHz | 33.1 | 29.7 | 38.0 |
 | high gain (VC = 1.7 V) | -3 dB against the passband peak (ac.bw_peak_high_mhz) | MHz | 27.1 | 26.3 | 26.4 |
-| high gain (VC = 1.7 V) | peak over the 1 MHz gain (ac.peak_over_1m_db_high) | dB | 1.88 | 1.08 | 3.76 |
+| high gain (VC = 1.7 V) | peak over the 1 MHz gain (ac.peak_over_1m_db_high) | dB | 1.82 | 1.03 | 3.72 |
 
 ## Records
 
-The linearity, supply and temperature, mismatch and echo records and the crossings were made again on the staggered network with the line resistors. The stability record was not: it comes from the aligned network (it names its commit), before the common-mode damping capacitor, and the loop testbench in CI covers every loop since. The echo record runs the model on the narrowest ladder (codes 15 and 0), not on trimmed codes, so its envelope deviation is that of an untrimmed ladder whose rise from 0.3 to 1.5 V is close to the whole law.
+The linearity, supply and temperature, mismatch and echo records and the crossings were made again on the staggered network with the line resistors. The stability record was not: it comes from the aligned network (it names its commit), before the common-mode damping capacitor, and the loop testbench in CI covers every loop since. The echo record runs the model on the narrowest ladder (codes 15 and 0), not on trimmed codes, so its envelope deviation is that of an untrimmed ladder whose rise from 0.3 to 1.5 V is close to the whole law. Like the envelope row, it starts its line from the operating point.
 
 | record | made by | netlist | result |
 |---|---|---|---|

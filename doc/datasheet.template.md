@@ -9,7 +9,7 @@ siaramp is one receive channel for an element of a wearable 3-D ultrasound probe
 | vdd | supply | 3.0 to 3.6 V |
 | vss | supply | ground |
 | in | input | transducer electrode; DC return to vss through 500 kohm inside the channel |
-| out | output | source-follower output into the ADC (2 pF), near 0.8 V DC |
+| out | output | source-follower output into the ADC (2 pF). Its DC level is not fixed. It follows vdd, because the return of the load resistor is a tap of a string on vdd, and the corner: {OUT_LEVEL} |
 | vc | input | gain control, 0.3 to 1.5 V, gain rises with VC |
 | iref | input | 10 uA reference current into the chip |
 | triml[3:0] | input | low-end ladder trim code, static CMOS levels |
@@ -51,6 +51,8 @@ Figures of the sign-off run: {RUN}. Rows marked own are the project's design row
 
 {RESULTS}
 
+The envelope row is for a receive line that starts from the operating point. A line that starts 1 us after VC has returned from the top of its ramp to 0.3 V fails the ±1 dB envelope, because the gate lines that the return turns off are pulled back only by their own diodes' falling currents.
+
 Drawn TIA core, signoff/tia.toml of the same run:
 
 {EXTRACTED}
@@ -63,7 +65,7 @@ The bandwidth rows read the -3 dB frequency against the 1 MHz transimpedance, as
 
 ## Records
 
-The linearity, supply and temperature, mismatch and echo records and the crossings were made again on the staggered network with the line resistors. The stability record was not: it comes from the aligned network (it names its commit), before the common-mode damping capacitor, and the loop testbench in CI covers every loop since. The echo record runs the model on the narrowest ladder (codes 15 and 0), not on trimmed codes, so its envelope deviation is that of an untrimmed ladder whose rise from 0.3 to 1.5 V is close to the whole law.
+The linearity, supply and temperature, mismatch and echo records and the crossings were made again on the staggered network with the line resistors. The stability record was not: it comes from the aligned network (it names its commit), before the common-mode damping capacitor, and the loop testbench in CI covers every loop since. The echo record runs the model on the narrowest ladder (codes 15 and 0), not on trimmed codes, so its envelope deviation is that of an untrimmed ladder whose rise from 0.3 to 1.5 V is close to the whole law. Like the envelope row, it starts its line from the operating point.
 
 | record | made by | netlist | result |
 |---|---|---|---|

@@ -225,3 +225,17 @@ Each entry is a failure met while designing, with its cause and its fix. Figures
 - Cause: in that sample the operating points of the judged sweep put branch node 3 at 0.67 to 0.82 V and branch node 4 at 2.70 to 2.82 V from VC = 0.9 to 1.25 V, against 1.2 to 2.25 V in sample 18. The NMOS and PMOS steering arrays divide I0 slightly differently in each branch (their I0 arrays, line copies and steering devices all mismatch), and a branch node takes up the difference only through its 1 Mohm averaging resistor, while the common-mode loop holds the mean of the five nodes. A difference of about a microampere therefore moves a node by about a volt, until a steering device leaves saturation and its gm, and with it the branch's share, falls.
 - Not mended. Lower averaging resistors would hold the nodes but load the branches below a few MHz (the 1 MHz gain already sits 1.3 to 2 dB under the 10 MHz gain at the high-gain end). Next: a branch-node level loop per branch, or arrays whose NMOS and PMOS sides share their devices.
 - After the line diodes went onto source resistors (e3b901a), which leave less of the NMOS-against-PMOS difference in the branch nodes (branch_imbalance_ua 0.94 to 0.65 uA at tt, sweep excursion at ss_cold 552 to 338 mV), `.ci/run` gives 0.35 to 0.93 dB over the 20 samples, a new draw because the netlist gained devices. Row gain_error_mismatch met; the cause above is not removed, only its size.
+
+## Mismatch samples at the cold corners (attempt 2 of 3 on the staggered network)
+- Seen: trim testbench with 20 samples, each trimmed on its own at 27 C and 3.3 V and judged at ss_cold and at tt, -10 C, 3.0 V (`signoff sim signoff/tgc.toml trim --corner ss_cold`, and own row gain_error_mismatch_cold alone at tt, on 6258483, extracted core). Sample 11 gives 1.53 dB at ss_cold (the other 19 within 0.94 dB) and 1.62 dB at tt, -10 C, 3.0 V (the other 19 within 0.90 dB). The rows had run their samples only at tt, 27 C and 3.3 V, where the worst was 0.93 dB.
+- Probe, run by hand: one ngspice session of the whole channel for sample 11 at tt, -10 C, 3.0 V, codes 4 and 8, in 25 mV steps of VC, with a 0 V source in the TIA's output wire. The TIA's own current gain falls from 2.61 to 2.41 dB between VC = 1.075 and 1.125 V and then rises to 7.05 dB at 1.25 V, while the CA's gain rises smoothly. There b4 sits at 2.45 to 2.49 V, 0.16 to 0.2 V below dp (2.65 V), so the PMOS steering device of branch 4 is in triode, and b5 falls from 1.5 to 0.74 V as branch 5 turns on. The nominal die keeps every branch node between 1.31 and 1.97 V. This is the mechanism of the entry above, with less room at 3.0 V.
+- Breakdown, with the same probe on copies of the cells that set mm_ok=0 on one group of devices (the other draws unchanged): without the mismatch of csbn_tia the error is 0.62 dB, and without that of tia_core, tia_bias, dynbias, or csbn_ca and ca, it stays at 1.71, 1.76, 1.83 and 1.71 dB. Inside csbn_tia every group takes a share: without the PMOS line diodes 0.50 dB, the PMOS copies of the NMOS lines 0.50, the NMOS line diodes 0.94, the line resistors 0.86, the I0 arrays 0.78, and the cascade copies and diodes 0.63 dB. The line devices were 4 um by 1 um (PMOS, about 2.3 mV of Vth at 1 sigma) and 2 um by 1 um (NMOS, about 5 mV), against 80 um by 1 um in the I0 arrays.
+- Fix: every line diode, copy and source resistor of csbn_tia, and the cascade copies, at four times the area for the same W/L (PMOS 8 um by 2 um, NMOS line diodes 4 um by 2 um, rppd 1 um by 26.4 um). No current changes. The devices keep their order in the netlist, so each sample keeps its normalised draw: sample 11 then gives 0.54 dB at tt, -10 C, 3.0 V, with its branch nodes between 0.72 and 2.29 V, and the nominal die 0.36 against 0.38 dB (same probe).
+- Result, trim testbench with samples on the netlists of 5b59f7a (`signoff sim ... trim --corner C`): 0.33 to 0.64 dB at tt, 0.29 to 0.64 dB at ss_cold, 0.46 to 0.75 dB at ff_hot, and 0.34 to 0.77 dB at tt, -10 C, 3.0 V. The kept sign-off run on 0d6d2f4, which adds the power changes of the next entry, gives 0.34 to 0.64, 0.28 to 0.65, 0.46 to 0.75 and 0.34 to 0.78 dB. Rows gain_error_mismatch and gain_error_mismatch_cold met.
+- Left: a branch node still takes the NMOS-against-PMOS difference through its 1 Mohm averaging resistor, so the margin rests on matching alone.
+
+## Power at the trimmed codes
+- Seen: the power testbench read the narrowest ladder (codes 15 and 0) at VC = 0.1, 0.9 and 1.7 V, 2.36 mW at tt. With the codes that the trim picks (4 and 7) over VC = 0.3 to 1.5 V it gives 2.457 mW at VC = 1.5 V against 2.4 mW (`signoff sim signoff/tgc.toml power --corner tt` on fb1e7fa, extracted core).
+- Cause: about fifteen times I_span follows the trimmed span (the pair tails, their mirrors and the span copies), and the trimmed ladder is 1.67 V wide against 1.08 V for the narrowest one, so I_span is 5.8 uA against 3.9 uA. Two of those copies, a full I_span each in csbn_tia and dynbias, only set a cascode gate. A block-by-block split of the supply current at VC = 1.5 V (an operating point run by hand with a 0 V source in each block's supply) also showed the 10 uA reference diode that each IREF copy ends in.
+- Fix: the cascode-gate copies of csbn_tia and dynbias carry I_span/5 (4 um by 8 um, into a 1 um by 10 um diode at the old density), and the IREF copies into tia_bias and outbuf are 2.5 uA, with their reference diodes a quarter as wide. Power testbench at tt: 2.367 mW (codes 4 and 7), noise 2.025 against 2.024 pA/rtHz (noise testbench).
+- Tried and set aside: a 2.5 uA copy into the CA as well, which gave 2.323 mW but raised the input noise to 2.166 pA/rtHz, because the CA's bias currents set its input noise and the TIA's current gain is at most 11/3; a 2.5 uA copy into dynbias, 2.344 mW with 2.028 pA/rtHz.

@@ -28,16 +28,21 @@ The grading was chosen with the gain law of tgc/trim.py and a behavioural sweep 
 
 The trim law models each transition as a ramp whose corners are rounded (softness), stretched about its centre (stretch, in interval widths) and offset from its reference (offset, in interval widths), one shape for the TIA and one for the CA. The split testbench fits the shape to the 10 MHz shares of its blocks, and the trim testbench fits it to the channel's 10 MHz gain (tgc/trim.fit_channel_shape). The shares alone do not predict the channel: at tt they give the TIA 1.55 and the CA 1.22 interval widths (1.48 to 1.66 and 1.14 to 1.32 over the corners, split testbench in `.ci/run` on 650f820), while the channel's gain at tt was fitted within 0.05 dB rms by the TIA at 1.44 widths with corners of 0.19 and the CA at 1.01 widths with corners of 0.34, offset by +0.11 widths (trim testbench on abc8ee2, codes 3 and 10). SHAPE in tgc/trim.py holds that fit; the trim testbench prints the fit of each corner's own sweep as shape_* figures.
 
-Trim testbench on the staggered network with the line diodes on their source resistors, extracted core (`.ci/run` on a clean clone of e3b901a, the kept sign-off run):
+Trim testbench on the staggered network with the line diodes on their source resistors and the line devices sized for matching, extracted core (`.ci/run` on a clean clone of 0d6d2f4, the kept sign-off run):
 
 | corner | codes | gain error after trim | span |
 |---|---|---|---|
-| tt | 4, 8 | 0.45 dB | 31.4 dB |
-| ss_cold | 4, 4 | 0.42 dB | 32.4 dB |
+| tt | 4, 7 | 0.43 dB | 32.1 dB |
+| ss_cold | 4, 4 | 0.40 dB | 32.4 dB |
 | ff_hot | 5, 12 | 0.57 dB | 31.0 dB |
-| 20 mismatch samples at tt | 4 or 5, 6 to 11 | 0.35 to 0.93 dB | |
+| 20 mismatch samples at tt | 4 or 5, 6 to 11 | 0.34 to 0.64 dB | |
+| 20 mismatch samples at ss_cold | 3 or 4, 3 to 7 | 0.28 to 0.65 dB | |
+| 20 mismatch samples at ff_hot | 4 or 5, 10 to 15 | 0.46 to 0.75 dB | |
+| 20 mismatch samples at tt, -10 C, 3.0 V | 4 or 5, 6 to 11 | 0.34 to 0.78 dB | |
 
-The aligned network gave 1.28, 1.79 and 1.52 dB, and 1.13 to 1.50 dB over the samples. On the staggered network with plain line diodes (`.ci/run` on 650f820) the figures were 0.51, 0.68 and 0.50 dB, and 0.51 to 0.88 dB in 19 samples with 1.43 dB in one, whose NMOS and PMOS arrays divided I0 differently enough in two branches to drive their nodes towards the rails (doc/failures.md). The line resistors leave less of that difference in the branch nodes. Fitted to the channel's gain at tt on e3b901a, the TIA's transitions are 1.36 interval widths wide (corners 0.20, offset +0.06) and the CA's 1.14 (corners 0.37, offset +0.04), narrower than with plain line diodes; SHAPE was not refitted to them. The first staggered cut, with the end strings at 0.1 to 0.3 V and 1.45 to 1.85 V scaled for the wider ladder, gave 0.57 to 0.70 dB at tt, 0.75 dB at ss_cold and 0.54 dB at ff_hot (commit abc8ee2). Two variants were tried at tt and set aside: equal intervals with equal pairs (0.66 dB after trim, codes 3 and 9) and equal intervals with narrower TIA pairs (rppd of 40 um instead of 52 and 65 um, 0.68 dB). The narrower pairs moved the TIA's fitted width only from 1.70 to 1.68 interval widths. Parallel pairs in place of the cascade did not narrow it either (doc/failures.md): the width at 10 MHz comes from the steering devices in moderate inversion, not from the cascade.
+Each sample is trimmed at 27 C and 3.3 V, so a sample's codes are the same at tt and at tt, -10 C, 3.0 V. At ff_hot one sample picks code_high 15, the end of its string; own row trim_codes_inside_mismatch judges the samples at tt only.
+
+The aligned network gave 1.28, 1.79 and 1.52 dB, and 1.13 to 1.50 dB over the samples at tt. On the staggered network with plain line diodes (`.ci/run` on 650f820) the figures were 0.51, 0.68 and 0.50 dB, and 0.51 to 0.88 dB in 19 samples with 1.43 dB in one, whose NMOS and PMOS arrays divided I0 differently enough in two branches to drive their nodes towards the rails (doc/failures.md). The line resistors leave less of that difference in the branch nodes, and the larger line devices less of its random part. Fitted to the channel's gain at tt on 0d6d2f4, the TIA's transitions are 1.50 interval widths wide (corners 0.16, offset +0.07) and the CA's 1.31 (corners 0.34, offset -0.06); SHAPE in tgc/trim.py holds an earlier fit and was not refitted. The first staggered cut, with the end strings at 0.1 to 0.3 V and 1.45 to 1.85 V scaled for the wider ladder, gave 0.57 to 0.70 dB at tt, 0.75 dB at ss_cold and 0.54 dB at ff_hot (commit abc8ee2). Two variants were tried at tt and set aside: equal intervals with equal pairs (0.66 dB after trim, codes 3 and 9) and equal intervals with narrower TIA pairs (rppd of 40 um instead of 52 and 65 um, 0.68 dB). The narrower pairs moved the TIA's fitted width only from 1.70 to 1.68 interval widths. Parallel pairs in place of the cascade did not narrow it either (doc/failures.md): the width at 10 MHz comes from the steering devices in moderate inversion, not from the cascade.
 
 ## Gate lines that follow I0
 
@@ -45,14 +50,16 @@ The TIA's gate lines no longer come from diodes at a fixed current. They follow 
 
 1. The cascade's five line currents (fractions of I_span) run into PMOS diodes, and each is copied into an NMOS diode in weak inversion (80 um by 1 um).
 2. Two equal arrays of five NMOS devices of the same size read those diodes and share a copy of I0/10 from dynbias (port i0c). In weak inversion the split does not depend on the tail, so each array's drain currents are the cascade's fractions of I0/20 at every I0 plateau. I0/20 runs from 0.54 to 1.96 times the diode current over the plateaus, which keeps the moderate-inversion error of the arrays under about 0.01.
-3. Array a feeds PMOS diodes at the density of the PMOS steering devices (4 um for 80 um), which give the PMOS lines. This array takes the place of the reference design's replica: a scaled NMOS array with an I0 tail into PMOS diodes at the PMOS steering density.
-4. Array b feeds equal PMOS diodes whose copies run into NMOS diodes at the density of the NMOS steering devices (2 um for 40 um), which give the NMOS lines.
+3. Array a feeds PMOS diodes at the density of the PMOS steering devices (8 um by 2 um for 80 um by 1 um), which give the PMOS lines. This array takes the place of the reference design's replica: a scaled NMOS array with an I0 tail into PMOS diodes at the PMOS steering density.
+4. Array b feeds equal PMOS diodes whose copies run into NMOS diodes at the density of the NMOS steering devices (4 um by 2 um for 40 um by 1 um), which give the NMOS lines.
 
 Both steering arrays then run at the density of their own diodes at every I0, so M1's and M2's drains stay within the drop of the line resistors (next section, at most 55 mV) of vfoot_n and vfoot_p over the whole control range, and the two arrays divide I0 alike.
 
+Every line diode, copy and source resistor has four times the area that its W/L needs. A few mV of error between an NMOS and a PMOS line leaves about a microampere in the branch node, which only its 1 Mohm averaging resistor and the steering devices' output resistance hold, so at 3.0 V and -10 C such an error put a steering device in triode (doc/failures.md).
+
 Each line reaches its steering gates through 330 kohm of rhigh with about 0.4 pF of cmim and gate (a pole near 1.2 MHz), which keeps the lines' noise out of the 10 MHz band. The NMOS and PMOS lines are filtered after they part, and each is made from its own I0 array, so neither line is a copy of the other taken behind a filter. The NMOS capacitors are 115 fF larger than the PMOS ones (the difference between the PMOS and NMOS steering gate capacitance, about 140 fF against 60 fF, and the difference in wiring), so the two time constants stay together and the arrays follow VC together. The filter capacitance is kept small on purpose. A line that is turning off is pulled only by its own diode, whose current falls as the line moves, so a 1 pF capacitor left the idle lines and the branch nodes moving for microseconds after a sweep (doc/failures.md).
 
-The lines cost I0/10 in the arrays and I0/20 in the copies (up to 24 uA at the high-gain end), paid for by the floor references (each had taken a full I_span) and by a 2.5 uA bias input in csbn_ca, which had burnt 10 uA to make a 0.5 uA cascode bias. The power testbench gives 2.385 mW at tt with the line resistors of the next section (`signoff sim signoff/tgc.toml power --corner tt --samples 0`, commit e66965f, extracted core), against 2.375 mW without them.
+The lines cost I0/10 in the arrays and I0/20 in the copies (up to 24 uA at the high-gain end), paid for by the floor references (each had taken a full I_span) and by a 2.5 uA bias input in csbn_ca, which had burnt 10 uA to make a 0.5 uA cascode bias. The line resistors of the next section cost no current.
 
 ## Lines that hold the gm ratio
 
