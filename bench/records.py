@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "bench/records.toml"
 GAIN_ERROR_DB = 1.0
+MISMATCH_ROWS = ("gain_error_mismatch", "gain_error_mismatch_cold")
 
 RECORDS = {
     "linearity": {
@@ -30,7 +31,8 @@ RECORDS = {
         "figures": ["code_low", "code_high", "span_db", "error_db", "error_untrimmed_db", "rolloff_bow_db"],
     },
     "mismatch": {
-        "about": "100 mismatch samples at tt, each trimmed on its own, with the yield of the 1.0 dB gain-error limit",
+        "about": "100 mismatch samples at tt and the same 100 at tt, -10 C and 3.0 V, each trimmed on its own at 27 C and 3.3 V, "
+                 "with the yield of the 1.0 dB gain-error limit",
         "netlist": "transistors",
         "command": ["signoff", "sim", CONFIG, "trim", "--corner", "tt", "--samples", "100", "-j", "8"],
         "keep": [],
@@ -110,11 +112,13 @@ def write(name, record, command, status, minutes, rows, kept, figures, simulated
         lines += ["Rows of the configuration as the run judged them:", "", "| row | where | value | unit |", "|---|---|---|---|"]
         lines += [f"| {row['row']} | {row['where']} | {row['value']} | {row['unit']} |" for row in rows]
         lines.append("")
-    samples = [row for row in rows if row["row"] == "gain_error_mismatch"]
-    if samples:
+    for mismatch_row in MISMATCH_ROWS:
+        samples = [row for row in rows if row["row"] == mismatch_row]
+        if not samples:
+            continue
         errors = [float(row["value"]) for row in samples if row["value"]]
         passed = sum(error <= GAIN_ERROR_DB for error in errors)
-        lines += [f"Gain-error yield: {passed} of {len(samples)} samples within {GAIN_ERROR_DB} dB "
+        lines += [f"Gain-error yield, {mismatch_row}: {passed} of {len(samples)} samples within {GAIN_ERROR_DB} dB "
                   f"({len(samples) - len(errors)} without a figure count as failed); "
                   f"least {min(errors):.3f} dB, greatest {max(errors):.3f} dB.", ""]
     failed = re.findall(r"^\w+ ([^:\n]+): (the command .*)$", stdout, re.M)

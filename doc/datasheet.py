@@ -84,10 +84,10 @@ def record_table(record):
 def yield_line(record):
     if not (RUNS / record / "README.md").is_file():
         return "not run yet"
-    found = re.search(r"^Gain-error yield: .*$", (RUNS / record / "README.md").read_text(), re.M)
+    found = re.findall(r"^Gain-error yield.*$", (RUNS / record / "README.md").read_text(), re.M)
     if not found:
         raise SystemExit(f"datasheet: runs/{record}/README.md has no yield line")
-    return found.group(0)
+    return " ".join(found)
 
 
 # RESULTS TABLE

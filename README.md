@@ -97,7 +97,7 @@ The command testbenches (trim, ac, loop, split, sweep, ramp, model) seed every o
 |---|---|---|
 | `make records-linearity` | runs/linearity: 10 MHz gain error over 121 VC points at tt, ss_cold and ff_hot with the codes trimmed at 27 C and 3.3 V, untrimmed error, bandwidth and input noise against VC | transistors, TIA core extracted |
 | `make records-supply_temperature` | runs/supply_temperature: gain error and span at -10, 27 and 85 C and 3.0, 3.3 and 3.6 V, codes trimmed at 27 C and 3.3 V | transistors, TIA core extracted |
-| `make records-mismatch` | runs/mismatch: 100 mismatch samples at tt, each trimmed on its own, and the yield of the 1.0 dB gain-error limit | transistors, TIA core extracted |
+| `make records-mismatch` | runs/mismatch: 100 mismatch samples at tt and the same 100 at tt, -10 C and 3.0 V, each trimmed on its own at 27 C and 3.3 V, and the yield of the 1.0 dB gain-error limit | transistors, TIA core extracted |
 | `make records-echo` | runs/echo: a 40 us receive ramp with a decaying three-tone echo train, starting from the operating point | Verilog-A model fitted at each corner |
 | `make records-stability` | runs/stability: the closed channel's response to a 10 nA, 10 ns input pulse at its operating point, VC = 0.1, 0.9 and 1.7 V, tt, ss_cold and ff_hot, which shows that no closed-loop pole lies in the right half-plane | transistors, TIA core extracted |
 | `make crossings` | runs/crossings: each block's shortest testbenches at the crossings of the specification's ranges | transistors, TIA core extracted (the record's README says "Schematic" as signoff reports it) |
